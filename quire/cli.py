@@ -1,0 +1,57 @@
+"""The quire command."""
+
+import argparse
+import sys
+
+from quire.pdk import QuireError
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="quire", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    gds = commands.add_parser("gds", help="draw the layout of a block into build/gds")
+    gds.add_argument("cells", nargs="+")
+
+    netlist = commands.add_parser("netlist", help="write the xschem views of a block and netlist them into build/netlist")
+    netlist.add_argument("cells", nargs="+")
+
+    bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
+    bench.add_argument("name", choices=["snm6t"])
+
+    snm = commands.add_parser("snm", help="hold and read SNM of a bit cell at a set of corners")
+    snm.add_argument("cell")
+    snm.add_argument("--mode", default="hold,read")
+    snm.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    snm.add_argument("--vdd", default="1.62,1.8")
+    snm.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted")
+    snm.add_argument("--jobs", type=int, default=0)
+    snm.add_argument("--csv")
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+    try:
+        if args.command == "gds":
+            from quire import cells
+            for cell in args.cells:
+                print(cells.write_gds(cell))
+        elif args.command == "netlist":
+            from quire import schematic
+            for cell in args.cells:
+                print(schematic.write_netlist(cell))
+        elif args.command == "bench":
+            from quire import bench
+            return bench.run(args.name)
+        elif args.command == "snm":
+            from quire import bench
+            return bench.snm_command(args)
+    except QuireError as error:
+        print(f"quire: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
