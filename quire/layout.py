@@ -1,0 +1,202 @@
+"""Layout helpers on klayout.db: device placement, wires, contacts and labels."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from quire import magic, pdk
+
+DBU = 0.001
+RULES = pdk.RULES
+
+
+def to_dbu(value):
+    return int(round(value / DBU))
+
+
+@dataclass
+class Box:
+    """A rectangle in um."""
+
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    @classmethod
+    def of(cls, box):
+        return cls(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+    @property
+    def center(self):
+        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    def moved(self, dx, dy):
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
+    def mirrored(self, axis):
+        return Box(2 * axis - self.right, self.bottom, 2 * axis - self.left, self.top)
+
+
+class Placed:
+    """A device placed by translation, with its terminal shapes in the parent's um."""
+
+    def __init__(self, device, shapes, dx, dy):
+        self.device = device
+        self.dx = dx
+        self.dy = dy
+        self._shapes = shapes
+
+    def boxes(self, layer):
+        return [box.moved(self.dx, self.dy) for box in self._shapes.get(layer, [])]
+
+    def one(self, layer):
+        boxes = self.boxes(layer)
+        if len(boxes) != 1:
+            raise pdk.QuireError(f"{self.device.name}: expected one {layer} shape, found {len(boxes)}")
+        return boxes[0]
+
+    @property
+    def diff(self):
+        return self.one("tap" if self.device.kind in magic.TAP_KINDS else "diff")
+
+    def _strips(self):
+        diff = self.diff
+        strips = [box for box in self.boxes("li1") if box.bottom < diff.top and box.top > diff.bottom]
+        return sorted(strips, key=lambda box: box.left)
+
+    @property
+    def left(self):
+        """The source or drain strip on the left of the gate."""
+        return self._strips()[0]
+
+    @property
+    def right(self):
+        return self._strips()[-1]
+
+    @property
+    def gate(self):
+        """The gate contact's li1 pad."""
+        diff = self.diff
+        pads = [box for box in self.boxes("li1") if box.top <= diff.bottom or box.bottom >= diff.top]
+        if len(pads) != 1:
+            raise pdk.QuireError(f"{self.device.name}: expected one gate pad, found {len(pads)}")
+        return pads[0]
+
+    @property
+    def gate_contact(self):
+        pad = self.gate
+        cuts = [box for box in self.boxes("licon") if box.left >= pad.left - 1e-6 and box.right <= pad.right + 1e-6
+                and box.bottom >= pad.bottom - 1e-6 and box.top <= pad.top + 1e-6]
+        return cuts[0]
+
+    @property
+    def li1(self):
+        return self.one("li1")
+
+
+class Block:
+    """One top cell with the devices it places."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self._device_shapes = {}
+        self._layers = {key: self.layout.layer(*value) for key, value in pdk.LAYERS.items()}
+
+    def layer(self, name):
+        return self._layers[name]
+
+    def load_devices(self, devices, folder=None):
+        paths = magic.draw(devices, folder)
+        layer_names = {value: key for key, value in pdk.LAYERS.items()}
+        for device in set(devices):
+            if device.name in self._device_shapes:
+                continue
+            self.layout.read(str(paths[device.name]))
+            cell = self.layout.cell(device.name)
+            if cell is None:
+                raise pdk.QuireError(f"{paths[device.name]} holds no cell {device.name}")
+            shapes = {}
+            for index in self.layout.layer_indexes():
+                info = self.layout.get_info(index)
+                name = layer_names.get((info.layer, info.datatype))
+                if name is None:
+                    continue
+                for shape in cell.shapes(index).each():
+                    shapes.setdefault(name, []).append(Box.of(shape.bbox()))
+            self._device_shapes[device.name] = shapes
+        self._layers = {key: self.layout.layer(*value) for key, value in pdk.LAYERS.items()}
+
+    def drop(self, device, layer):
+        """Remove a layer from a device cell, where the block draws that layer whole."""
+        cell = self.layout.cell(device.name)
+        cell.shapes(self.layer(layer)).clear()
+        self._device_shapes[device.name].pop(layer, None)
+
+    def probe(self, device):
+        """The device's shapes as if placed at the origin."""
+        return Placed(device, self._device_shapes[device.name], 0.0, 0.0)
+
+    def place(self, device, dx, dy, mirror=False):
+        cell = self.layout.cell(device.name)
+        shapes = self._device_shapes[device.name]
+        if mirror:
+            trans = db.Trans(db.Trans.M90, to_dbu(dx), to_dbu(dy))
+            shapes = {layer: [box.mirrored(0.0) for box in boxes] for layer, boxes in shapes.items()}
+        else:
+            trans = db.Trans(to_dbu(dx), to_dbu(dy))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return Placed(device, shapes, dx, dy)
+
+    # Shapes
+
+    def rect(self, layer, left, bottom, right, top):
+        if right - left < 1e-6 or top - bottom < 1e-6:
+            raise pdk.QuireError(f"{self.name}: empty {layer} box {left:.3f} {bottom:.3f} {right:.3f} {top:.3f}")
+        self.top.shapes(self.layer(layer)).insert(
+            db.Box(to_dbu(left), to_dbu(bottom), to_dbu(right), to_dbu(top)))
+        return Box(left, bottom, right, top)
+
+    def box(self, layer, box):
+        return self.rect(layer, box.left, box.bottom, box.right, box.top)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
+
+    def mcon(self, x, y, horizontal=True):
+        """An li1 to met1 contact centred at (x, y), with a met1 pad of legal area."""
+        half = RULES["mcon_size"] / 2
+        self.rect("mcon", x - half, y - half, x + half, y + half)
+        side = half + RULES["met1_enclose_mcon"]
+        end = half + RULES["met1_enclose_mcon_end"]
+        if horizontal:
+            return self.rect("met1", x - end, y - side - 0.03, x + end, y + side + 0.03)
+        return self.rect("met1", x - side - 0.03, y - end, x + side + 0.03, y + end)
+
+    def via(self, x, y, horizontal=True):
+        """A met1 to met2 via centred at (x, y), with pads on both metals."""
+        half = RULES["via_size"] / 2
+        self.rect("via", x - half, y - half, x + half, y + half)
+        side = half + RULES["met1_enclose_via"]
+        end = half + RULES["met1_enclose_via_end"]
+        if horizontal:
+            self.rect("met1", x - end, y - side, x + end, y + side)
+            return self.rect("met2", x - end, y - side, x + end, y + side)
+        self.rect("met1", x - side, y - end, x + side, y + end)
+        return self.rect("met2", x - side, y - end, x + side, y + end)
+
+    def write(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
