@@ -1,0 +1,128 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work started. The first review found
+R1 to R12, and a second reading of the plan and the specification added S1 and
+S2. This page keeps our own record of each finding: the case that fails, how
+serious it is, what we changed, and the test or run that covers it. Where the
+part is not built yet, the issue or the ``signoff/pending`` row that will carry
+it is named instead. S1 and S2 were found by reading the plan and were not
+simulated, because the sense amplifier they concern is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit has no nfet model below W = 0.42 um, so a cell ratio of 0.8 can
+       only come from a longer pull-down, and such a cell still reads above the
+       150 mV read row.
+     - Serious
+     - The sizing file holds a length per device. The specification's 280 mV
+       read target is the row the fault aims at, and the sizing was chosen in a
+       ten-corner study with the variant run beside it.
+     - The sizing study in ``doc/sizing_6t.md``. The planted fault itself
+       comes with the 6T write-margins issue.
+   * - R2
+     - A tap or contact cut in half at the cell edge fails licon.3 and ct.1,
+       and without a contacted n-tap Magic reports nwell.4.
+     - Serious
+     - The lone cell holds whole taps, centred on its upper and lower edges,
+       and every supply and bitline shape that a neighbour shares runs whole
+       to the mirror line.
+     - ``tests/test_layout.py`` (taps whole and centred on the edges) and the
+       drc check of ``signoff run`` on cell6t. The array's outer edges come
+       with array8x8, which is not built yet.
+   * - R3
+     - Noise sources wired from q to qb_gate feed each inverter its own output
+       and report 0 mV.
+     - Serious
+     - Sources set V(q_gate) = V(q) - Vn and V(qb_gate) = V(qb) + Vn for a
+       stored 1, starting from a ``.nodeset``.
+     - The 6T write-margins issue builds ``noise6t`` with this test. Listed in
+       ``signoff/pending``.
+   * - R4
+     - A check that every curve spans 0 to VDD rejects every read curve, and
+       the write margin was taken at the edge of the u grid.
+     - Serious
+     - The swept input must cover 0 to VDD in 1 mV steps, and each curve must
+       fall monotonically to the end values its mode allows. Write margins use
+       only the u range where both curves have data.
+     - ``tests/test_snm.py`` (short curve, curve that rises, garbled file).
+       The write part comes with the 6T write-margins issue.
+   * - R5
+     - The 8T bench took the 6T's WL and role rules, so no pass gate was found
+       and the read was a 6T read.
+     - Serious
+     - Roles are found by connection with source and drain either way round,
+       each role exactly twice, and the 8T read biases its own nets.
+     - The 6T write-margins issue (ratios). cell8t is not built yet.
+   * - R6
+     - The array's cells all start on one side, so half the writes change
+       nothing and a dead write driver goes unseen.
+     - Serious
+     - Each cell starts from an ``.ic`` holding the complement of its first
+       written bit.
+     - array8x8 is not built yet.
+   * - R7
+     - xschem exits 0 and writes an "IS MISSING" comment for a symbol it can't
+       find.
+     - Serious
+     - The project's own ``xschemrc``. Netlisting fails on an "IS MISSING"
+       line, an empty subcircuit, or a device count that differs from the
+       schematic's.
+     - ``tests/test_schematic.py``, whose misspelt symbol must fail.
+   * - R8
+     - The latch pairs set the offset as much as the input pair, and a large
+       input pair kicks a floating bitline hard.
+     - Minor
+     - Size the input pair, both latch pairs and the tail together, and report
+       differential kickback.
+     - The sense-amplifier issue. senseamp is not built yet.
+   * - R9
+     - Narrowing one of four input fingers moves the offset by only a few mV
+       against the 30 mV row.
+     - Minor
+     - The fault narrows both fingers of one side.
+     - The sense-amplifier issue.
+   * - R10
+     - The offset bisection clipped at 64 mV and understated sigma.
+     - Minor
+     - Search over 200 mV either way, and fail a search that ends at a bound.
+     - The sense-amplifier issue.
+   * - R11
+     - CI time on two cores is close to the 60 minute limit.
+     - Minor
+     - The array runs at five corners, and CI prints the time of every check.
+     - ``.ci/run`` prints each step's time and ``signoff run`` each check's.
+   * - R12
+     - The kit's sf section is fast n and slow p, against its own comment.
+     - Minor
+     - Datasheets name each skewed corner by its measured drive.
+     - The datasheets are not built yet.
+   * - S1
+     - The sense-amplifier benches drive the bitlines through the bitline
+       resistance, while in a read they float when SAE rises. A driven line
+       recovers in picoseconds, so kickback reads low and the offset and
+       resolution rows can pass although the input pair loses its gate drive.
+     - Serious
+     - In saoffset, saresolve and sakick, charge the bitline capacitances to
+       the two input voltages, then disconnect both sources before SAE rises,
+       and measure with the lines floating.
+     - senseamp is not built yet. The rule stands in the pending rows of the
+       three benches.
+   * - S2
+     - In a dummy-A-B-B-A-dummy row on one diffusion, A has two drain regions
+       and B one, so A carries about twice B's drain capacitance. A StrongARM
+       then leans to one side at zero input, by tens of mV.
+     - Serious
+     - Draw each of the four ABBA units as a two-finger device with its drain
+       in the middle, so that every outer edge and both dummies sit on the
+       common source and A and B see equal drain capacitance.
+     - prim_abba and senseamp are not built yet. The rule stands in their
+       pending rows.
