@@ -4,7 +4,7 @@ QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
 CELLS = cell6t
 
-.PHONY: all gds netlists drc lvs pex signoff test unit clean
+.PHONY: all gds netlists drc lvs pex snm signoff test unit clean
 
 all: gds netlists
 
@@ -22,6 +22,10 @@ lvs: gds netlists
 
 pex: gds netlists
 	signoff extract $(CONFIG)
+
+# Hold and read SNM of the extracted cell at the ten corners
+snm: pex
+	$(QUIRE) snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8
 
 signoff: gds netlists
 	signoff run $(CONFIG)

@@ -24,9 +24,10 @@ def build_parser():
     snm.add_argument("--mode", default="hold,read")
     snm.add_argument("--corners", default="tt,ss,ff,sf,fs")
     snm.add_argument("--vdd", default="1.62,1.8")
-    snm.add_argument("--netlist", choices=["extracted", "schematic"], default="extracted")
-    snm.add_argument("--jobs", type=int, default=0)
-    snm.add_argument("--csv")
+    snm.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",
+                     help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
+    snm.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
+    snm.add_argument("--csv", help="also write the table to this CSV file")
     return parser
 
 

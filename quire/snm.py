@@ -1,0 +1,197 @@
+"""Butterfly curves of an opened bit cell: reading, checking and the largest square, in volts."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from quire.pdk import QuireError
+
+# Sweep checks: the swept input runs from 0 to VDD in 1 mV steps.
+SWEEP_STEP = 1e-3          # V
+SWEEP_STEP_TOL = 1e-6      # V, allowed error of each step
+SWEEP_END_TOL = 0.5e-3     # V, first point 0 and last point VDD within this
+
+# Curve checks: each recorded curve falls monotonically ...
+MONOTONE_TOL = 20e-6       # V, a rise between neighbours up to this is numerical noise
+                           # (the kit's models step up by about 3 uV at ss and sf 1.62 V)
+# ... and reaches the end values that its mode allows.
+RAIL_TOL = 0.050           # V, hold and read start within this of VDD; hold ends within this of 0
+READ_END_MAX = 1 / 3       # fraction of VDD: a read curve (the read bump) must end below VDD/3
+
+# Gap resolution: the u grid step and the |gap| below which the curves count as touching.
+GRID_STEP = 0.1e-3         # V
+GAP_ZERO = 1e-6            # V
+RUN_FLOOR = 0.1e-3         # V, a run of one sign whose square is smaller is not a lobe
+
+MODES = ("hold", "read")
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into {name: array}."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise QuireError(f"can't read {path}: {error.strerror}") from None
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise QuireError(f"{path} is empty")
+    names = lines[0].split()
+    if not names:
+        raise QuireError(f"{path} has no vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise QuireError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise QuireError(f"{path} line {number}: a field is not a number") from None
+    if not rows:
+        raise QuireError(f"{path} holds no data rows")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise QuireError(f"{path} holds a value that is not finite")
+    if len(set(names)) != len(names):
+        raise QuireError(f"{path} repeats a vector name")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def check_sweep(sweep, vdd, name="sweep"):
+    """The swept input must run from 0 to VDD in 1 mV steps."""
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.ndim != 1 or len(sweep) < 2:
+        raise QuireError(f"{name}: fewer than two points")
+    if abs(sweep[0]) > SWEEP_END_TOL:
+        raise QuireError(f"{name}: starts at {sweep[0]:.4f} V, not 0")
+    if abs(sweep[-1] - vdd) > SWEEP_END_TOL:
+        raise QuireError(f"{name}: ends at {sweep[-1]:.4f} V, not VDD = {vdd:.3f} V")
+    steps = np.diff(sweep)
+    worst = np.max(np.abs(steps - SWEEP_STEP))
+    if worst > SWEEP_STEP_TOL:
+        raise QuireError(f"{name}: steps are not 1 mV (off by up to {worst * 1e3:.3f} mV)")
+
+
+def check_curve(values, vdd, mode, name="curve"):
+    """A recorded curve must fall monotonically and reach the end values of its mode."""
+    if mode not in MODES:
+        raise QuireError(f"{name}: unknown mode {mode!r}")
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise QuireError(f"{name}: fewer than two points")
+    if not np.all(np.isfinite(values)):
+        raise QuireError(f"{name}: holds a value that is not finite")
+    rises = np.diff(values)
+    if np.max(rises) > MONOTONE_TOL:
+        where = int(np.argmax(rises))
+        raise QuireError(f"{name}: not monotone, rises by {rises[where] * 1e3:.3f} mV at point {where + 1}")
+    if values[0] < vdd - RAIL_TOL:
+        raise QuireError(f"{name}: starts at {values[0]:.3f} V, more than {RAIL_TOL * 1e3:.0f} mV below VDD")
+    if mode == "hold" and values[-1] > RAIL_TOL:
+        raise QuireError(f"{name}: ends at {values[-1]:.3f} V, more than {RAIL_TOL * 1e3:.0f} mV above 0 in hold")
+    if mode == "read" and values[-1] > vdd * READ_END_MAX:
+        raise QuireError(f"{name}: ends at {values[-1]:.3f} V, above VDD/3 in read")
+
+
+@dataclass(frozen=True)
+class Butterfly:
+    """Largest squares of a butterfly, in V.
+
+    q0 is the lobe of the state q = 0 (upper left), q1 that of q = 1 (lower right);
+    both are 0.0 when the butterfly has no metastable point.  snm is the smaller one.
+    """
+
+    q0: float
+    q1: float
+    states: int = 2  # stable points: 1 monostable, 3 when the read curves also cross stably in the middle
+
+    @property
+    def snm(self):
+        return min(self.q0, self.q1)
+
+    @property
+    def bistable(self):
+        return self.states >= 2 and self.q0 > 0 and self.q1 > 0
+
+
+def _rotate(x, y):
+    u = (x - y) / math.sqrt(2)
+    v = (x + y) / math.sqrt(2)
+    order = np.argsort(u, kind="stable")
+    return u[order], v[order]
+
+
+def _runs(sign):
+    """(start, stop, sign) of each run of equal non-zero sign."""
+    runs = []
+    start = None
+    for index, value in enumerate(sign):
+        if start is not None and value != sign[start]:
+            if sign[start] != 0:
+                runs.append((start, index, int(sign[start])))
+            start = index
+        elif start is None:
+            start = index
+    if start is not None and sign[start] != 0:
+        runs.append((start, len(sign), int(sign[start])))
+    return runs
+
+
+def largest_squares(ax, ay, bx, by):
+    """Largest embedded square of each lobe of the butterfly of curves A and B, in V.
+
+    Curve A is x = swept q_gate, y = recorded qb, and curve B is x = recorded q, y = swept
+    qb_gate. Along u the gap vA - vB goes from + to - at a metastable point and from - to + at
+    a stable one, so the q = 0 lobe ends at the first metastable point and the q = 1 lobe
+    starts at the last. A weak read butterfly can have a third stable point in the middle,
+    and the data lobes are still the outer ones.
+    """
+    ua, va = _rotate(np.asarray(ax, dtype=float), np.asarray(ay, dtype=float))
+    ub, vb = _rotate(np.asarray(bx, dtype=float), np.asarray(by, dtype=float))
+    low = max(ua[0], ub[0])
+    high = min(ua[-1], ub[-1])
+    if not high > low:
+        raise QuireError("the two curves share no u range")
+    count = int(math.ceil((high - low) / GRID_STEP)) + 1
+    grid = np.linspace(low, high, max(count, 3))
+    gap = np.interp(grid, ua, va) - np.interp(grid, ub, vb)
+    sign = np.where(np.abs(gap) <= GAP_ZERO, 0, np.sign(gap)).astype(int)
+    runs = []
+    for start, stop, run_sign in _runs(sign):
+        side = float(np.max(np.abs(gap[start:stop]))) / math.sqrt(2)
+        if side < RUN_FLOOR:
+            continue  # numerical noise, or a sliver between a stable point and a rail
+        if runs and runs[-1][1] == run_sign:
+            runs[-1] = (max(runs[-1][0], side), run_sign)
+        else:
+            runs.append((side, run_sign))
+    # + then - meet at a metastable point (loop gain above 1), - then + at a stable point.
+    metastable = [index for index in range(len(runs) - 1) if runs[index][1] > 0 > runs[index + 1][1]]
+    if not metastable:
+        return Butterfly(q0=0.0, q1=0.0, states=1)
+    # the lobe of q = 0 ends at the first metastable point, that of q = 1 starts at the last
+    return Butterfly(q0=runs[metastable[0]][0], q1=runs[metastable[-1] + 1][0], states=len(metastable) + 1)
+
+
+def butterfly(sweep, qb, q):
+    """Lobes of the butterfly from one sweep of both opened halves.
+
+    sweep drives q_gate and qb_gate together; qb is recorded (qb = f(q_gate)) and q is
+    recorded (q = g(qb_gate)).
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    return largest_squares(sweep, np.asarray(qb, dtype=float), np.asarray(q, dtype=float), sweep)
+
+
+def checked_butterfly(sweep, qb, q, vdd, mode):
+    """Check the sweep and both curves of one mode, then measure the butterfly."""
+    check_sweep(sweep, vdd, name=f"{mode} sweep")
+    check_curve(qb, vdd, mode, name=f"{mode} curve qb(q_gate)")
+    check_curve(q, vdd, mode, name=f"{mode} curve q(qb_gate)")
+    result = butterfly(sweep, qb, q)
+    if not (math.isfinite(result.q0) and math.isfinite(result.q1)):
+        raise QuireError(f"{mode}: a lobe is not finite")
+    return result

@@ -1,0 +1,101 @@
+"""Corners, model headers and ngspice runs."""
+
+import os
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from quire.pdk import ROOT, QuireError, combined_lib
+
+LIMITS = ROOT / "signoff" / "quire.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float = 27.0
+
+
+def corner_name(process, vdd):
+    """ss, 1.62 -> ss_1v62."""
+    return f"{process}_{vdd:.2f}".replace(".", "v")
+
+
+def corner(process, vdd, temp=27.0):
+    """A corner outside the specification, named like ss_1v62."""
+    if process not in PROCESSES:
+        raise QuireError(f"unknown process corner {process} (known: {', '.join(PROCESSES)})")
+    vdd = float(vdd)
+    if not 0.5 <= vdd <= 2.0:
+        raise QuireError(f"vdd {vdd} V is outside 0.5 to 2.0 V")
+    return Corner(corner_name(process, vdd), process, vdd, float(temp))
+
+
+def corners(limits=LIMITS):
+    """The corners of the specification, in its order."""
+    try:
+        with open(limits, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise QuireError(f"can't read {limits}: {error}") from None
+    return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry.get("temp", 27)))
+            for entry in data.get("corner", [])]
+
+
+def select(processes, vdds):
+    """Corners for every process x vdd; a process may also be a corner name of the
+    specification (tt_1v80), which brings its own vdd."""
+    known = {entry.name: entry for entry in corners()}
+    chosen = []
+    for process in processes:
+        if process in known:
+            chosen.append(known[process])
+            continue
+        for vdd in vdds:
+            entry = corner(process, vdd)
+            chosen.append(known.get(entry.name, entry))
+    unique = []
+    for entry in chosen:
+        if entry not in unique:
+            unique.append(entry)
+    return unique
+
+
+def model_header(entry, seed=None):
+    """Model include, temperature and supply of a corner, for runs outside signoff."""
+    lines = [f".lib {combined_lib()} {entry.process}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {entry.temp:g}", f".param vdd={entry.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_path, folder, timeout=120):
+    """Run ngspice -b on a deck in folder, with one thread; return its output."""
+    folder = Path(folder)
+    deck_path = Path(deck_path)
+    init = folder / ".spiceinit"
+    if not init.exists():
+        init.write_text(SPICEINIT)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck_path.resolve())], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise QuireError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise QuireError(f"ngspice timed out after {timeout} s in {folder}") from None
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if "Error" in line or "error:" in line]
+    if done.returncode != 0:
+        said = f" ({errors[0][:200]})" if errors else ""
+        raise QuireError(f"ngspice exited {done.returncode}{said} in {folder}")
+    if errors:
+        raise QuireError(f"ngspice: {errors[0][:200]} in {folder}")
+    return output

@@ -1,0 +1,117 @@
+"""quire.snm: the largest square, the curve checks and the wrdata reader."""
+
+import numpy as np
+import pytest
+
+from quire import snm
+from quire.pdk import QuireError
+
+VDD = 1.8
+SWEEP = np.round(np.arange(0, VDD + 0.5e-3, 1e-3), 6)
+
+
+def step(threshold):
+    """An ideal inverter with its step at threshold, sampled on the sweep."""
+    return np.where(SWEEP < threshold, VDD, 0.0)
+
+
+def test_ideal_inverters_give_half_vdd_squares():
+    result = snm.butterfly(SWEEP, step(0.9), step(0.9))
+    assert result.q0 == pytest.approx(0.9, abs=1.5e-3)
+    assert result.q1 == pytest.approx(0.9, abs=1.5e-3)
+    assert result.snm == pytest.approx(0.9, abs=1.5e-3) and result.bistable
+
+
+def test_unequal_lobes_in_either_order():
+    # qb = f(q) steps at 0.7 V, q = g(qb) at 1.1 V: lobes of 0.7 V (q = 0) and 1.1 V (q = 1)
+    f, g = step(0.7), step(1.1)
+    one = snm.butterfly(SWEEP, f, g)
+    assert (one.q0, one.q1) == pytest.approx((0.7, 1.1), abs=1.5e-3)
+    swapped = snm.butterfly(SWEEP, g, f)
+    assert (swapped.q0, swapped.q1) == pytest.approx((1.1, 0.7), abs=1.5e-3)
+    # mirrored: each inverter x -> VDD - f(VDD - x) moves its step to VDD - threshold
+    mirrored = snm.butterfly(SWEEP, VDD - f[::-1], VDD - g[::-1])
+    assert (mirrored.q0, mirrored.q1) == pytest.approx((1.1, 0.7), abs=1.5e-3)
+    for result in (one, swapped, mirrored):
+        assert result.snm == pytest.approx(0.7, abs=1.5e-3)
+
+
+def test_smooth_curves_match_the_step_limit_and_monostable_is_zero():
+    smooth = VDD / (1 + np.exp((SWEEP - 0.9) / 0.005))
+    assert 0.85 < snm.butterfly(SWEEP, smooth, smooth).snm < 0.9  # rounded corners cost a little
+    # two weak, nearly linear halves cross once: no lobe is closed, SNM 0
+    weak = VDD - 0.5 * SWEEP
+    result = snm.butterfly(SWEEP, weak, weak)
+    assert result.snm == 0.0 and not result.bistable
+
+
+def test_a_stable_middle_point_leaves_the_outer_lobes():
+    # a weak read half: gain 0.5 through (0.9, 0.9), so the curves also cross stably there;
+    # the data lobes are the outer eyes, [0, 0.6] x [1.2, 1.8] and its mirror
+    weak = np.interp(SWEEP, [0, 0.6, 0.65, 1.15, 1.2, VDD], [VDD, VDD, 1.025, 0.775, 0, 0])
+    result = snm.butterfly(SWEEP, weak, weak)
+    assert result.states == 3 and result.bistable
+    assert (result.q0, result.q1) == pytest.approx((0.6, 0.6), abs=1.5e-3)
+
+
+@pytest.mark.parametrize("offset", [2e-6, -2e-6])
+def test_curves_a_few_microvolts_past_the_rails(offset):
+    # ngspice leaves the rails by about 1 uV, so the stable points need not be resolved
+    assert snm.butterfly(SWEEP, step(0.9) + offset, step(0.9) + offset).snm == pytest.approx(0.9, abs=1.5e-3)
+
+
+def test_checked_butterfly_accepts_hold_and_read():
+    assert snm.checked_butterfly(SWEEP, step(0.9), step(0.9), VDD, "hold").snm > 0.89
+    bump = np.maximum(step(0.9), 0.15)
+    assert snm.checked_butterfly(SWEEP, bump, bump, VDD, "read").snm > 0.7
+    with pytest.raises(QuireError, match="hold curve qb"):
+        snm.checked_butterfly(SWEEP, bump, bump, VDD, "hold")
+
+
+def test_a_sweep_that_stops_short_of_vdd_raises():
+    short = SWEEP[SWEEP <= 1.7]
+    with pytest.raises(QuireError, match="not VDD"):
+        snm.checked_butterfly(short, step(0.9)[: len(short)], step(0.9)[: len(short)], VDD, "hold")
+    with pytest.raises(QuireError, match="steps are not 1 mV"):
+        snm.check_sweep(SWEEP[::2], VDD)
+
+
+def test_a_curve_that_stops_short_of_the_rail_raises():
+    high = np.maximum(step(0.9), 0.3)
+    with pytest.raises(QuireError, match="q\\(qb_gate\\): ends at 0.300"):
+        snm.checked_butterfly(SWEEP, step(0.9), high, VDD, "hold")
+    with pytest.raises(QuireError, match="starts at"):
+        snm.check_curve(step(0.9) - 0.1, VDD, "read", name="read curve")
+
+
+def test_a_curve_that_is_not_monotone_raises():
+    curve = step(0.9)
+    curve[1200:1210] = 0.2
+    with pytest.raises(QuireError, match="not monotone"):
+        snm.checked_butterfly(SWEEP, step(0.9), curve, VDD, "hold")
+    noisy = step(0.9)
+    noisy[1300] = 3e-6  # numerical noise of a few uV passes
+    snm.check_curve(noisy, VDD, "hold")
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" v-sweep v(q) v(qb) \n 0.0e+00 1.8e+00 1.8e+00 \n 1.0e-03 1.7e+00 1.6e+00 \n")
+    data = snm.read_wrdata(good)
+    assert list(data) == ["v-sweep", "v(q)", "v(qb)"]
+    assert data["v(qb)"].tolist() == [1.8, 1.6]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" v-sweep v(q)\n 0.0 1.8\n 1.0e-03 nan?\n", "not a number"),
+    (" v-sweep v(q)\n 0.0 1.8\n 1.0e-03\n", "fields"),
+    (" v-sweep v(q)\n", "no data rows"),
+    ("", "empty"),
+])
+def test_garbled_wrdata_raises(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(QuireError, match=message):
+        snm.read_wrdata(path)
+    with pytest.raises(QuireError, match="can't read"):
+        snm.read_wrdata(tmp_path / "missing.txt")

@@ -1,0 +1,86 @@
+# quire
+
+quire is a Python library and command that draws SKY130 1.8 V SRAM bit cells and their sense
+amplifier from matched layout primitives and measures them by the static-noise-margin method.
+Every block is built from source in one pass. Magic's sky130 generators draw the transistors and
+taps, klayout.db places and wires them, and quire writes the xschem schematic from the same sizing
+by a separate code path, so that LVS compares two independent descriptions. The blocks are signed
+off with `signoff` and measured with ngspice on their extracted netlists.
+
+## The 6T bit cell
+
+`cell6t` is the first block. Two cross-coupled inverters, each a pull-down PD and a pull-up PU,
+hold the storage nodes q (on the BL side) and qb, and two pass gates PG connect them to the
+bitlines when the word line is high. Only `sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8` are used.
+
+| Device | W (um) | L (um) | Role |
+|---|---|---|---|
+| PD | 0.84 | 0.15 | pull-down, q or qb to VSS |
+| PG | 0.42 | 0.15 | pass gate on WL, bitline to q or qb |
+| PU | 0.42 | 0.15 | pull-up, q or qb to VDD |
+
+The sizing lives in `designs/cell6t.toml`. Its cell ratio (PD W/L over PG W/L) is 2 and its
+pull-up ratio (PU W/L over PG W/L) is 1. It was chosen in the ten-corner study in
+`doc/sizing_6t.md`.
+
+| Port | Layer | Use |
+|---|---|---|
+| BL, BLB | met1, vertical | bitlines |
+| WL | met2, horizontal | word line |
+| VDD | met2, upper edge | supply, with the n-tap |
+| VSS | met2, lower edge | ground, with the p-tap |
+
+The layout is mirror-symmetric about its vertical centre line, with the nfets in the lower half
+and the pfets under one nwell in the upper half. Each pull-down shares its gate pad with the
+pull-up above it. The cell holds whole taps centred on its upper and lower edges, so that a
+mirrored neighbour in an array overlaps them exactly.
+
+After extraction the cell meets the specification's 6T hold and read rows at all ten corners.
+`signoff run signoff/quire.toml` on commit 8d3d3f4 gave a worst hold SNM of 596.5 mV and a worst
+read SNM of 323.8 mV, both at sf 1.62 V, against limits of 400 mV, 150 mV and the 280 mV read
+target.
+
+## Getting started
+
+quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
+command, which the project uses and does not contain), Magic, Netgen, xschem, ngspice 45 and
+KLayout. From a fresh clone, this installs quire, builds cell6t, extracts it and prints its hold
+and read SNM at the ten corners:
+
+```
+python3 -m pip install -e ".[test]" && make snm
+```
+
+This runs the unit tests, builds every layout and netlist from source and runs the whole sign-off:
+
+```
+make test
+```
+
+Only a run of `signoff run signoff/quire.toml` whose last line is `SIGNOFF PASS` is signed off.
+While any row of the specification is unmet or any part is not built, the run ends with
+`SIGNOFF OPEN`, and `signoff/pending` lists each open item with its reason.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `quire gds cell6t` | draws the layout into `build/gds/` |
+| `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
+| `quire snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8 [--netlist extracted\|schematic\|PATH] [--csv FILE]` | hold and read SNM at each corner, with the worst marked |
+| `quire bench snm6t` | the same measurement as a signoff command bench |
+| `make gds netlists drc lvs pex snm signoff test` | build, one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
+
+## Measurement
+
+The bench opens the cell's loop at q and at qb (`quire.netlist.open_loop`), drives both opened
+gates from one DC source swept from 0 to VDD in 1 mV steps, and records both halves of the
+butterfly in one ngspice run per corner, first in hold (WL at 0) and then in read (WL at VDD). Each
+curve is checked before use. The largest embedded square of each lobe is found on the curves
+rotated by 45 degrees, and the SNM is the smaller lobe.
+
+## Documents
+
+- `doc/sizing_6t.md`, the sizing study of the 6T cell and its cell-ratio-0.8 variant.
+- `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
