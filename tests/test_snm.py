@@ -115,3 +115,44 @@ def test_garbled_wrdata_raises(tmp_path, text, message):
         snm.read_wrdata(path)
     with pytest.raises(QuireError, match="can't read"):
         snm.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_missing_wrdata_raises(tmp_path):
+    with pytest.raises(QuireError, match="can't read"):
+        snm.read_wrdata(tmp_path / "hold.txt")
+
+
+# Each curve limit with a case just inside and one just past it
+@pytest.mark.parametrize("shift, passes", [(-0.049, True), (-0.051, False)])
+def test_curve_start_limit(shift, passes):
+    curve = np.minimum(step(0.9), VDD + shift)
+    check = lambda: snm.check_curve(curve, VDD, "hold")
+    check() if passes else pytest.raises(QuireError, check)
+
+
+@pytest.mark.parametrize("floor, passes", [(0.049, True), (0.051, False)])
+def test_hold_end_limit(floor, passes):
+    curve = np.maximum(step(0.9), floor)
+    check = lambda: snm.check_curve(curve, VDD, "hold")
+    check() if passes else pytest.raises(QuireError, check)
+
+
+@pytest.mark.parametrize("floor, passes", [(VDD / 3 - 0.001, True), (VDD / 3 + 0.001, False)])
+def test_read_end_limit(floor, passes):
+    curve = np.maximum(step(0.9), floor)
+    check = lambda: snm.check_curve(curve, VDD, "read")
+    check() if passes else pytest.raises(QuireError, check)
+
+
+@pytest.mark.parametrize("rise, passes", [(19e-6, True), (21e-6, False)])
+def test_monotone_limit(rise, passes):
+    curve = step(0.9)
+    curve[1300] = rise
+    check = lambda: snm.check_curve(curve, VDD, "hold")
+    check() if passes else pytest.raises(QuireError, check)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0004, True), (0.0006, False)])
+def test_sweep_end_limit(offset, passes):
+    check = lambda: snm.check_sweep(SWEEP + offset, VDD)
+    check() if passes else pytest.raises(QuireError, check)

@@ -37,7 +37,7 @@ pull-up above it. The cell holds whole taps centred on its upper and lower edges
 mirrored neighbour in an array overlaps them exactly.
 
 After extraction the cell meets the specification's 6T hold and read rows at all ten corners.
-`signoff run signoff/quire.toml` on commit 8d3d3f4 gave a worst hold SNM of 596.5 mV and a worst
+`signoff run signoff/quire.toml` on commit 033c137 gave a worst hold SNM of 596.5 mV and a worst
 read SNM of 323.8 mV, both at sf 1.62 V, against limits of 400 mV, 150 mV and the 280 mV read
 target.
 

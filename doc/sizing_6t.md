@@ -1,7 +1,7 @@
 # 6T sizing study: hold and read SNM at the ten corners
 
-The signed-off sizing is checked at schematic level at all ten corners of
-`signoff/quire.limits.toml`. Beside it runs the cell-ratio 0.8 variant, which is the planted fault.
+We checked the signed-off sizing at schematic level at all ten corners of the specification, with
+the cell-ratio 0.8 variant, which is the planted fault, run beside it.
 
 ## Design
 
@@ -29,9 +29,8 @@ that its mode allows. Each lobe's largest square is taken from the 45-degree rot
 
 ## Run
 
-From the project root, at commit 36c58ee with the measurement code of this change in the
-working tree (uncommitted), on 8 cores. The default jobs setting runs 4 ngspice processes at a
-time, and each table takes about 17 s.
+We ran these commands from the project root at commit 033c137, on 8 cores. The default jobs
+setting runs 4 ngspice processes at a time, and each table took about 17 s.
 
 ```
 python3 -c "from quire import schematic; schematic.write_netlist('cell6t', out_dir='build/study/nominal'); schematic.write_netlist('cell6t', design={'pd': {'w': 0.84, 'l': 0.375}, 'pg': {'w': 0.42, 'l': 0.15}, 'pu': {'w': 0.42, 'l': 0.15}}, out_dir='build/study/cr08')"
