@@ -90,7 +90,7 @@ def draw_cell6t(design=None, devices_folder=None):
         y = strip.center[1]
         x = bitline.center[0] if side == "left" else 2 * centre - bitline.center[0]
         block.rect("li1", min(x - 0.085, strip.left), y - 0.085, max(x + 0.085, strip.right), y + 0.085)
-        block.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        block.cut("mcon", x, y)
 
     # Pass gate to pull-down on each storage node
     for placed in (left, right):
@@ -104,11 +104,11 @@ def draw_cell6t(design=None, devices_folder=None):
     for placed, x in ((left, ground_x), (right, 2 * centre - ground_x)):
         strip = placed["pd"].left if placed is left else placed["pd"].right
         block.rect("li1", min(x - 0.085, strip.left), ground_y - 0.085, max(x + 0.085, strip.right), ground_y + 0.085)
-        block.rect("mcon", x - 0.085, ground_y - 0.085, x + 0.085, ground_y + 0.085)
+        block.cut("mcon", x, ground_y)
         block.rect("met1", x - 0.13, -RAIL / 2, x + 0.13, ground_y + 0.145)
         cx, cy = block.probe(ptap).one("licon").center
         block.place(ptap, x - cx, -cy)
-        block.rect("mcon", x - 0.085, -0.085, x + 0.085, 0.085)
+        block.cut("mcon", x, 0.0)
         block.via(x, 0.0, horizontal=False)
     block.rect("met2", 0.0, -RAIL / 2, width, RAIL / 2)
 

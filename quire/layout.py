@@ -174,27 +174,32 @@ class Block:
     def label(self, layer, text, x, y):
         self.top.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(to_dbu(x), to_dbu(y))))
 
+    def _pad(self, layer, x, y, side, end, horizontal):
+        if horizontal:
+            return self.rect(layer, x - end, y - side, x + end, y + side)
+        return self.rect(layer, x - side, y - end, x + side, y + end)
+
+    def cut(self, layer, x, y):
+        """A square contact or via cut of the kit's size, centred at (x, y)."""
+        size = RULES[f"{layer}_size"]
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
     def mcon(self, x, y, horizontal=True):
         """An li1 to met1 contact centred at (x, y), with a met1 pad of legal area."""
         half = RULES["mcon_size"] / 2
-        self.rect("mcon", x - half, y - half, x + half, y + half)
-        side = half + RULES["met1_enclose_mcon"]
-        end = half + RULES["met1_enclose_mcon_end"]
-        if horizontal:
-            return self.rect("met1", x - end, y - side - 0.03, x + end, y + side + 0.03)
-        return self.rect("met1", x - side - 0.03, y - end, x + side + 0.03, y + end)
+        self.cut("mcon", x, y)
+        # Widened by 0.03 um on the sides so that the pad meets the 0.083 um2 minimum area
+        side = half + RULES["met1_enclose_mcon"] + 0.03
+        return self._pad("met1", x, y, side, half + RULES["met1_enclose_mcon_end"], horizontal)
 
     def via(self, x, y, horizontal=True):
         """A met1 to met2 via centred at (x, y), with pads on both metals."""
         half = RULES["via_size"] / 2
-        self.rect("via", x - half, y - half, x + half, y + half)
+        self.cut("via", x, y)
         side = half + RULES["met1_enclose_via"]
         end = half + RULES["met1_enclose_via_end"]
-        if horizontal:
-            self.rect("met1", x - end, y - side, x + end, y + side)
-            return self.rect("met2", x - end, y - side, x + end, y + side)
-        self.rect("met1", x - side, y - end, x + side, y + end)
-        return self.rect("met2", x - side, y - end, x + side, y + end)
+        self._pad("met1", x, y, side, end, horizontal)
+        return self._pad("met2", x, y, side, end, horizontal)
 
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)
