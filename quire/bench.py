@@ -22,20 +22,9 @@ REQUIRED = ("bl", "blb", "wl", "vdd", "vss", "q", "q_gate", "qb", "qb_gate")
 TIMEOUT = 120  # s for one ngspice run
 
 
-def _subckt_name(text, cell):
-    names = [line.split()[1] for line in text.splitlines()
-             if line.strip().lower().startswith(".subckt") and len(line.split()) > 1]
-    for name in names:
-        if name.lower() == cell.lower():
-            return name
-    if len(names) == 1:
-        return names[0]
-    raise QuireError(f"the netlist has no .subckt {cell}" if names else "the netlist has no .subckt")
-
-
 def opened_cell(text, cell="cell6t"):
     """(netlist text with the loop opened at q and qb, subckt name, its ports)."""
-    name = _subckt_name(text, cell)
+    name = netlists.subckt_name(text, cell)
     text = netlists.open_loop(netlists.open_loop(text, "q", subckt=name), "qb", subckt=name)
     text = "".join(line for line in text.splitlines(keepends=True) if line.strip().lower() != ".end")
     ports = netlists.subckt_ports(text, subckt=name)

@@ -247,3 +247,15 @@ def subckt_ports(text, subckt=None):
     """The port names of the first (or the named) .subckt."""
     header, _ = _subckt(_logical_lines(text.splitlines()), subckt)
     return [token[3] for token in _ports(header)]
+
+
+def subckt_name(text, cell):
+    """The spelling of .subckt cell in text, or of its only .subckt when none is named cell."""
+    names = [line.tokens[1][3] for line in _logical_lines(text.splitlines())
+             if line.tokens[0][3].lower() == ".subckt" and len(line.tokens) > 1]
+    for name in names:
+        if name.lower() == cell.lower():
+            return name
+    if len(names) == 1:
+        return names[0]
+    raise QuireError(f"the netlist has no .subckt {cell}" if names else "the netlist has no .subckt")
