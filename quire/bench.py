@@ -5,21 +5,54 @@ import math
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 from quire import netlist as netlists
-from quire import snm, spice
+from quire import roles, snm, spice
 from quire.pdk import ROOT, QuireError
 
 CELLS = ("cell6t",)
-MODES = ("hold", "read")
+MODES = ("hold", "read", "write")
+BUTTERFLIES = ("hold", "read")
+WRITES = (0, 1)
 # Deck node of each port of the opened cell; substrate and well ports that an extraction may
 # add go to the rails.
 PORT_NODES = {"bl": "bl", "blb": "blb", "wl": "wl", "vdd": "vdd", "vss": "vss",
               "q": "q", "q_gate": "sw", "qb": "qb", "qb_gate": "sw",
               "vsubs": "vss", "vnb": "vss", "vpb": "vdd"}
+# The closed cell of the write trip has bitlines and word line of its own.
+TRIP_NODES = {"bl": "trip_bl", "blb": "trip_blb", "wl": "trip_wl", "vdd": "vdd", "vss": "vss",
+              "vsubs": "vss", "vnb": "vss", "vpb": "vdd"}
 REQUIRED = ("bl", "blb", "wl", "vdd", "vss", "q", "q_gate", "qb", "qb_gate")
+DATA = ("hold", "read", "write0", "write1", "trip")
 TIMEOUT = 120  # s for one ngspice run
+
+
+@dataclass(frozen=True)
+class Figures:
+    """Everything one corner measures, in V (ratios bare)."""
+
+    hold: snm.Butterfly
+    read: snm.Butterfly
+    write0: snm.WriteMargin
+    write1: snm.WriteMargin
+    write_trip: float
+    cell_ratio: float
+    pullup_ratio: float
+
+    def __getitem__(self, mode):
+        return getattr(self, mode)
+
+    @property
+    def write_snm(self):
+        return min(self.write0.margin, self.write1.margin)
+
+    def printed(self):
+        """The figures as the bench prints them: mV, ratios bare."""
+        return {"hold_snm": self.hold.snm * 1e3, "read_snm": self.read.snm * 1e3,
+                "write_snm": self.write_snm * 1e3, "write_trip": self.write_trip * 1e3,
+                "cell_ratio": self.cell_ratio, "pullup_ratio": self.pullup_ratio}
 
 
 def opened_cell(text, cell="cell6t"):
@@ -38,23 +71,47 @@ def opened_cell(text, cell="cell6t"):
     return text, name, ports
 
 
+def cell_roles(text, cell="cell6t"):
+    """Roles of the cell's devices, by connection."""
+    name = netlists.subckt_name(text, cell)
+    return roles.find(netlists.devices(text, subckt=name))
+
+
 def write_deck(folder, header_path, netlist_text, vdd, cell="cell6t"):
-    """Write the opened cell and the SNM deck into folder; return the deck's path."""
+    """Write the opened cell, the closed cell and the deck into folder; return the deck's path.
+
+    One ngspice run measures the four butterflies on the opened cell, one sweep source driving
+    both q_gate and qb_gate, and then the write trip on the closed cell.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     opened, name, ports = opened_cell(netlist_text, cell)
-    (folder / f"{name}_open.spice").write_text(opened)
+    open_name = f"{name}_open"
+    (folder / f"{open_name}.spice").write_text(netlists.rename_subckt(opened, name, open_name))
+    closed = "".join(line for line in netlist_text.splitlines(keepends=True) if line.strip().lower() != ".end")
+    (folder / f"{name}.spice").write_text(closed)
+    closed_ports = netlists.subckt_ports(closed, subckt=name)
+    unknown = [port for port in closed_ports if port.lower() not in TRIP_NODES]
+    if unknown:
+        raise QuireError(f".subckt {name} has ports that the trip bench can't drive: {' '.join(unknown)}")
     nodes = " ".join(PORT_NODES[port.lower()] for port in ports)
-    deck = f"""* hold and read SNM of {name}, loop opened at q and qb
+    trip_nodes = " ".join(TRIP_NODES[port.lower()] for port in closed_ports)
+    deck = f"""* hold, read and write margins of {name}, loop opened at q and qb, and its write trip
 .include {Path(header_path).resolve()}
-.include {(folder / f'{name}_open.spice').resolve()}
-Xcell {nodes} {name}
+.include {(folder / f'{open_name}.spice').resolve()}
+.include {(folder / f'{name}.spice').resolve()}
+Xcell {nodes} {open_name}
+Xtrip {trip_nodes} {name}
 Vvdd vdd 0 {vdd:g}
 Vvss vss 0 0
 Vwl wl 0 0
 Vbl bl 0 {vdd:g}
 Vblb blb 0 {vdd:g}
 Vsw sw 0 0
+Vtrip_wl trip_wl 0 {vdd:g}
+Vtrip_blb trip_blb 0 {vdd:g}
+Vtrip_bl trip_bl 0 {vdd:g}
+.nodeset v(xtrip.q)={vdd:g} v(xtrip.qb)=0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -63,6 +120,15 @@ wrdata hold.txt v(sw) v(q) v(qb)
 alter vwl dc={vdd:g}
 dc vsw 0 {vdd:g} 0.001
 wrdata read.txt v(sw) v(q) v(qb)
+alter vbl dc=0
+dc vsw 0 {vdd:g} 0.001
+wrdata write0.txt v(sw) v(q) v(qb)
+alter vbl dc={vdd:g}
+alter vblb dc=0
+dc vsw 0 {vdd:g} 0.001
+wrdata write1.txt v(sw) v(q) v(qb)
+dc vtrip_bl {vdd:g} 0 -0.001
+wrdata trip.txt v(trip_bl) v(xtrip.q) v(xtrip.qb)
 quit
 .endc
 .end
@@ -72,25 +138,39 @@ quit
     return path
 
 
+def _vectors(path, names):
+    data = snm.read_wrdata(path)
+    for vector in names:
+        if vector not in data:
+            raise QuireError(f"{path.name} lacks {vector}")
+    return [data[vector] for vector in names]
+
+
 def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEOUT):
-    """Run the deck in folder and return {mode: snm.Butterfly} (in V).  A failed run or
-    curve raises QuireError naming the folder."""
+    """Run the deck in folder and return its Figures.  A failed run, curve or role search
+    raises QuireError naming the folder."""
     folder = Path(folder)
-    for stale in ("hold.txt", "read.txt"):
-        (folder / stale).unlink(missing_ok=True)
+    for stale in DATA:
+        (folder / f"{stale}.txt").unlink(missing_ok=True)
     deck = write_deck(folder, header_path, netlist_text, vdd, cell)
+    try:
+        found = cell_roles(netlist_text, cell)
+    except QuireError as error:
+        raise QuireError(f"roles: {error} in {folder}") from None
     spice.run_ngspice(deck, folder, timeout)
-    results = {}
-    for mode in MODES:
-        try:
-            data = snm.read_wrdata(folder / f"{mode}.txt")
-            for vector in ("v(sw)", "v(q)", "v(qb)"):
-                if vector not in data:
-                    raise QuireError(f"{mode}.txt lacks {vector}")
-            results[mode] = snm.checked_butterfly(data["v(sw)"], data["v(qb)"], data["v(q)"], vdd, mode)
-        except QuireError as error:
-            raise QuireError(f"{error} in {folder}") from None
-    return results
+    try:
+        results = {}
+        for mode in BUTTERFLIES:
+            sweep, q, qb = _vectors(folder / f"{mode}.txt", ("v(sw)", "v(q)", "v(qb)"))
+            results[mode] = snm.checked_butterfly(sweep, qb, q, vdd, mode)
+        for written in WRITES:
+            sweep, q, qb = _vectors(folder / f"write{written}.txt", ("v(sw)", "v(q)", "v(qb)"))
+            results[f"write{written}"] = snm.checked_write(sweep, qb, q, vdd, written)
+        bl, q, qb = _vectors(folder / "trip.txt", ("v(trip_bl)", "v(xtrip.q)", "v(xtrip.qb)"))
+        trip = snm.write_trip(bl, q, qb, vdd)
+    except QuireError as error:
+        raise QuireError(f"{error} in {folder}") from None
+    return Figures(**results, write_trip=trip, cell_ratio=found.cell_ratio, pullup_ratio=found.pullup_ratio)
 
 
 def _environment(name):
@@ -119,13 +199,17 @@ def run(name):
         results = measure(folder, header, source.read_text(), vdd)
     except QuireError as error:
         raise QuireError(f"corner {corner}: {error}") from None
-    for mode in MODES:
-        figure = results[mode].snm * 1e3
+    figures = results.printed()
+    for name, figure in figures.items():
         if not math.isfinite(figure):
-            raise QuireError(f"corner {corner}: {mode}_snm is not finite in {folder}")
-        print(f"{mode}_snm = {figure:.2f}")
+            raise QuireError(f"corner {corner}: {name} is not finite in {folder}")
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.4f}" if name.endswith("ratio") else f"{name} = {figure:.2f}")
+    for mode in BUTTERFLIES:
         print(f"{mode}: lobes q0 {results[mode].q0 * 1e3:.2f} mV, q1 {results[mode].q1 * 1e3:.2f} mV, "
               f"{results[mode].states} stable points", file=sys.stderr)
+    print(f"write: writing 0 {results.write0.margin * 1e3:.2f} mV, writing 1 {results.write1.margin * 1e3:.2f} mV",
+          file=sys.stderr)
     return 0
 
 
@@ -146,7 +230,7 @@ def netlist_path(choice, cell):
 
 
 def _run_corner(entry, netlist_text, cell, folder):
-    """One corner in a worker: (corner, {mode: Butterfly} or None, error or None)."""
+    """One corner in a worker: (corner, Figures or None, error or None)."""
     try:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
@@ -180,69 +264,161 @@ def sweep_corners(cell, netlist_text, entries, jobs=0, out=None, progress=True):
     return [done[entry] for entry in entries]
 
 
-def _worst(rows, mode):
-    figures = [(results[mode].snm, entry) for entry, results, _ in rows if results]
-    return min(figures, key=lambda item: item[0])[1] if figures else None
+# Reference paper, section 5, table 1: SNM of 130 nm cells in mV, printed as context only.
+PAPER_TABLE = {"6T": {"hold": 440, "read": 223, "write": 473.5},
+               "8T": {"hold": 440, "read": 440, "write": 473.5},
+               "9T": {"hold": 440, "read": 440, "write": 495}}
+
+# Table columns: (heading, mode, figure in mV or bare, worst is the least)
+COLUMNS = (("hold SNM", "hold", "hold_snm", True),
+           ("read SNM", "read", "read_snm", True),
+           ("write 0", "write", "write0", True),
+           ("write 1", "write", "write1", True),
+           ("write SNM", "write", "write_snm", True),
+           ("write trip", "write", "write_trip", True),
+           ("CR", None, "cell_ratio", True),
+           ("PR", None, "pullup_ratio", False))
+
+
+def figure(results, key):
+    """One column's figure of a corner: mV, or a bare ratio."""
+    if key in ("write0", "write1"):
+        return results[key].margin * 1e3
+    return results.printed()[key]
+
+
+def worst_corner(rows, key, least=True):
+    """The corner whose figure is worst: the least, or the greatest for the pull-up ratio.
+    None when no corner ran or all are equal."""
+    figures = [(figure(results, key), entry) for entry, results, _ in rows if results]
+    if not figures or len({round(value, 9) for value, _ in figures}) == 1:
+        return None
+    pick = min if least else max
+    return pick(figures, key=lambda item: item[0])[1]
+
+
+def limits_row(bench_name="snm6t", path=spice.LIMITS):
+    """{figure: text} of the binding limits of the bench at every corner, from the specification."""
+    import tomllib
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise QuireError(f"can't read {path}: {error}") from None
+    found = {}
+    for row in rows:
+        bench, _, name = row.get("figure", "").partition(".")
+        if bench != bench_name or row.get("stretch") or row.get("corners") or row.get("samples"):
+            continue
+        bounds = []
+        if "min" in row:
+            bounds.append(f">= {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"<= {row['max']:g}")
+        found.setdefault(name, []).append(" ".join(bounds))
+    return {name: ", ".join(sorted(set(bounds), key=lambda text: float(text.split()[-1])))
+            for name, bounds in found.items()}
+
+
+def _text(key, value):
+    return f"{value:.3f}" if key.endswith("ratio") else f"{value:.1f}"
 
 
 def print_table(cell, source, rows, modes=MODES):
-    """A rich table of the lobes and SNM per corner; the worst SNM of each mode is starred."""
+    """A rich table of every figure per corner; the worst corner of each column is starred."""
     from rich.console import Console
     from rich.table import Table
 
-    worst = {mode: _worst(rows, mode) for mode in modes}
-    table = Table(title=f"{cell} SNM in mV, {source}", caption="* worst corner; q0 and q1 are the two lobes")
+    columns = [column for column in COLUMNS if column[1] is None or column[1] in modes]
+    worst = {key: worst_corner(rows, key, least) for _, _, key, least in columns}
+    table = Table(title=f"{cell} at {len(rows)} corners, {source}",
+                  caption="mV, ratios bare; * worst corner (least, greatest for PR)")
     table.add_column("corner")
-    for mode in modes:
-        table.add_column(f"{mode} q0", justify="right")
-        table.add_column(f"{mode} q1", justify="right")
-        table.add_column(f"{mode} SNM", justify="right", style="bold")
+    for heading, _, _, _ in columns:
+        table.add_column(heading, justify="right")
+    limits = limits_row()
+    table.add_row("[dim]specification[/dim]", *[f"[dim]{limits.get(key, '')}[/dim]" for _, _, key, _ in columns])
     for entry, results, error in rows:
         if results is None:
-            table.add_row(entry.name, "failed", *[""] * (3 * len(modes) - 1), style="red")
+            table.add_row(entry.name, "failed", *[""] * (len(columns) - 1), style="red")
             continue
         cells = []
-        for mode in modes:
-            result = results[mode]
-            mark = " *" if worst[mode] == entry else "  "
-            cells += [f"{result.q0 * 1e3:.1f}", f"{result.q1 * 1e3:.1f}",
-                      f"[red]{result.snm * 1e3:.1f}{mark}[/red]" if mark.strip() else f"{result.snm * 1e3:.1f}{mark}"]
+        for _, _, key, _ in columns:
+            text = _text(key, figure(results, key))
+            cells.append(f"[bold red]{text} *[/bold red]" if worst[key] == entry else f"{text}  ")
         table.add_row(entry.name, *cells)
-    console = Console(width=max(100, Console().width))
+    console = Console(width=max(110, Console().width))
     console.print(table)
+
+    paper = Table(title="Reference paper, section 5, table 1 (130 nm, context only, not a pass mark)")
+    paper.add_column("cell")
+    for mode in ("hold", "read", "write"):
+        paper.add_column(f"{mode} SNM", justify="right")
+    for kind, values in PAPER_TABLE.items():
+        paper.add_row(kind, *[f"{values[mode]:g}" for mode in ("hold", "read", "write")])
+    console.print(paper)
     for entry, results, _ in rows:
-        for mode in modes:
-            if results and results[mode].states != 2:
+        for mode in ("hold", "read"):
+            if mode in modes and results and results[mode].states != 2:
                 console.print(f"{entry.name} {mode}: the butterfly has {results[mode].states} stable points")
 
 
 def write_csv(path, rows):
+    keys = ["hold_q0", "hold_q1", "hold_snm", "read_q0", "read_q1", "read_snm",
+            "write0", "write1", "write_snm", "write_trip"]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "process", "vdd", "temp"]
-                        + [f"{mode}_{what}_mv" for mode in MODES for what in ("q0", "q1", "snm")]
-                        + [f"{mode}_states" for mode in MODES] + ["error"])
+        writer.writerow(["corner", "process", "vdd", "temp"] + [f"{key}_mv" for key in keys]
+                        + ["cell_ratio", "pullup_ratio", "hold_states", "read_states", "error"])
         for entry, results, error in rows:
-            figures = []
-            for mode in MODES:
-                if results:
-                    result = results[mode]
-                    figures += [f"{result.q0 * 1e3:.2f}", f"{result.q1 * 1e3:.2f}", f"{result.snm * 1e3:.2f}"]
-                else:
-                    figures += ["", "", ""]
-            states = [str(results[mode].states) if results else "" for mode in MODES]
-            writer.writerow([entry.name, entry.process, f"{entry.vdd:g}", f"{entry.temp:g}"] + figures + states
-                            + [error or ""])
+            values = []
+            if results:
+                lobes = {f"{mode}_{lobe}": getattr(results[mode], lobe) * 1e3
+                         for mode in ("hold", "read") for lobe in ("q0", "q1")}
+                values = [f"{lobes[key]:.2f}" if key in lobes else f"{figure(results, key):.2f}" for key in keys]
+                values += [f"{results.cell_ratio:.4f}", f"{results.pullup_ratio:.4f}",
+                           str(results.hold.states), str(results.read.states)]
+            else:
+                values = [""] * (len(keys) + 4)
+            writer.writerow([entry.name, entry.process, f"{entry.vdd:g}", f"{entry.temp:g}"] + values + [error or ""])
+
+
+def write_plots(folder, rows, modes, out):
+    """Butterfly PNGs with their squares, one per corner and mode, from the runs' data files."""
+    from quire import plots
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for entry, results, _ in rows:
+        if results is None:
+            continue
+        kinds = [mode for mode in ("hold", "read") if mode in modes]
+        kinds += ["write0", "write1"] if "write" in modes else []
+        for kind in kinds:
+            sweep, q, qb = _vectors(Path(folder) / entry.name / f"{kind}.txt", ("v(sw)", "v(q)", "v(qb)"))
+            curves = [("qb(q_gate)", sweep, qb), ("q(qb_gate)", q, sweep)]
+            if kind in ("hold", "read"):
+                squares = [(square.x, square.y, square.side, f"{lobe} {square.side * 1e3:.0f} mV")
+                           for lobe, square in zip(("q0", "q1"), results[kind].squares)]
+            else:
+                result = results[kind]
+                squares = [(result.square.x, result.square.y, result.square.side,
+                            f"margin {result.margin * 1e3:.0f} mV")]
+            path = out / f"{entry.name}_{kind}.png"
+            plots.butterfly_png(path, curves, squares, f"{kind}, {entry.name}")
+            written.append(path)
+    return written
 
 
 def snm_command(args):
-    """quire snm CELL: hold and read SNM at every process x vdd."""
+    """quire snm CELL: every figure of the cell at every process x vdd."""
     if args.cell not in CELLS:
         raise QuireError(f"unknown cell {args.cell} (known: {', '.join(CELLS)})")
     modes = [mode.strip() for mode in args.mode.split(",") if mode.strip()]
     unknown = [mode for mode in modes if mode not in MODES]
-    if unknown:
-        raise QuireError(f"mode {', '.join(unknown)} is not measured yet (known: {', '.join(MODES)})")
+    if unknown or not modes:
+        raise QuireError(f"unknown mode {', '.join(unknown) or '(none)'} (known: {', '.join(MODES)})")
     try:
         vdds = [float(value) for value in args.vdd.split(",") if value.strip()]
     except ValueError:
@@ -253,10 +429,15 @@ def snm_command(args):
     source = netlist_path(args.netlist, args.cell)
     text = source.read_text()
     opened_cell(text, args.cell)  # fail here, once, before any run
-    rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, progress=sys.stderr.isatty())
-    print_table(args.cell, source, rows, [mode for mode in MODES if mode in modes])
+    cell_roles(text, args.cell)
+    out = ROOT / "build" / "snm"
+    rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, out=out, progress=sys.stderr.isatty())
+    print_table(args.cell, source, rows, modes)
     if args.csv:
         write_csv(args.csv, rows)
+    if args.plot:
+        written = write_plots(out, rows, modes, args.plot)
+        print(f"{len(written)} butterfly plots in {args.plot}")
     errors = [error for _, _, error in rows if error]
     for error in errors:
         print(f"quire: {error}", file=sys.stderr)

@@ -19,15 +19,16 @@ def build_parser():
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
     bench.add_argument("name", choices=["snm6t"])
 
-    snm = commands.add_parser("snm", help="hold and read SNM of a bit cell at a set of corners")
+    snm = commands.add_parser("snm", help="hold, read and write margins of a bit cell at a set of corners")
     snm.add_argument("cell")
-    snm.add_argument("--mode", default="hold,read")
+    snm.add_argument("--mode", default="hold,read,write")
     snm.add_argument("--corners", default="tt,ss,ff,sf,fs")
     snm.add_argument("--vdd", default="1.62,1.8")
     snm.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",
                      help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
     snm.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     snm.add_argument("--csv", help="also write the table to this CSV file")
+    snm.add_argument("--plot", metavar="DIR", help="write a butterfly PNG per corner and mode into DIR")
     return parser
 
 

@@ -259,3 +259,21 @@ def subckt_name(text, cell):
     if len(names) == 1:
         return names[0]
     raise QuireError(f"the netlist has no .subckt {cell}" if names else "the netlist has no .subckt")
+
+
+def rename_subckt(text, old, new):
+    """Rename .subckt old (its header and its .ends) to new."""
+    lines = text.splitlines(keepends=True)
+    header, _ = _subckt(_logical_lines(lines), old)
+    index, start, end, _ = header.tokens[1]
+    lines[index] = lines[index][:start] + new + lines[index][end:]
+    inside = False
+    for number, line in enumerate(lines):
+        words = line.split()
+        if number == index:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            lines[number] = re.sub(r"^(\s*\.ends)\b.*", lambda match: f"{match.group(1)} {new}", line.rstrip("\n"),
+                                   flags=re.IGNORECASE) + "\n"
+            break
+    return "".join(lines)

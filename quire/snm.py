@@ -25,7 +25,8 @@ GRID_STEP = 0.1e-3         # V
 GAP_ZERO = 1e-6            # V
 RUN_FLOOR = 0.1e-3         # V, a run of one sign whose square is smaller is not a lobe
 
-MODES = ("hold", "read")
+# hold and read curves, and the write curve of the side that its bitline pulls to 0
+MODES = ("hold", "read", "write")
 
 
 def read_wrdata(path):
@@ -88,12 +89,22 @@ def check_curve(values, vdd, mode, name="curve"):
     if np.max(rises) > MONOTONE_TOL:
         where = int(np.argmax(rises))
         raise QuireError(f"{name}: not monotone, rises by {rises[where] * 1e3:.3f} mV at point {where + 1}")
-    if values[0] < vdd - RAIL_TOL:
+    # The side pulled low by its bitline starts wherever the pull-up loses (about 0.1 to 0.2 V).
+    if mode != "write" and values[0] < vdd - RAIL_TOL:
         raise QuireError(f"{name}: starts at {values[0]:.3f} V, more than {RAIL_TOL * 1e3:.0f} mV below VDD")
-    if mode == "hold" and values[-1] > RAIL_TOL:
-        raise QuireError(f"{name}: ends at {values[-1]:.3f} V, more than {RAIL_TOL * 1e3:.0f} mV above 0 in hold")
+    if mode in ("hold", "write") and values[-1] > RAIL_TOL:
+        raise QuireError(f"{name}: ends at {values[-1]:.3f} V, more than {RAIL_TOL * 1e3:.0f} mV above 0 in {mode}")
     if mode == "read" and values[-1] > vdd * READ_END_MAX:
         raise QuireError(f"{name}: ends at {values[-1]:.3f} V, above VDD/3 in read")
+
+
+@dataclass(frozen=True)
+class Square:
+    """An axis-aligned square between the two curves: lower-left corner (x, y) and side, in V."""
+
+    x: float
+    y: float
+    side: float
 
 
 @dataclass(frozen=True)
@@ -107,6 +118,7 @@ class Butterfly:
     q0: float
     q1: float
     states: int = 2  # stable points: 1 monostable, 3 when the read curves also cross stably in the middle
+    squares: tuple = ()  # Square of the q0 lobe and of the q1 lobe, when bistable
 
     @property
     def snm(self):
@@ -115,6 +127,14 @@ class Butterfly:
     @property
     def bistable(self):
         return self.states >= 2 and self.q0 > 0 and self.q1 > 0
+
+
+@dataclass(frozen=True)
+class WriteMargin:
+    """Write margin of one sense, in V: positive when the old state's lobe is gone."""
+
+    margin: float
+    square: Square
 
 
 def _rotate(x, y):
@@ -140,6 +160,26 @@ def _runs(sign):
     return runs
 
 
+def _gap(ax, ay, bx, by):
+    """(u grid, vA, vB) over the u range where both curves have data."""
+    ua, va = _rotate(np.asarray(ax, dtype=float), np.asarray(ay, dtype=float))
+    ub, vb = _rotate(np.asarray(bx, dtype=float), np.asarray(by, dtype=float))
+    low = max(ua[0], ub[0])
+    high = min(ua[-1], ub[-1])
+    if not high > low:
+        raise QuireError("the two curves share no u range")
+    count = int(math.ceil((high - low) / GRID_STEP)) + 1
+    grid = np.linspace(low, high, max(count, 3))
+    return grid, np.interp(grid, ua, va), np.interp(grid, ub, vb)
+
+
+def _square(u, one, two):
+    """The square standing on the lower of two curve points at u and touching the upper one."""
+    lower, upper = min(one, two), max(one, two)
+    return Square(x=float(lower + u) / math.sqrt(2), y=float(lower - u) / math.sqrt(2),
+                  side=float(upper - lower) / math.sqrt(2))
+
+
 def largest_squares(ax, ay, bx, by):
     """Largest embedded square of each lobe of the butterfly of curves A and B, in V.
 
@@ -149,31 +189,49 @@ def largest_squares(ax, ay, bx, by):
     starts at the last. A weak read butterfly can have a third stable point in the middle,
     and the data lobes are still the outer ones.
     """
-    ua, va = _rotate(np.asarray(ax, dtype=float), np.asarray(ay, dtype=float))
-    ub, vb = _rotate(np.asarray(bx, dtype=float), np.asarray(by, dtype=float))
-    low = max(ua[0], ub[0])
-    high = min(ua[-1], ub[-1])
-    if not high > low:
-        raise QuireError("the two curves share no u range")
-    count = int(math.ceil((high - low) / GRID_STEP)) + 1
-    grid = np.linspace(low, high, max(count, 3))
-    gap = np.interp(grid, ua, va) - np.interp(grid, ub, vb)
+    grid, va, vb = _gap(ax, ay, bx, by)
+    gap = va - vb
     sign = np.where(np.abs(gap) <= GAP_ZERO, 0, np.sign(gap)).astype(int)
     runs = []
     for start, stop, run_sign in _runs(sign):
-        side = float(np.max(np.abs(gap[start:stop]))) / math.sqrt(2)
+        where = start + int(np.argmax(np.abs(gap[start:stop])))
+        side = abs(float(gap[where])) / math.sqrt(2)
         if side < RUN_FLOOR:
             continue  # numerical noise, or a sliver between a stable point and a rail
+        square = _square(grid[where], va[where], vb[where])
         if runs and runs[-1][1] == run_sign:
-            runs[-1] = (max(runs[-1][0], side), run_sign)
+            if side > runs[-1][0]:
+                runs[-1] = (side, run_sign, square)
         else:
-            runs.append((side, run_sign))
+            runs.append((side, run_sign, square))
     # + then - meet at a metastable point (loop gain above 1), - then + at a stable point.
     metastable = [index for index in range(len(runs) - 1) if runs[index][1] > 0 > runs[index + 1][1]]
     if not metastable:
         return Butterfly(q0=0.0, q1=0.0, states=1)
     # the lobe of q = 0 ends at the first metastable point, that of q = 1 starts at the last
-    return Butterfly(q0=runs[metastable[0]][0], q1=runs[metastable[-1] + 1][0], states=len(metastable) + 1)
+    first, last = runs[metastable[0]], runs[metastable[-1] + 1]
+    return Butterfly(q0=first[0], q1=last[0], states=len(metastable) + 1, squares=(first[2], last[2]))
+
+
+def write_margin(ax, ay, bx, by, old):
+    """Write margin of one sense from curves A and B (as in largest_squares), in V.
+
+    old is the state being overwritten (1 for a write of 0 into q). The margin is the
+    smallest gap over the half of the u axis where the old state's lobe stood (u > 0 for
+    q = 1), taken only where both curves have data; it is negative by the side of the lobe
+    that is left when the cell stays bistable there.
+    """
+    if old not in (0, 1):
+        raise QuireError(f"old state must be 0 or 1, not {old!r}")
+    grid, va, vb = _gap(ax, ay, bx, by)
+    # Over the q = 1 half a closed lobe has vA < vB, over the q = 0 half vA > vB.
+    half = grid > 0 if old == 1 else grid < 0
+    if not np.any(half):
+        raise QuireError(f"the write curves share no u range on the side of the old state q = {old}")
+    gap = (va - vb) if old == 1 else (vb - va)
+    index = np.flatnonzero(half)[int(np.argmin(gap[half]))]
+    square = _square(grid[index], va[index], vb[index])
+    return WriteMargin(margin=float(gap[index]) / math.sqrt(2), square=square)
 
 
 def butterfly(sweep, qb, q):
@@ -188,6 +246,8 @@ def butterfly(sweep, qb, q):
 
 def checked_butterfly(sweep, qb, q, vdd, mode):
     """Check the sweep and both curves of one mode, then measure the butterfly."""
+    if mode not in ("hold", "read"):
+        raise QuireError(f"unknown butterfly mode {mode!r}")
     check_sweep(sweep, vdd, name=f"{mode} sweep")
     check_curve(qb, vdd, mode, name=f"{mode} curve qb(q_gate)")
     check_curve(q, vdd, mode, name=f"{mode} curve q(qb_gate)")
@@ -195,3 +255,42 @@ def checked_butterfly(sweep, qb, q, vdd, mode):
     if not (math.isfinite(result.q0) and math.isfinite(result.q1)):
         raise QuireError(f"{mode}: a lobe is not finite")
     return result
+
+
+def checked_write(sweep, qb, q, vdd, written):
+    """Check the sweep and curves of a write of `written` into q, then measure its margin.
+
+    Writing 0 pulls q low through BL, so q(qb_gate) is the write curve and qb(q_gate) a read
+    curve; writing 1 is the mirror.
+    """
+    if written not in (0, 1):
+        raise QuireError(f"written value must be 0 or 1, not {written!r}")
+    name = f"write{written}"
+    check_sweep(sweep, vdd, name=f"{name} sweep")
+    check_curve(qb, vdd, "read" if written == 0 else "write", name=f"{name} curve qb(q_gate)")
+    check_curve(q, vdd, "write" if written == 0 else "read", name=f"{name} curve q(qb_gate)")
+    sweep = np.asarray(sweep, dtype=float)
+    result = write_margin(sweep, np.asarray(qb, dtype=float), np.asarray(q, dtype=float), sweep, old=1 - written)
+    if not math.isfinite(result.margin):
+        raise QuireError(f"{name}: the margin is not finite")
+    return result
+
+
+def write_trip(bl, q, qb, vdd):
+    """Bitline write trip in V: the BL level at which q falls through qb.
+
+    bl is swept down from VDD to 0 in 1 mV steps on the closed cell, which starts with q = 1.
+    """
+    bl, q, qb = (np.asarray(values, dtype=float) for values in (bl, q, qb))
+    check_sweep(bl[::-1], vdd, name="trip sweep of BL")
+    if not len(q) == len(qb) == len(bl) or not np.all(np.isfinite(q - qb)):
+        raise QuireError("trip: q and qb do not match the BL sweep")
+    difference = q - qb
+    if difference[0] <= 0:
+        raise QuireError(f"trip: the cell does not hold q = 1 at BL = VDD (q - qb = {difference[0] * 1e3:.1f} mV)")
+    fallen = np.flatnonzero(difference <= 0)
+    if len(fallen) == 0:
+        raise QuireError("trip: q never fell through qb with BL down to 0 V, the cell can't be written")
+    index = int(fallen[0])
+    before, after = difference[index - 1], difference[index]
+    return float(bl[index - 1] + (bl[index] - bl[index - 1]) * before / (before - after))

@@ -156,3 +156,99 @@ def test_monotone_limit(rise, passes):
 def test_sweep_end_limit(offset, passes):
     check = lambda: snm.check_sweep(SWEEP + offset, VDD)
     check() if passes else pytest.raises(QuireError, check)
+
+
+# Write margins
+
+def vertical(x):
+    """A write curve that holds q at x whatever qb_gate is: q = x on the sweep."""
+    return np.full_like(SWEEP, x)
+
+
+def test_write_margin_closed_form():
+    # Read half qb = f(q_gate) steps at a = 0.8 V; the write half pins q at c = 0.15 V.
+    # Between the vertical lines x = c and x = a every square over the old q = 1 half
+    # has the side a - c = 0.65 V.
+    result = snm.write_margin(SWEEP, step(0.8), vertical(0.15), SWEEP, old=1)
+    assert result.margin == pytest.approx(0.65, abs=1e-3)
+    assert result.square.side == pytest.approx(0.65, abs=1e-3)
+    assert result.square.x == pytest.approx(0.15, abs=1e-3)
+
+
+def test_write_one_is_the_mirror_of_write_zero():
+    # writing 1 swaps the halves: qb = f(q_gate) is pinned at 0.15 V and q = g(qb_gate) steps at 0.8 V
+    result = snm.write_margin(SWEEP, vertical(0.15), step(0.8), SWEEP, old=0)
+    assert result.margin == pytest.approx(0.65, abs=1e-3)
+    assert result.square.y == pytest.approx(0.15, abs=1e-3)
+
+
+def test_a_write_that_fails_has_a_negative_margin():
+    # both halves still full inverters: the old q = 1 lobe is 1.1 V, so the margin is -1.1 V
+    failed = snm.write_margin(SWEEP, step(0.7), step(1.1), SWEEP, old=1)
+    assert failed.margin == pytest.approx(-1.1, abs=1.5e-3)
+    assert failed.square.side == pytest.approx(1.1, abs=1.5e-3)
+    # and over the q = 0 half the other lobe, 0.7 V
+    assert snm.write_margin(SWEEP, step(0.7), step(1.1), SWEEP, old=0).margin == pytest.approx(-0.7, abs=1.5e-3)
+
+
+def test_write_margin_needs_data_on_the_old_side():
+    # a write curve that never leaves q = qb_gate's upper half: no u > 0 data
+    high = SWEEP[SWEEP >= 0.5]
+    with pytest.raises(QuireError, match="share no u range on the side of the old state"):
+        snm.write_margin(SWEEP, step(0.8), np.zeros_like(high), high, old=1)
+    with pytest.raises(QuireError, match="old state must be 0 or 1"):
+        snm.write_margin(SWEEP, step(0.8), vertical(0.15), SWEEP, old=2)
+
+
+def test_checked_write_applies_the_write_curve_checks():
+    write_curve = np.interp(SWEEP, [0, 0.6, 1.0, VDD], [0.15, 0.14, 0.0, 0.0])
+    result = snm.checked_write(SWEEP, step(0.8), write_curve, VDD, written=0)
+    assert 0.6 < result.margin < 0.7
+    mirrored = snm.checked_write(SWEEP, write_curve, step(0.8), VDD, written=1)
+    assert mirrored.margin == pytest.approx(result.margin, abs=1e-4)
+    # a write curve that does not reach 0 means the bitline did not win
+    with pytest.raises(QuireError, match="more than 50 mV above 0 in write"):
+        snm.checked_write(SWEEP, step(0.8), write_curve + 0.06, VDD, written=0)
+    with pytest.raises(QuireError, match="written value"):
+        snm.checked_write(SWEEP, step(0.8), write_curve, VDD, written=2)
+
+
+@pytest.mark.parametrize("floor, passes", [(0.049, True), (0.051, False)])
+def test_write_end_limit(floor, passes):
+    curve = np.interp(SWEEP, [0, VDD], [0.2, floor])
+    if passes:
+        snm.check_curve(curve, VDD, "write")
+    else:
+        with pytest.raises(QuireError):
+            snm.check_curve(curve, VDD, "write")
+
+
+# Write trip
+
+BL = np.round(np.arange(VDD, -0.5e-3, -1e-3), 6)
+
+
+def flip_at(level):
+    """q and qb of a cell that snaps from q = 1 to q = 0 when BL falls below level."""
+    q = np.where(BL > level, VDD, 0.0)
+    return q, VDD - q
+
+
+def test_write_trip_interpolates_the_crossing():
+    q, qb = flip_at(0.4005)
+    assert snm.write_trip(BL, q, qb, VDD) == pytest.approx(0.4005, abs=1e-3)
+    # a gradual fall: q - qb = 2 * (BL - 0.3) crosses zero at 0.3 V exactly
+    q = VDD / 2 + (BL - 0.3)
+    assert snm.write_trip(BL, q, VDD - q, VDD) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_write_trip_failures():
+    q, qb = flip_at(0.4)
+    with pytest.raises(QuireError, match="does not hold q = 1"):
+        snm.write_trip(BL, qb, q, VDD)
+    with pytest.raises(QuireError, match="can't be written"):
+        snm.write_trip(BL, np.full_like(BL, VDD), np.zeros_like(BL), VDD)
+    with pytest.raises(QuireError, match="trip sweep"):
+        snm.write_trip(BL[::-1], q, qb, VDD)
+    with pytest.raises(QuireError, match="do not match"):
+        snm.write_trip(BL, q[:-1], qb, VDD)
