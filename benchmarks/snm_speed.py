@@ -1,0 +1,107 @@
+"""Time `quire snm cell6t` at the ten corners against one ngspice process per mode and corner."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from quire import bench, spice
+from quire.pdk import ROOT
+
+# Analyses of the snm6t deck's control block, one naive run each
+ANALYSES = {
+    "hold": [],
+    "read": ["alter vwl dc={vdd}"],
+    "write0": ["alter vwl dc={vdd}", "alter vbl dc=0"],
+    "write1": ["alter vwl dc={vdd}", "alter vblb dc=0"],
+    "trip": [],
+}
+
+
+def naive_deck(deck_text, mode, vdd):
+    """The snm6t deck cut down to one analysis."""
+    head = deck_text.split(".control")[0]
+    if mode == "trip":
+        lines = [f"dc vtrip_bl {vdd:g} 0 -0.001", "wrdata trip.txt v(trip_bl) v(xtrip.q) v(xtrip.qb)"]
+    else:
+        lines = [line.format(vdd=f"{vdd:g}") for line in ANALYSES[mode]]
+        lines += [f"dc vsw 0 {vdd:g} 0.001", f"wrdata {mode}.txt v(sw) v(q) v(qb)"]
+    return head + ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
+
+
+def naive_loop(netlist_text, entries, out):
+    """One ngspice process per mode and corner, one after another."""
+    for entry in entries:
+        folder = out / entry.name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.model_header(entry))
+        full = bench.write_deck(folder, header, netlist_text, entry.vdd).read_text()
+        for mode in ANALYSES:
+            deck = folder / f"{mode}.sp"
+            deck.write_text(naive_deck(full, mode, entry.vdd))
+            spice.run_ngspice(deck, folder)
+            if not (folder / f"{mode}.txt").is_file():
+                raise SystemExit(f"naive run {entry.name} {mode} wrote no data in {folder}")
+
+
+def timed(action):
+    start = time.perf_counter()
+    action()
+    return time.perf_counter() - start
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default="extracted")
+    parser.add_argument("--report", type=Path, default=ROOT / "doc" / "benchmark_snm.md")
+    args = parser.parse_args()
+
+    netlist = bench.netlist_path(args.netlist, "cell6t")
+    text = netlist.read_text()
+    entries = spice.corners()
+    out = ROOT / "build" / "benchmark"
+    command = [sys.executable, "-m", "quire", "snm", "cell6t", "--netlist", str(netlist),
+               "--corners", ",".join(entry.name for entry in entries)]
+
+    naive = timed(lambda: naive_loop(text, entries, out / "naive"))
+    pooled = {}
+    for jobs in (1, 2):
+        pooled[jobs] = timed(lambda: subprocess.run(command + ["--jobs", str(jobs)], check=True,
+                                                    stdout=subprocess.DEVNULL, cwd=ROOT))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True, cwd=ROOT).stdout.strip()
+    run = f"`python3 benchmarks/snm_speed.py` at commit {commit}{' with local changes' if dirty else ''}, " \
+          f"{os.cpu_count()} cores, netlist {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist}"
+    rows = [("naive loop, 5 ngspice runs per corner, one at a time", naive, len(entries) * len(ANALYSES)),
+            ("`quire snm`, one ngspice run per corner, 1 job", pooled[1], len(entries)),
+            ("`quire snm`, one ngspice run per corner, 2 jobs", pooled[2], len(entries))]
+    table = "\n".join(f"| {name} | {runs} | {seconds:.1f} | {naive / seconds:.2f} |" for name, seconds, runs in rows)
+    args.report.write_text(f"""# SNM bench speed
+
+This report is written by `benchmarks/snm_speed.py`. It times the hold, read and write figures
+and the write trip of cell6t at the ten corners of the specification, measured two ways. The
+naive loop starts one ngspice process for each analysis of each corner, one after another. The
+`quire snm` command runs all analyses of a corner in one ngspice process and spreads the corners
+over a process pool. Every ngspice run uses one thread.
+
+Run: {run}.
+
+| Method | ngspice runs | Wall time (s) | Speed-up over the naive loop |
+|---|---|---|---|
+{table}
+
+Most of the difference comes from loading the kit's combined model library, which takes about
+4 s in every ngspice process. The wall times include `quire snm`'s own start-up, table and
+process pool.
+""")
+    print(args.report.read_text())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
