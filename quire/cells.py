@@ -1,12 +1,13 @@
 """Block layouts drawn from the generated devices."""
 
 import math
+from pathlib import Path
 
-from quire import layout, pdk
+from quire import layout, pdk, sizing
 from quire.magic import Device
 from quire.pdk import QuireError
 
-GRID = 0.005
+GRID = sizing.GRID
 RAIL = 0.33
 WIRE_M2 = 0.32
 
@@ -15,22 +16,14 @@ def snap_up(value):
     return math.ceil(round(value / GRID, 6)) * GRID
 
 
-def sizing(design, role):
-    try:
-        return float(design[role]["w"]), float(design[role]["l"])
-    except (KeyError, TypeError, ValueError):
-        raise QuireError(f"sizing needs w and l for {role}") from None
-
-
-def draw_cell6t(design=None, devices_folder=None):
+def draw_cell6t(sizes, name="cell6t", devices_folder=None):
     """The 6T cell: mirror-symmetric about its vertical centre line, nfets below, pfets above."""
-    design = design or pdk.load_design("cell6t")
     rules = pdk.RULES
-    block = layout.Block("cell6t")
+    block = layout.Block(name)
 
-    pd = Device("nfet", *sizing(design, "pd"), topc=True, botc=False)
-    pg = Device("nfet", *sizing(design, "pg"), topc=False, botc=True)
-    pu = Device("pfet", *sizing(design, "pu"), topc=False, botc=True)
+    pd = Device("nfet", sizes["pd"]["w"], sizes["pd"]["l"], topc=True, botc=False)
+    pg = Device("nfet", sizes["pg"]["w"], sizes["pg"]["l"], topc=False, botc=True)
+    pu = Device("pfet", sizes["pu"]["w"], sizes["pu"]["l"], topc=False, botc=True)
     ptap, ntap = Device("ptap"), Device("ntap")
     block.load_devices([pd, pg, pu, ptap, ntap], devices_folder)
 
@@ -40,8 +33,11 @@ def draw_cell6t(design=None, devices_folder=None):
     # Columns of the left half
     bitline = layout.Box(0.07, 0.0, 0.33, 0.0)
     ground_x = 0.60
-    gate_x = 1.25
     landing_x = 0.63
+
+    # Gates sit 1.25 um in, further where a long device would bring its outer strip inside 0.945 um
+    reach = max(-block.probe(device).left.left for device in (pd, pg, pu))
+    gate_x = max(1.25, snap_up(0.945 + reach))
 
     # Rows: ground rail on the lower edge, word line, pass gate, pull-down, shared gate pad, pull-up
     word_y = RAIL / 2 + rules["met2_space"] + WIRE_M2 / 2
@@ -142,12 +138,18 @@ def draw_cell6t(design=None, devices_folder=None):
     # qb: met1 riser between the right drains, met2 across to the left inverter's gate
     pad_y = (pad_bottom + pad_top) / 2
     pd_strip, pu_strip = right["pd"].left, right["pu"].left
-    x = pd_strip.center[0]
+    x, pu_x = pd_strip.center[0], pu_strip.center[0]
     low_y = pd_strip.top - 0.2
     high_y = pu_strip.bottom + 0.2
     block.mcon(x, low_y, horizontal=False)
-    block.mcon(x, high_y, horizontal=False)
+    block.mcon(pu_x, high_y, horizontal=False)
     block.rect("met1", x - 0.13, low_y, x + 0.13, high_y)
+
+    # Devices of unequal length have their drains in different columns, so jog over
+    if abs(pu_x - x) > 1e-6:
+        block.rect("met1", min(x, pu_x) - 0.13, high_y - 0.145, max(x, pu_x) + 0.13, high_y + 0.145)
+
+    # Across to the left gate pad
     block.via(x, pad_y)
     block.rect("li1", landing_x - 0.085, pad_bottom, pad.left + 0.01, pad_top)
     block.mcon(landing_x, pad_y)
@@ -175,8 +177,15 @@ def draw_cell6t(design=None, devices_folder=None):
 DRAWERS = {"cell6t": draw_cell6t}
 
 
-def write_gds(cell, design=None, out=None):
+def write_gds(cell, design=None, out=None, name=None):
+    """Draw a sizing of a cell into out (default build/gds/NAME.gds) and return the path.
+
+    design is a sizing table as in designs/cell6t.toml, or a sizing file; by default designs/CELL.toml.
+    The top cell is named name, by default the cell's.
+    """
     if cell not in DRAWERS:
         raise QuireError(f"unknown cell '{cell}' (quire draws {', '.join(DRAWERS)})")
-    block = DRAWERS[cell](design)
-    return block.write(out or pdk.ROOT / "build" / "gds" / f"{cell}.gds")
+    sizes, _ = sizing.resolve(cell, design)
+    name = sizing.check_name(name if name is not None else cell)
+    block = DRAWERS[cell](sizes, name)
+    return block.write(Path(out) if out is not None else pdk.ROOT / "build" / "gds" / f"{name}.gds")

@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from quire import sizing
 from quire.pdk import QuireError
 
 
@@ -15,6 +16,15 @@ def build_parser():
 
     netlist = commands.add_parser("netlist", help="write the xschem views of a block and netlist them into build/netlist")
     netlist.add_argument("cells", nargs="+")
+
+    cell = commands.add_parser("cell", help="write the schematic, symbol, netlist and layout of one sizing into a folder")
+    cell.add_argument("kind", help="the cell kind: " + ", ".join(sizing.KINDS))
+    for role in sizing.ROLES:
+        for dimension, word in (("w", "width"), ("l", "length")):
+            cell.add_argument(f"--{role}-{dimension}", type=float, metavar="UM",
+                              help=f"{role.upper()} {word} (default: the signed-off sizing's)")
+    cell.add_argument("--name", help="the cell's name (default: cell6t for 6t)")
+    cell.add_argument("--out", default=".", metavar="DIR", help="the folder to write into (default: here)")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
     bench.add_argument("name", choices=["snm6t"])
@@ -42,6 +52,11 @@ def main(argv=None):
             from quire import schematic
             for cell in args.cells:
                 print(schematic.write_netlist(cell))
+        elif args.command == "cell":
+            sizes = {f"{role}_{dimension}": getattr(args, f"{role}_{dimension}")
+                     for role in sizing.ROLES for dimension in sizing.DIMENSIONS}
+            for path in sizing.cell(args.kind, args.out, args.name, **sizes):
+                print(path)
         elif args.command == "bench":
             from quire import bench
             return bench.run(args.name)

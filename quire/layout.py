@@ -4,10 +4,11 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from quire import magic, pdk
+from quire import magic, pdk, sizing
 
 DBU = 0.001
 RULES = pdk.RULES
+DIFF_ENCLOSE_LICON = 0.04
 
 
 def to_dbu(value):
@@ -136,7 +137,57 @@ class Block:
                 for shape in cell.shapes(index).each():
                     shapes.setdefault(name, []).append(Box.of(shape.bbox()))
             self._device_shapes[device.name] = shapes
+            if device.kind in magic.MOS_KINDS:
+                self._fit(device)
         self._layers = {key: self.layout.layer(*value) for key, value in pdk.LAYERS.items()}
+
+    def _fit(self, device):
+        """Make a generated transistor's gate exactly the asked W and L, or refuse it.
+
+        Magic's generator centres the device on its origin, so a width or length of an odd number of
+        5 nm steps comes out 5 nm larger. We trim that step off the diffusion's edge on the gate
+        contact's side and off the gate's left edge, then check the size and the contacts' enclosure.
+        """
+        shapes = self._device_shapes[device.name]
+        diff = Placed(device, shapes, 0.0, 0.0).diff
+        gates = [box for box in shapes.get("poly", []) if box.bottom < diff.bottom and box.top > diff.top]
+        if len(gates) != device.nf:
+            raise pdk.QuireError(f"{device.name}: expected {device.nf} gate across the diffusion, found {len(gates)}")
+        extra_w = round(diff.height - device.w, 6)
+        extra_l = round(gates[0].width - device.l, 6)
+        step = sizing.GRID
+
+        if abs(extra_w - step) < 1e-6:
+            if device.topc:
+                trimmed = Box(diff.left, diff.bottom, diff.right, diff.top - step)
+            else:
+                trimmed = Box(diff.left, diff.bottom + step, diff.right, diff.top)
+            self._replace(device, "diff", diff, trimmed)
+            diff = trimmed
+        if abs(extra_l - step) < 1e-6 and device.nf == 1:
+            self._replace(device, "poly", gates[0], Box(gates[0].left + step, gates[0].bottom,
+                                                         gates[0].right, gates[0].top))
+
+        # Whatever the generator drew, the device must now be the one asked for
+        diff = Placed(device, shapes, 0.0, 0.0).diff
+        gates = [box for box in shapes.get("poly", []) if box.bottom < diff.bottom and box.top > diff.top]
+        if abs(diff.height - device.w) > 1e-6 or any(abs(gate.width - device.l) > 1e-6 for gate in gates):
+            raise pdk.QuireError(f"{device.kind} W = {device.w} L = {device.l} um came out of Magic as "
+                                 f"W = {diff.height:.3f} L = {gates[0].width:.3f} um")
+        cuts = [box for box in shapes.get("licon", []) if box.bottom > diff.bottom - 1e-6 and box.top < diff.top + 1e-6]
+        if any(min(cut.bottom - diff.bottom, diff.top - cut.top) < DIFF_ENCLOSE_LICON - 1e-6 for cut in cuts):
+            raise pdk.QuireError(f"{device.kind} W = {device.w} um: its contacts sit too close to the diffusion's edge")
+
+    def _replace(self, device, layer, old, new):
+        cell = self.layout.cell(device.name)
+        shapes = cell.shapes(self.layer(layer))
+        target = db.Box(to_dbu(old.left), to_dbu(old.bottom), to_dbu(old.right), to_dbu(old.top))
+        found = [shape for shape in shapes.each() if shape.is_box() and shape.box == target]
+        if len(found) != 1:
+            raise pdk.QuireError(f"{device.name}: expected one {layer} box at {old}, found {len(found)}")
+        shapes.replace(found[0], db.Box(to_dbu(new.left), to_dbu(new.bottom), to_dbu(new.right), to_dbu(new.top)))
+        boxes = self._device_shapes[device.name][layer]
+        boxes[boxes.index(old)] = new
 
     def drop(self, device, layer):
         """Remove a layer from a device cell, where the block draws that layer whole."""

@@ -8,6 +8,7 @@ import pytest
 
 from quire import pdk, schematic, xschem
 from quire.pdk import QuireError
+from quire.sizing import check as check_sizing
 
 CASES = Path(__file__).parent / "cases"
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
@@ -193,18 +194,18 @@ def test_symbol_pins_follow_the_ports(tmp_path):
 ])
 def test_bad_sizing_fails(changes, message):
     with pytest.raises(QuireError, match=re.escape(message)):
-        schematic.check_sizing(sizing(**changes))
+        check_sizing(sizing(**changes))
 
 
 def test_sizing_at_the_model_limit_passes():
-    assert schematic.check_sizing(sizing(pd_w=0.42, pd_l=0.15))["pd"] == {"w": 0.42, "l": 0.15}
+    assert check_sizing(sizing(pd_w=0.42, pd_l=0.15))["pd"] == {"w": 0.42, "l": 0.15}
 
 
 def test_sizing_without_a_device_fails():
     design = sizing()
     del design["pu"]
     with pytest.raises(QuireError, match=r"no \[pu\] table"):
-        schematic.check_sizing(design)
+        check_sizing(design)
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -215,4 +216,4 @@ def test_unknown_cell_fails(tmp_path):
 def test_schematic_code_does_not_load_the_layout():
     code = "import sys, quire.schematic; print(sorted(m for m in sys.modules if m.startswith(('klayout', 'quire'))))"
     run = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
-    assert run.stdout.strip() == "['quire', 'quire.pdk', 'quire.schematic', 'quire.xschem']"
+    assert run.stdout.strip() == "['quire', 'quire.pdk', 'quire.schematic', 'quire.sizing', 'quire.xschem']"

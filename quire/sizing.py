@@ -1,0 +1,161 @@
+"""Bit-cell sizings: the signed-off files under designs/ and the sizes that a caller passes."""
+
+import numbers
+import re
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+from quire import pdk
+from quire.pdk import QuireError, ROOT
+
+# Cell kinds, with the generator and default name of each
+KINDS = {"6t": "cell6t"}
+PLANNED = ("8t",)
+
+ROLES = ("pd", "pg", "pu")
+DIMENSIONS = ("w", "l")
+GRID = 0.005
+LARGEST = 100.0
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
+
+
+class Views(NamedTuple):
+    """The four files of one sizing."""
+
+    schematic: Path
+    symbol: Path
+    netlist: Path
+    layout: Path
+
+
+def generator(kind):
+    """The generator of a cell kind, such as cell6t for 6t."""
+    if kind in KINDS:
+        return KINDS[kind]
+    if kind in PLANNED:
+        raise QuireError(f"cell kind '{kind}' is not built yet (quire builds {', '.join(KINDS)})")
+    raise QuireError(f"unknown cell kind '{kind}' (quire builds {', '.join(KINDS)})")
+
+
+def check_name(name):
+    if not isinstance(name, str) or not NAME.match(name):
+        raise QuireError(f"cell name {name!r} must be a letter followed by letters, digits or underscores")
+    return name
+
+
+def on_grid(value):
+    return abs(value - round(value / GRID) * GRID) < 1e-9
+
+
+def check(design):
+    """Return the pd, pg and pu sizes of a sizing table as floats, refusing one the kit can't take."""
+    if not isinstance(design, dict):
+        raise QuireError(f"a sizing must be a table of pd, pg and pu, not {type(design).__name__}")
+    unknown = sorted(set(design) - set(ROLES))
+    if unknown:
+        raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(ROLES)})")
+    sizes = {}
+    for role in ROLES:
+        entry = design.get(role)
+        if not isinstance(entry, dict):
+            raise QuireError(f"sizing has no [{role}] table with w and l")
+        unknown = sorted(set(entry) - set(DIMENSIONS))
+        if unknown:
+            raise QuireError(f"unknown sizing key '{role}.{unknown[0]}' (keys: w, l)")
+        size = {}
+        for dimension, least in (("w", pdk.MIN_WIDTH), ("l", pdk.MIN_LENGTH)):
+            value = entry.get(dimension)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real):
+                raise QuireError(f"sizing {role}.{dimension} must be a number in um, got {value!r}")
+            if not value >= least - 1e-9:
+                raise QuireError(f"sizing {role}.{dimension} = {value} um is below the model limit of {least} um")
+            if value > LARGEST:
+                raise QuireError(f"sizing {role}.{dimension} = {value} um is over {LARGEST:g} um; sizes are in um")
+            if not on_grid(value):
+                raise QuireError(f"sizing {role}.{dimension} = {value} um is off the {GRID * 1000:g} nm grid")
+            size[dimension] = round(float(value), 6)
+        sizes[role] = size
+    return sizes
+
+
+def design_path(cell):
+    return ROOT / "designs" / f"{cell}.toml"
+
+
+def load(path):
+    """Read and check a sizing file; return its generator and sizes."""
+    path = Path(path)
+    if not path.is_file():
+        raise QuireError(f"no sizing file {path}")
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise QuireError(f"{path.name} is not a valid sizing file: {error}") from None
+    cell = design.pop("cell", None)
+    if cell not in KINDS.values():
+        raise QuireError(f"{path.name}: cell = {cell!r} names no generator (have {', '.join(KINDS.values())})")
+    try:
+        return cell, check(design)
+    except QuireError as error:
+        raise QuireError(f"{path.name}: {error}") from None
+
+
+def source_of(path):
+    try:
+        return Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return Path(path).name
+
+
+def resolve(cell, design=None):
+    """The checked sizes of a generator's cell and where they came from.
+
+    design is None for the signed-off file designs/CELL.toml, a sizing file, or a table as in that file.
+    """
+    if cell not in KINDS.values():
+        raise QuireError(f"unknown cell '{cell}' (quire draws {', '.join(KINDS.values())})")
+    if design is None:
+        design = design_path(cell)
+    if isinstance(design, (str, Path)):
+        drawn, sizes = load(design)
+        if drawn != cell:
+            raise QuireError(f"{Path(design).name} sizes {drawn}, not {cell}")
+        return sizes, source_of(design)
+    return check(design), "a sizing passed by the caller"
+
+
+def from_arguments(cell, sizes):
+    """Sizes given as pd_w=0.84 and so on, the rest from the signed-off file."""
+    keys = [f"{role}_{dimension}" for role in ROLES for dimension in DIMENSIONS]
+    unknown = [key for key in sizes if key not in keys]
+    if unknown:
+        raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(keys)})")
+    _, design = load(design_path(cell))
+    for key, value in sizes.items():
+        if value is not None:
+            role, dimension = key.split("_")
+            design[role][dimension] = value
+    return check(design)
+
+
+def cell(kind, out=".", name=None, **sizes):
+    """Write the schematic, symbol, netlist and layout of one sizing into the folder out.
+
+    Sizes are given as pd_w, pd_l, pg_w, pg_l, pu_w and pu_l in um; those left out come from the
+    signed-off file under designs/. The cell is named name, by default after its generator.
+    """
+    drawn = generator(kind)
+    name = check_name(name if name is not None else drawn)
+    design = from_arguments(drawn, sizes)
+    out = Path(out).absolute()
+    if out.exists() and not out.is_dir():
+        raise QuireError(f"{out} is a file, not a folder to write the views into")
+
+    # Imported here, so that the sizing checks run without klayout or xschem
+    from quire import cells, schematic
+
+    netlist = schematic.write_netlist(drawn, design, out, name=name)
+    layout = cells.write_gds(drawn, design, out / f"{name}.gds", name=name)
+    return Views(out / f"{name}.sch", out / f"{name}.sym", netlist, layout)
