@@ -4,15 +4,20 @@ QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
 CELLS = cell6t
 
-.PHONY: all gds netlists drc lvs pex snm signoff test unit clean
+.PHONY: all gds netlists variants drc lvs pex snm signoff test unit clean
 
 all: gds netlists
 
-gds:
+gds: variants
 	$(QUIRE) gds $(CELLS)
 
-netlists:
+netlists: variants
 	$(QUIRE) netlist $(CELLS)
+
+# A second 6T sizing, with PD 1.5 times as wide, that signoff checks for DRC and LVS
+variants:
+	$(QUIRE) cell 6t --pd-w 1.26 --pd-l 0.15 --pg-w 0.42 --pg-l 0.15 --pu-w 0.42 --pu-l 0.15 \
+		--name cell6t_pd126 --out build/cells
 
 drc: gds netlists
 	signoff run $(CONFIG) --only drc
