@@ -26,8 +26,9 @@ simulated, because the sense amplifier they concern is not built yet.
      - The sizing file holds a length per device. The specification's 280 mV
        read target is the row the fault aims at, and the sizing was chosen in a
        ten-corner study with the variant run beside it.
-     - The sizing study in ``doc/sizing_6t.md``. The planted fault itself
-       comes with the 6T write-margins issue.
+     - The sizing study in ``doc/sizing_6t.md``, and the fault
+       ``cell6t_cell_ratio`` in signoff's faults check, which the read target
+       caught at 236.91 mV (sf_1v62) in ``signoff run`` on commit 197bc03.
    * - R2
      - A tap or contact cut in half at the cell edge fails licon.3 and ct.1,
        and without a contacted n-tap Magic reports nwell.4.

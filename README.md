@@ -67,10 +67,49 @@ While any row of the specification is unmet or any part is not built, the run en
 | Command | What it does |
 |---|---|
 | `quire gds cell6t` | draws the layout into `build/gds/` |
+| `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: the current folder) |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
 | `quire snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8 [--netlist extracted\|schematic\|PATH] [--csv FILE]` | hold and read SNM at each corner, with the worst marked |
 | `quire bench snm6t` | the same measurement as a signoff command bench |
-| `make gds netlists drc lvs pex snm signoff test` | build, one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
+| `make gds netlists drc lvs pex snm signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
+
+## Other sizings
+
+`quire cell` draws any sizing of the 6T cell through the same two code paths as `cell6t`, and
+writes the xschem schematic and symbol, the SPICE netlist and the GDS into a folder of our choice.
+Each size that we leave out is taken from `designs/cell6t.toml`. Sizes are in um, on the 5 nm
+grid, and at least the models' 0.42 um width and 0.15 um length. Before any tool starts, quire
+refuses a size below those limits or off the grid, an unknown key, a bad name and a cell kind that
+it doesn't build, each with a one-line message, and the command then exits non-zero. From Python,
+`quire.cell("6t", out="build/try", pd_w=1.26)` does the same and returns the four paths.
+
+```
+quire cell 6t --pd-w 1.26 --name cell6t_pd126 --out build/cells
+```
+
+Magic's generator centres each device, so it draws a width or length of an odd number of 5 nm
+steps 5 nm too large. The layout code trims that step off again, and refuses a device whose drawn W
+and L still differ from the sizing.
+
+The Makefile builds one such sizing, `cell6t_pd126`, with PD at 1.26/0.15 um and PG and PU as
+signed off, and signoff checks its layout beside `cell6t`. No bench measures it. `signoff run
+signoff/quire.toml` on commit 197bc03 gave:
+
+| Cell | DRC | LVS | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| `cell6t` | no violation | 6 devices and 5 ports match | 17.08 | 4.93 |
+| `cell6t_pd126` | no violation | 6 devices and 5 ports match | 18.55 | 5.09 |
+
+## Planted faults
+
+Each fault that the specification names is a patch under `tests/faults/`. signoff's faults check
+applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
+The same run on commit 197bc03 caught both faults built so far.
+
+| Fault | Patch | Rebuild | Caught by | Result |
+|---|---|---|---|---|
+| `cell6t_cell_ratio` | PD lengthened to 0.375 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 236.91 mV at sf_1v62, against at least 280 mV |
+| `cell6t_cross_couple_open` | the met2 link from qb to the left gate pad left out | `make gds` | `lvs` | 8 nets in the layout against 7 in the schematic |
 
 ## Measurement
 
