@@ -17,7 +17,7 @@ def build_parser():
     netlist.add_argument("cells", nargs="+")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
-    bench.add_argument("name", choices=["snm6t"])
+    bench.add_argument("name", choices=["snm6t", "noise6t"])
 
     snm = commands.add_parser("snm", help="hold and read SNM of a bit cell at a set of corners")
     snm.add_argument("cell")
@@ -42,6 +42,9 @@ def main(argv=None):
             from quire import schematic
             for cell in args.cells:
                 print(schematic.write_netlist(cell))
+        elif args.command == "bench" and args.name == "noise6t":
+            from quire import noise
+            return noise.run()
         elif args.command == "bench":
             from quire import bench
             return bench.run(args.name)
