@@ -44,8 +44,10 @@ simulated, because the sense amplifier they concern is not built yet.
      - Serious
      - Sources set V(q_gate) = V(q) - Vn and V(qb_gate) = V(qb) + Vn for a
        stored 1, starting from a ``.nodeset``.
-     - The 6T write-margins issue builds ``noise6t`` with this test. Listed in
-       ``signoff/pending``.
+     - ``tests/test_noise.py`` (both states hold at Vn = 0, the butterfly is
+       matched within 2 mV, and sources wired across the inverters are
+       refused) and the two cross-check goals of ``signoff run`` on
+       ``noise6t``.
    * - R4
      - A check that every curve spans 0 to VDD rejects every read curve, and
        the write margin was taken at the edge of the u grid.

@@ -70,6 +70,7 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
 | `quire snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8 [--netlist extracted\|schematic\|PATH] [--csv FILE]` | hold and read SNM at each corner, with the worst marked |
 | `quire bench snm6t` | the same measurement as a signoff command bench |
+| `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `make gds netlists drc lvs pex snm signoff test` | build, one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
 
 ## Measurement
@@ -79,6 +80,22 @@ gates from one DC source swept from 0 to VDD in 1 mV steps, and records both hal
 butterfly in one ngspice run per corner, first in hold (WL at 0) and then in read (WL at VDD). Each
 curve is checked before use. The largest embedded square of each lobe is found on the curves
 rotated by 45 degrees, and the SNM is the smaller lobe.
+
+We check the butterfly against the series noise-source method of Gadhe and Shirode, "Read
+stability and Write ability analysis of different SRAM cell structures", section 4.1. The
+`noise6t` bench closes the opened loop again through two DC sources that both work against the
+stored state, V(q_gate) = V(q) − Vn and V(qb_gate) = V(qb) + Vn for a stored 1 on q, and the
+signs swapped for a stored 0. Starting from a `.nodeset` of the state, Vn rises from 0 to VDD/2 in
+1 mV steps, and the Vn at which q − qb changes sign is the SNM of that lobe. Hold and read, each
+with both stored states, are four copies of the cell with a sweep each, in one ngspice run.
+signoff runs the bench at tt_1v80 only, where the cross-check goals compare the smaller lobes
+with the butterfly. `signoff run signoff/quire.toml` on commit 677cf7b gave these figures for
+the extracted cell.
+
+| tt 1.8 V | Butterfly (`snm6t`) | Noise sources (`noise6t`) | Difference |
+|---|---|---|---|
+| Hold SNM | 704.95 mV | 704.48 mV | 0.47 mV |
+| Read SNM | 416.64 mV | 416.47 mV | 0.17 mV |
 
 ## Documents
 
