@@ -27,7 +27,7 @@ def build_parser():
     cell.add_argument("--out", default=".", metavar="DIR", help="the folder to write into (default: here)")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
-    bench.add_argument("name", choices=["snm6t"])
+    bench.add_argument("name", choices=["snm6t", "noise6t"])
 
     snm = commands.add_parser("snm", help="hold, read and write margins of a bit cell at a set of corners")
     snm.add_argument("cell")
@@ -53,6 +53,9 @@ def main(argv=None):
             from quire import schematic
             for cell in args.cells:
                 print(schematic.write_netlist(cell))
+        elif args.command == "bench" and args.name == "noise6t":
+            from quire import noise
+            return noise.run()
         elif args.command == "cell":
             sizes = {f"{role}_{dimension}": getattr(args, f"{role}_{dimension}")
                      for role in sizing.ROLES for dimension in sizing.DIMENSIONS}
