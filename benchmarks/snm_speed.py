@@ -66,17 +66,19 @@ def main():
     command = [sys.executable, "-m", "quire", "snm", "cell6t", "--netlist", str(netlist),
                "--corners", ",".join(entry.name for entry in entries)]
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True, cwd=ROOT).stdout.strip()
+    cores = len(os.sched_getaffinity(0))
+    run = f"`python3 benchmarks/snm_speed.py` at commit {commit}{' with local changes' if dirty else ''}, " \
+          f"on {cores} cores, netlist {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist}"
+
     naive = timed(lambda: naive_loop(text, entries, out / "naive"))
     pooled = {}
     for jobs in (1, 2):
         pooled[jobs] = timed(lambda: subprocess.run(command + ["--jobs", str(jobs)], check=True,
                                                     stdout=subprocess.DEVNULL, cwd=ROOT))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=ROOT).stdout.strip()
-    run = f"`python3 benchmarks/snm_speed.py` at commit {commit}{' with local changes' if dirty else ''}, " \
-          f"{os.cpu_count()} cores, netlist {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist}"
     rows = [("naive loop, 5 ngspice runs per corner, one at a time", naive, len(entries) * len(ANALYSES)),
             ("`quire snm`, one ngspice run per corner, 1 job", pooled[1], len(entries)),
             ("`quire snm`, one ngspice run per corner, 2 jobs", pooled[2], len(entries))]

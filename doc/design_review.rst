@@ -56,15 +56,18 @@ simulated, because the sense amplifier they concern is not built yet.
      - The swept input must cover 0 to VDD in 1 mV steps, and each curve must
        fall monotonically to the end values its mode allows. Write margins use
        only the u range where both curves have data.
-     - ``tests/test_snm.py`` (short curve, curve that rises, garbled file).
-       The write part comes with the 6T write-margins issue.
+     - ``tests/test_snm.py`` (short curve, curve that rises, garbled file,
+       write curves that share no u range on the old state's side, and the
+       write curve's end limit).
    * - R5
      - The 8T bench took the 6T's WL and role rules, so no pass gate was found
        and the read was a 6T read.
      - Serious
      - Roles are found by connection with source and drain either way round,
        each role exactly twice, and the 8T read biases its own nets.
-     - The 6T write-margins issue (ratios). cell8t is not built yet.
+     - ``tests/test_roles.py`` (source and drain swapped, a role missing,
+       unequal sides in both orders, parallel devices, a load capacitor and
+       an off device). The 8T bias comes with cell8t, which is not built yet.
    * - R6
      - The array's cells all start on one side, so half the writes change
        nothing and a dead write driver goes unseen.
