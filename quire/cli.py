@@ -28,6 +28,18 @@ def build_parser():
                      help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
     snm.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     snm.add_argument("--csv", help="also write the table to this CSV file")
+
+    mc = commands.add_parser("mc", help="SNM spread of a bit cell under the kit's mismatch")
+    mc.add_argument("cell")
+    mc.add_argument("--mode", default="read", help="read or hold")
+    mc.add_argument("--runs", type=int, help="samples (default: the specification's sample count)")
+    mc.add_argument("--seed", type=int, default=0, help="fixes every sample's ngspice seed; 0 draws the samples of signoff's Monte Carlo rows")
+    mc.add_argument("--corner", default="tt_1v62", help="a corner of the specification")
+    mc.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",
+                    help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
+    mc.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
+    mc.add_argument("--plot", metavar="FILE.png", help="also draw the histogram into this PNG file")
+    mc.add_argument("--csv", help="also write one row per sample to this CSV file")
     return parser
 
 
@@ -48,6 +60,9 @@ def main(argv=None):
         elif args.command == "snm":
             from quire import bench
             return bench.snm_command(args)
+        elif args.command == "mc":
+            from quire import mc
+            return mc.mc_command(args)
     except QuireError as error:
         print(f"quire: {error}", file=sys.stderr)
         return 2

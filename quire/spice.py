@@ -66,9 +66,18 @@ def select(processes, vdds):
     return unique
 
 
-def model_header(entry, seed=None):
-    """Model include, temperature and supply of a corner, for runs outside signoff."""
-    lines = [f".lib {combined_lib()} {entry.process}"]
+def model_header(entry, seed=None, mismatch=False):
+    """Model include, temperature and supply of a corner, for runs outside signoff.
+
+    With mismatch, the kit's section PROCESS_mm is used, which is what signoff writes out for a
+    mismatch sample (MC_MM_SWITCH=1 over the corner's parameters); the seed then picks the sample.
+    """
+    section = entry.process
+    if mismatch:
+        if seed is None:
+            raise QuireError("a mismatch sample needs a seed")
+        section = f"{entry.process}_mm"
+    lines = [f".lib {combined_lib()} {section}"]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".temp {entry.temp:g}", f".param vdd={entry.vdd:g}"]

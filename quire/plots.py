@@ -1,0 +1,119 @@
+"""PNG plots of butterflies and Monte Carlo spreads."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from quire.pdk import QuireError
+
+
+def _figure(width=6.0, height=6.0):
+    # The Agg canvas is attached directly, so that no pyplot state or display backend is involved.
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(width, height), dpi=100)
+    FigureCanvasAgg(figure)
+    return figure
+
+
+def _save(figure, path):
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, format="png")
+    except OSError as error:
+        raise QuireError(f"can't write {path}: {error.strerror or error}") from None
+    return path
+
+
+def _curve(label, x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or y.ndim != 1 or len(x) != len(y):
+        raise QuireError(f"curve {label}: x and y are not two arrays of one length")
+    if len(x) < 2:
+        raise QuireError(f"curve {label}: fewer than two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise QuireError(f"curve {label}: holds a value that is not finite")
+    return x, y
+
+
+def butterfly_png(path, curves, squares, title, vdd=None):
+    """Draw butterfly curves and their largest squares, in V, on equal axes from 0 to VDD.
+
+    curves holds (label, x, y) with x = q and y = qb; squares holds (x, y, side, label) with
+    (x, y) the lower-left corner. VDD is the largest curve value unless given.
+    """
+    from matplotlib.patches import Rectangle
+
+    if not curves:
+        raise QuireError("a butterfly plot needs at least one curve")
+    checked = [(label, *_curve(label, x, y)) for label, x, y in curves]
+    if vdd is None:
+        vdd = max(max(np.max(x), np.max(y)) for _, x, y in checked)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise QuireError(f"VDD {vdd} V is not a positive number")
+
+    figure = _figure()
+    axes = figure.add_subplot()
+    for label, x, y in checked:
+        axes.plot(x, y, label=label)
+
+    # Largest squares
+    colours = ("tab:red", "tab:green", "tab:purple", "tab:brown")
+    for index, square in enumerate(squares):
+        try:
+            x, y, side, label = square
+            x, y, side = float(x), float(y), float(side)
+        except (TypeError, ValueError):
+            raise QuireError(f"square {index + 1} is not (x, y, side, label)") from None
+        if not all(math.isfinite(value) for value in (x, y, side)) or side < 0:
+            raise QuireError(f"square {label}: corner ({x}, {y}) or side {side} is not usable")
+        colour = colours[index % len(colours)]
+        axes.add_patch(Rectangle((x, y), side, side, fill=False, edgecolor=colour, linewidth=1.5,
+                                 label=f"{label}, {side * 1e3:.1f} mV"))
+
+    axes.set_xlim(0, vdd)
+    axes.set_ylim(0, vdd)
+    axes.set_aspect("equal")
+    axes.set_xlabel("q (V)")
+    axes.set_ylabel("qb (V)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper right", fontsize="small")
+    return _save(figure, path)
+
+
+def histogram_png(path, values, mean, sigma, limit, limit_label, title, xlabel, sigmas=4, unit="mV"):
+    """Histogram of Monte Carlo samples with the mean, mean +- sigmas x sigma and a limit line."""
+    from matplotlib.ticker import MaxNLocator
+
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise QuireError("a histogram needs at least two samples")
+    if not (np.all(np.isfinite(values)) and all(math.isfinite(value) for value in (mean, sigma, limit))):
+        raise QuireError("a histogram value is not finite")
+
+    figure = _figure(7.0, 4.5)
+    axes = figure.add_subplot()
+    axes.hist(values, bins=min(30, max(5, len(values) // 4)), color="tab:blue", alpha=0.7,
+              label=f"{len(values)} samples")
+    axes.axvline(mean, color="black", linewidth=1.5, label=f"mean {mean:.1f} {unit}")
+    low, high = mean - sigmas * sigma, mean + sigmas * sigma
+    axes.axvline(low, color="black", linestyle="--", linewidth=1,
+                 label=f"mean \u2212 {sigmas}\u03c3 {low:.1f} {unit}")
+    axes.axvline(high, color="black", linestyle=":", linewidth=1,
+                 label=f"mean + {sigmas}\u03c3 {high:.1f} {unit}")
+    axes.axvline(limit, color="tab:red", linewidth=1.5, label=f"{limit_label} {limit:g} {unit}")
+
+    span = max(high, np.max(values), limit) - min(low, np.min(values), limit)
+    margin = 0.05 * span if span > 0 else 1.0
+    axes.set_xlim(min(low, np.min(values), limit) - margin, max(high, np.max(values), limit) + margin)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("samples")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_title(title)
+    axes.legend(loc="upper left", fontsize="small")
+    return _save(figure, path)
