@@ -70,6 +70,7 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
 | `quire snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8 [--netlist extracted\|schematic\|PATH] [--csv FILE]` | hold and read SNM at each corner, with the worst marked |
 | `quire bench snm6t` | the same measurement as a signoff command bench |
+| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row |
 | `make gds netlists drc lvs pex snm signoff test` | build, one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
 
 ## Measurement
@@ -79,6 +80,46 @@ gates from one DC source swept from 0 to VDD in 1 mV steps, and records both hal
 butterfly in one ngspice run per corner, first in hold (WL at 0) and then in read (WL at VDD). Each
 curve is checked before use. The largest embedded square of each lobe is found on the curves
 rotated by 45 degrees, and the SNM is the smaller lobe.
+
+## Mismatch
+
+`quire mc cell6t` measures the read SNM of the cell under the kit's transistor mismatch, or the
+hold SNM with `--mode hold`. Each sample is one run of the SNM bench above, in its own folder
+`build/mc/cell6t/CORNER/seedS/I/`. Its header selects the kit's mismatch section of the corner's
+process (`tt_mm` at tt_1v62) and sets an ngspice seed, which is what signoff writes out for a
+mismatch sample. Sample i of a run with seed s gets the ngspice seed 100000 s + i. A run therefore
+repeats exactly, and seed 0 draws the same samples as signoff's Monte Carlo rows, whose sample i
+has the seed i. Without `--runs`, the command takes the sample count of those rows.
+
+The command prints the number of runs and of failed samples, the mean, the sample standard
+deviation (over n − 1), the least and greatest sample, and mean − 4σ. It holds mean − 4σ against
+the limit of the specification's single-cell row of the mode (`cell6t_read_snm` in read), which it
+reads from the specification, and says whether the limit is met. That comparison gates nothing,
+because a random draw is a score. A sample whose run or curves fail is listed with its folder and
+counted as failed in the table, and it makes the command exit 1. `--plot` draws a histogram of the
+samples with the mean, mean ± 4σ and the row's limit, and `--csv` writes one row per sample with
+its ngspice seed, both lobes of both modes and its folder.
+
+We compared the command with signoff's Monte Carlo rows on the extracted cell at tt_1v62.
+
+| Run | ngspice seeds | Mean (mV) | Sigma (mV) | Mean − 4σ (mV) |
+|---|---|---|---|---|
+| signoff, rows `cell6t_read_snm_mc_mean` and `_sigma` | 1 to 100 | 370.6 | 18.2 | 298.0 |
+| `quire mc`, seed 0 | 1 to 100 | 370.6 | 18.2 | 298.0 |
+| `quire mc`, seed 1 | 100001 to 100100 | 371.0 | 21.0 | 287.2 |
+
+Signoff's figures come from `signoff run signoff/quire.toml` on commit 69e6634, where the goal
+`cell6t_read_snm_4sigma` printed 297.99 mV. The two quire rows come from
+`quire mc cell6t --mode read --runs 100 --seed S --corner tt_1v62 --netlist extracted --jobs 2`
+on commit 92c5e77, with the netlist that `signoff extract signoff/quire.toml` wrote from the same
+layout. With seed 0, each of the 100 samples agreed with signoff's sample of the same number to the
+0.01 mV that signoff prints, so the two headers draw the same mismatch. The second draw's sigma is
+2.8 mV larger. A sigma from 100 samples has a standard error of about 1.4 mV, so the difference
+of two independent draws has a standard error of about 2 mV, and 2.8 mV lies within that spread.
+
+![Read SNM histogram of the seed-0 run](doc/cell6t_read_mc_tt_1v62_seed0_100runs.png)
+
+The histogram above is the `--plot` output of the seed-0 run.
 
 ## Documents
 
