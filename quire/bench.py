@@ -399,12 +399,12 @@ def write_plots(folder, rows, modes, out):
             sweep, q, qb = _vectors(Path(folder) / entry.name / f"{kind}.txt", ("v(sw)", "v(q)", "v(qb)"))
             curves = [("qb(q_gate)", sweep, qb), ("q(qb_gate)", q, sweep)]
             if kind in ("hold", "read"):
-                squares = [(square.x, square.y, square.side, f"{lobe} {square.side * 1e3:.0f} mV")
+                squares = [(square.x, square.y, square.side, f"{lobe} lobe")
                            for lobe, square in zip(("q0", "q1"), results[kind].squares)]
             else:
                 result = results[kind]
                 squares = [(result.square.x, result.square.y, result.square.side,
-                            f"margin {result.margin * 1e3:.0f} mV")]
+                            "square at the smallest gap")]
             path = out / f"{entry.name}_{kind}.png"
             plots.butterfly_png(path, curves, squares, f"{kind}, {entry.name}")
             written.append(path)
