@@ -28,7 +28,7 @@ lvs: gds netlists
 pex: gds netlists
 	signoff extract $(CONFIG)
 
-# Hold and read SNM of the extracted cell at the ten corners
+# Every SNM figure of the extracted cell at the ten corners
 snm: pex
 	$(QUIRE) snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8
 

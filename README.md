@@ -36,17 +36,26 @@ and the pfets under one nwell in the upper half. Each pull-down shares its gate 
 pull-up above it. The cell holds whole taps centred on its upper and lower edges, so that a
 mirrored neighbour in an array overlaps them exactly.
 
-After extraction the cell meets the specification's 6T hold and read rows at all ten corners.
-`signoff run signoff/quire.toml` on commit 033c137 gave a worst hold SNM of 596.5 mV and a worst
-read SNM of 323.8 mV, both at sf 1.62 V, against limits of 400 mV, 150 mV and the 280 mV read
-target.
+After extraction the cell meets the specification's 6T rows at all ten corners.
+`signoff run signoff/quire.toml` on commit 6cace3c gave these worst figures.
+
+| Figure | Worst | Corner | Limit |
+|---|---|---|---|
+| Hold SNM | 596.5 mV | sf_1v62 | at least 400 mV |
+| Read SNM | 323.8 mV | sf_1v62 | at least 150 mV, target 280 mV |
+| Write SNM | 606.6 mV | fs_1v62 | at least 0 mV |
+| Write trip | 391.6 mV | fs_1v62 | at least 300 mV |
+| Cell ratio, pull-up ratio | 2.000, 1.000 | every corner | none |
+
+The cell's area of 17.08 um2 misses the 5 um2 stretch row, because each device is drawn by the
+generator with its own contacts and the cell is not yet compacted.
 
 ## Getting started
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
 command, which the project uses and does not contain), Magic, Netgen, xschem, ngspice 45 and
-KLayout. From a fresh clone, this installs quire, builds cell6t, extracts it and prints its hold
-and read SNM at the ten corners:
+KLayout. From a fresh clone, this installs quire, builds cell6t, extracts it and prints its hold,
+read and write figures at the ten corners:
 
 ```
 python3 -m pip install -e ".[test]" && make snm
@@ -69,8 +78,8 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire gds cell6t` | draws the layout into `build/gds/` |
 | `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: the current folder) |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
-| `quire snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8 [--netlist extracted\|schematic\|PATH] [--csv FILE]` | hold and read SNM at each corner, with the worst marked |
-| `quire bench snm6t` | the same measurement as a signoff command bench |
+| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode |
+| `quire bench snm6t` | the same measurement at one corner, as a signoff command bench |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row |
 | `make gds netlists drc lvs pex snm signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
@@ -117,9 +126,17 @@ The same run on commit 197bc03 caught both faults built so far.
 
 The bench opens the cell's loop at q and at qb (`quire.netlist.open_loop`), drives both opened
 gates from one DC source swept from 0 to VDD in 1 mV steps, and records both halves of the
-butterfly in one ngspice run per corner, first in hold (WL at 0) and then in read (WL at VDD). Each
-curve is checked before use. The largest embedded square of each lobe is found on the curves
-rotated by 45 degrees, and the SNM is the smaller lobe.
+butterfly in one ngspice run per corner, first in hold (WL at 0), then in read (WL at VDD), and
+then writing 0 and writing 1 (WL at VDD, one bitline at 0). Each curve is checked before use. The
+largest embedded square of each lobe is found on the curves rotated by 45 degrees, and the SNM is
+the smaller lobe. The same run sweeps BL down on a closed copy of the cell for the write trip, and
+the bench reads the cell and pull-up ratios from the netlist's devices by their connections.
+`doc/write_margins_6t.md` describes the write figures and the ratios, with their results at the
+ten corners and the cross-check of every figure kind.
+
+`quire snm` runs one such deck per corner in a process pool, one ngspice thread and one folder
+under `build/snm/` each. At the ten corners on 2 cores it takes about 49 s, against 225 s for
+one ngspice process per analysis (`doc/benchmark_snm.md`).
 
 We check the butterfly against the series noise-source method of Gadhe and Shirode, "Read
 stability and Write ability analysis of different SRAM cell structures", section 4.1. The
@@ -180,4 +197,6 @@ The histogram above is the `--plot` output of the seed-0 run.
 ## Documents
 
 - `doc/sizing_6t.md`, the sizing study of the 6T cell and its cell-ratio-0.8 variant.
+- `doc/write_margins_6t.md`, the write figures and ratios of the 6T cell, and the cross-check of each figure kind.
+- `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
