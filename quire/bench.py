@@ -4,9 +4,9 @@ import csv
 import math
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from quire import netlist as netlists
 from quire import roles, snm, spice
@@ -180,10 +180,18 @@ def _environment(name):
     return value
 
 
-def run(name):
-    """The signoff command bench: print hold_snm and read_snm in mV."""
-    if name != "snm6t":
-        raise QuireError(f"unknown bench {name}")
+class BenchInputs(NamedTuple):
+    """What signoff hands a command bench for one corner."""
+
+    header: Path
+    source: Path
+    folder: Path
+    corner: str
+    vdd: float
+
+
+def signoff_inputs():
+    """Read and check the environment of a signoff command bench."""
     header = Path(_environment("SIGNOFF_HEADER"))
     source = Path(_environment("SIGNOFF_NETLIST"))
     folder = Path(_environment("SIGNOFF_DIR"))
@@ -195,6 +203,14 @@ def run(name):
     for path in (header, source):
         if not path.is_file():
             raise QuireError(f"no file {path}")
+    return BenchInputs(header, source, folder, corner, vdd)
+
+
+def run(name):
+    """The signoff command bench: print hold_snm and read_snm in mV."""
+    if name != "snm6t":
+        raise QuireError(f"unknown bench {name}")
+    header, source, folder, corner, vdd = signoff_inputs()
     try:
         results = measure(folder, header, source.read_text(), vdd)
     except QuireError as error:
@@ -244,24 +260,8 @@ def _run_corner(entry, netlist_text, cell, folder):
 def sweep_corners(cell, netlist_text, entries, jobs=0, out=None, progress=True):
     """Measure every corner in a process pool; return [(corner, results, error)] in order."""
     out = Path(out) if out else ROOT / "build" / "snm"
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
-    done = {}
-    with ProcessPoolExecutor(max_workers=min(jobs, len(entries))) as pool:
-        futures = [pool.submit(_run_corner, entry, netlist_text, cell, out / entry.name) for entry in entries]
-        if progress:
-            from rich.progress import Progress
-            from rich.console import Console
-            with Progress(console=Console(stderr=True), transient=True) as bar:
-                task = bar.add_task("ngspice", total=len(futures))
-                for future in as_completed(futures):
-                    entry, results, error = future.result()
-                    done[entry] = (entry, results, error)
-                    bar.advance(task)
-        else:
-            for future in as_completed(futures):
-                entry, results, error = future.result()
-                done[entry] = (entry, results, error)
-    return [done[entry] for entry in entries]
+    calls = [(entry, netlist_text, cell, out / entry.name) for entry in entries]
+    return spice.run_pool(_run_corner, calls, jobs, "ngspice", progress)
 
 
 # Reference paper, section 5, table 1: SNM of 130 nm cells in mV, printed as context only.

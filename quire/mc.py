@@ -2,11 +2,9 @@
 
 import csv
 import math
-import os
 import statistics as stats
 import sys
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -114,26 +112,9 @@ def _run_sample(cell, netlist_text, entry, index, seed, folder):
 def run_samples(cell, netlist_text, entry, seed, runs, out, jobs=0, progress=False):
     """Measure samples 1 to runs in a process pool; return them in order, failed ones included."""
     out = Path(out)
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
-    done = {}
-    with ProcessPoolExecutor(max_workers=min(jobs, runs)) as pool:
-        futures = [pool.submit(_run_sample, cell, netlist_text, entry, index, ngspice_seed(seed, index),
-                               out / str(index))
-                   for index in range(1, runs + 1)]
-        if progress:
-            from rich.console import Console
-            from rich.progress import Progress
-            with Progress(console=Console(stderr=True), transient=True) as bar:
-                task = bar.add_task(f"{cell} {entry.name}", total=runs)
-                for future in as_completed(futures):
-                    sample = future.result()
-                    done[sample.index] = sample
-                    bar.advance(task)
-        else:
-            for future in as_completed(futures):
-                sample = future.result()
-                done[sample.index] = sample
-    return [done[index] for index in range(1, runs + 1)]
+    calls = [(cell, netlist_text, entry, index, ngspice_seed(seed, index), out / str(index))
+             for index in range(1, runs + 1)]
+    return spice.run_pool(_run_sample, calls, jobs, f"{cell} {entry.name}", progress)
 
 
 def figures_mv(samples, mode):

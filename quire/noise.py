@@ -1,17 +1,16 @@
 """Series noise-source SNM of an opened bit cell: `quire bench noise6t`, the butterfly's cross-check."""
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from quire import spice
-from quire.bench import PORT_NODES, opened_cell
+from quire import snm, spice
+from quire.bench import PORT_NODES, opened_cell, signoff_inputs
 from quire.pdk import QuireError
-from quire.snm import SWEEP_STEP, SWEEP_STEP_TOL, SWEEP_END_TOL, read_wrdata
+from quire.snm import read_wrdata
 
 MODES = ("hold", "read")
 STATES = (1, 0)            # stored value of q
@@ -145,16 +144,7 @@ quit
 
 def check_sweep(sweep, vdd, name="lobe"):
     """Vn must run from 0 to VDD/2 in 1 mV steps."""
-    sweep = np.asarray(sweep, dtype=float)
-    if sweep.ndim != 1 or len(sweep) < 2:
-        raise QuireError(f"{name}: Vn has fewer than two points")
-    if abs(sweep[0]) > SWEEP_END_TOL:
-        raise QuireError(f"{name}: Vn starts at {sweep[0]:.4f} V, not 0")
-    if abs(sweep[-1] - vdd / 2) > SWEEP_END_TOL:
-        raise QuireError(f"{name}: Vn ends at {sweep[-1]:.4f} V, not VDD/2 = {vdd / 2:.3f} V")
-    worst = np.max(np.abs(np.diff(sweep) - SWEEP_STEP))
-    if worst > SWEEP_STEP_TOL:
-        raise QuireError(f"{name}: Vn steps are not 1 mV (off by up to {worst * 1e3:.3f} mV)")
+    snm.check_sweep(sweep, vdd / 2, name=name, subject="Vn ", end_name="VDD/2")
 
 
 def flip_point(sweep, q, qb, stored, vdd, name="lobe"):
@@ -212,26 +202,9 @@ def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEO
     return analyse(folder, vdd)
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise QuireError(f"${name} is not set (a signoff command bench)")
-    return value
-
-
 def run():
     """The signoff command bench: print hold_snm and read_snm in mV."""
-    header = Path(_environment("SIGNOFF_HEADER"))
-    source = Path(_environment("SIGNOFF_NETLIST"))
-    folder = Path(_environment("SIGNOFF_DIR"))
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    try:
-        vdd = float(_environment("SIGNOFF_VDD"))
-    except ValueError:
-        raise QuireError(f"$SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
-    for path in (header, source):
-        if not path.is_file():
-            raise QuireError(f"no file {path}")
+    header, source, folder, corner, vdd = signoff_inputs()
     try:
         results = measure(folder, header, source.read_text(), vdd)
     except QuireError as error:

@@ -61,19 +61,18 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def check_sweep(sweep, vdd, name="sweep"):
-    """The swept input must run from 0 to VDD in 1 mV steps."""
+def check_sweep(sweep, end, name="sweep", subject="", end_name="VDD"):
+    """The swept input must run from 0 to end (VDD unless told) in 1 mV steps."""
     sweep = np.asarray(sweep, dtype=float)
     if sweep.ndim != 1 or len(sweep) < 2:
-        raise QuireError(f"{name}: fewer than two points")
+        raise QuireError(f"{name}: {subject}has fewer than two points")
     if abs(sweep[0]) > SWEEP_END_TOL:
-        raise QuireError(f"{name}: starts at {sweep[0]:.4f} V, not 0")
-    if abs(sweep[-1] - vdd) > SWEEP_END_TOL:
-        raise QuireError(f"{name}: ends at {sweep[-1]:.4f} V, not VDD = {vdd:.3f} V")
-    steps = np.diff(sweep)
-    worst = np.max(np.abs(steps - SWEEP_STEP))
+        raise QuireError(f"{name}: {subject}starts at {sweep[0]:.4f} V, not 0")
+    if abs(sweep[-1] - end) > SWEEP_END_TOL:
+        raise QuireError(f"{name}: {subject}ends at {sweep[-1]:.4f} V, not {end_name} = {end:.3f} V")
+    worst = np.max(np.abs(np.diff(sweep) - SWEEP_STEP))
     if worst > SWEEP_STEP_TOL:
-        raise QuireError(f"{name}: steps are not 1 mV (off by up to {worst * 1e3:.3f} mV)")
+        raise QuireError(f"{name}: {subject}steps are not 1 mV (off by up to {worst * 1e3:.3f} mV)")
 
 
 def check_curve(values, vdd, mode, name="curve"):

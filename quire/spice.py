@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -108,3 +109,28 @@ def run_ngspice(deck_path, folder, timeout=120):
     if errors:
         raise QuireError(f"ngspice: {errors[0][:200]} in {folder}")
     return output
+
+
+def run_pool(function, calls, jobs=0, label="ngspice", progress=False):
+    """function(*call) for every call in a process pool, results in the order of calls.
+
+    Each worker starts its own ngspice runs, so jobs is also the number of ngspice processes at
+    once (default: half the cores).
+    """
+    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    done = {}
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(calls)))) as pool:
+        futures = {pool.submit(function, *call): index for index, call in enumerate(calls)}
+        if progress:
+            from rich.console import Console
+            from rich.progress import Progress
+
+            with Progress(console=Console(stderr=True), transient=True) as bar:
+                task = bar.add_task(label, total=len(futures))
+                for future in as_completed(futures):
+                    done[futures[future]] = future.result()
+                    bar.advance(task)
+        else:
+            for future in as_completed(futures):
+                done[futures[future]] = future.result()
+    return [done[index] for index in range(len(calls))]
