@@ -9,7 +9,6 @@ from quire import netlist, roles
 from quire.pdk import ROOT, QuireError
 
 CASES = Path(__file__).parent / "cases"
-FIXTURES = Path(__file__).parent / "fixtures"
 
 CELL = """.subckt cell6t BL BLB WL VDD VSS
 XPU_L q qb VDD VDD sky130_fd_pr__pfet_01v8 w={pu_l} l=0.15
@@ -33,9 +32,9 @@ def sizing_ratios():
     return strength["pd"] / strength["pg"], strength["pu"] / strength["pg"]
 
 
-@pytest.mark.parametrize("path", [FIXTURES / "cell6t_extracted.spice", CASES / "cell6t_schematic.spice"])
+@pytest.mark.parametrize("path", [CASES / "roles_cell6t_magic_format.spice", CASES / "cell6t_schematic.spice"])
 def test_ratios_of_our_cell_match_the_sizing_file(path):
-    # extracted by Magic (devices in its own order) and netlisted by xschem
+    # in the format of Magic's extraction (devices in layout order) and netlisted by xschem
     cell_ratio, pullup_ratio = sizing_ratios()
     result = found(path.read_text())
     assert set(result.nodes) == {"q", "qb"}

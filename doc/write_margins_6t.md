@@ -102,14 +102,16 @@ hand calculation or a second simulation.
 | Cell and pull-up ratio | 2.000 and 1.000 from the extracted devices | 0.84/0.42 and 0.42/0.42 from `designs/cell6t.toml` | exact |
 | Read SNM spread, tt_1v62 | signoff's Monte Carlo rows, 370.6 mV and 18.2 mV | `quire mc cell6t --seed 0`, 370.6 mV and 18.2 mV | each sample to 0.01 mV |
 
-The noise-source figures come from the signoff run on commit 6cace3c, through the goals
-`cell6t_hold_snm_crosscheck` and `cell6t_read_snm_crosscheck`. The write SNM, write trip and ratio
-rows are unit tests (`test_write_margin_closed_form` in `tests/test_snm.py`,
-`test_write_trip_matches_a_slow_transient_ramp` in `tests/test_bench.py` on the xschem netlist of
-`tests/cases/cell6t_schematic.spice`, and `test_ratios_of_our_cell_match_the_sizing_file` in
-`tests/test_roles.py` on the extracted fixture), and the trip figures are what that test printed
-at commit 6cace3c. The Monte Carlo row is described in the README's section on mismatch.
+The noise-source figures and the ratios of the extracted cell come from the signoff run on commit
+6cace3c, the noise-source figures through the goals `cell6t_hold_snm_crosscheck` and
+`cell6t_read_snm_crosscheck`. The write SNM, write trip and sizing-file rows are unit tests.
+`test_write_margin_closed_form` in `tests/test_snm.py` checks the write SNM. `test_write_trip_matches_a_slow_transient_ramp` in
+`tests/test_bench.py` runs both trip measurements on the xschem netlist
+`tests/cases/cell6t_schematic.spice`, and the trip figures are what it printed at commit 6cace3c.
+`test_ratios_of_our_cell_match_the_sizing_file` in `tests/test_roles.py` reads the ratios from a
+case typed by hand in Magic's extraction format and from the xschem netlist. The Monte Carlo row,
+with the runs that made it, is described in the README's section on mismatch.
 
 A factor of 2 in any of these figures would stand far outside the agreement in the table. A sense
-swapped between writing 0 and writing 1 is caught by `test_write_one_is_the_mirror_of_write_zero`, and a margin of the wrong sign by
-`test_a_write_that_fails_has_a_negative_margin`.
+swapped between writing 0 and writing 1 is caught by `test_write_one_is_the_mirror_of_write_zero`,
+and a margin of the wrong sign by `test_a_write_that_fails_has_a_negative_margin`.
