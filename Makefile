@@ -2,9 +2,9 @@
 PYTHON ?= python3
 QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
-CELLS = cell6t
+CELLS = cell6t prim_abba prim_cross prim_mirror
 
-.PHONY: all gds netlists variants drc lvs pex snm signoff test unit clean
+.PHONY: all gds netlists variants drc lvs pex snm signoff test unit clean check-structure
 
 all: gds netlists
 
@@ -35,10 +35,14 @@ snm: pex
 signoff: gds netlists
 	signoff run $(CONFIG)
 
+# Guard rings and row dummies that each designs file declares, confirmed on the drawn GDS
+check-structure: gds
+	$(QUIRE) check-structure
+
 unit:
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+test: unit check-structure signoff
 
 clean:
 	rm -rf build

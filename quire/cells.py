@@ -174,18 +174,79 @@ def draw_cell6t(sizes, name="cell6t", devices_folder=None):
     return block
 
 
-DRAWERS = {"cell6t": draw_cell6t}
+# Primitive demonstration cells
+
+RING_CLEARANCE = 0.25
+
+
+def ring_hole(block):
+    """The hole of a guard ring around what the block holds, clear of its wiring, diffusion and implants."""
+    content = layout.grown(layout.extent(block), RING_CLEARANCE)
+    diffusion = layout.grown(layout.extent(block, ("diff",)), pdk.RULES["diff_space"])
+    content = layout.Box(min(content.left, diffusion.left), min(content.bottom, diffusion.bottom),
+                         max(content.right, diffusion.right), max(content.top, diffusion.top))
+    implants = layout.grown(layout.extent(block, ("nsdm", "psdm")), pdk.RULES["implant_enclose"] + 0.005)
+    return layout.Box(layout.snap(min(content.left, implants.left) - GRID),
+                      layout.snap(min(content.bottom, implants.bottom) - GRID),
+                      layout.snap(max(content.right, implants.right) + GRID),
+                      layout.snap(max(content.top, implants.top) + GRID))
+
+
+def draw_prim_abba(sizes, name="prim_abba", devices_folder=None):
+    """An nfet ABBA pair with a dummy at each end, inside a p-tap ring on VSS."""
+    block = layout.Block(name)
+    layout.abba_pair(block, "nfet", sizes["w"], sizes["l"], folder=devices_folder)
+    layout.guard_ring(block, "ptap", ring_hole(block), "VSS")
+    return block
+
+
+def draw_prim_cross(sizes, name="prim_cross", devices_folder=None):
+    """A cross-coupled pfet pair, mirror-symmetric, inside an n-tap ring on VDD."""
+    block = layout.Block(name)
+    *_, source_bar = layout.cross_pair(block, "pfet", sizes["w"], sizes["l"], folder=devices_folder)
+    hole = ring_hole(block)
+    layout.guard_ring(block, "ntap", hole, "VDD")
+
+    # Sources down to the ring
+    x = source_bar.center[0]
+    block.rect("met1", x - 0.13, hole.bottom - 0.1, x + 0.13, source_bar.top)
+    return block
+
+
+def draw_prim_mirror(sizes, name="prim_mirror", devices_folder=None):
+    """A 1:2 nfet mirror, reference between its outputs, beside a tap strip on its left."""
+    block = layout.Block(name)
+    row = layout.current_mirror(block, "nfet", sizes["w"], sizes["l"], folder=devices_folder)
+
+    # Tap strip clear of the row's wiring and implant
+    content = layout.extent(block)
+    implant = layout.extent(block, ("nsdm",))
+    tap_right = min(content.left - 0.4, implant.left - pdk.RULES["implant_enclose"] - 0.13)
+    x = layout.snap(tap_right - layout.RING_TAP / 2)
+    layout.tap_strip(block, x, layout.snap(content.bottom - 0.2), layout.snap(content.top + 0.2))
+
+    # Ground track over to the p-tap column
+    ground_y = row.tracks_y["VSS"]
+    block.rect("met1", x, ground_y - layout.TRACK / 2, row.strips[0].center[0], ground_y + layout.TRACK / 2)
+    return block
+
+
+PRIMITIVES = {"prim_abba": draw_prim_abba, "prim_cross": draw_prim_cross, "prim_mirror": draw_prim_mirror}
+DRAWERS = {"cell6t": draw_cell6t, **PRIMITIVES}
 
 
 def write_gds(cell, design=None, out=None, name=None):
     """Draw a sizing of a cell into out (default build/gds/NAME.gds) and return the path.
 
-    design is a sizing table as in designs/cell6t.toml, or a sizing file; by default designs/CELL.toml.
+    design is a sizing table as in designs/CELL.toml, or a sizing file; by default designs/CELL.toml.
     The top cell is named name, by default the cell's.
     """
     if cell not in DRAWERS:
         raise QuireError(f"unknown cell '{cell}' (quire draws {', '.join(DRAWERS)})")
-    sizes, _ = sizing.resolve(cell, design)
+    if cell in PRIMITIVES:
+        sizes = sizing.resolve_finger(cell, design)[0]["finger"]
+    else:
+        sizes, _ = sizing.resolve(cell, design)
     name = sizing.check_name(name if name is not None else cell)
     block = DRAWERS[cell](sizes, name)
     return block.write(Path(out) if out is not None else pdk.ROOT / "build" / "gds" / f"{name}.gds")

@@ -51,6 +51,12 @@ def build_parser():
     mc.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     mc.add_argument("--plot", metavar="FILE.png", help="also draw the histogram into this PNG file")
     mc.add_argument("--csv", help="also write one row per sample to this CSV file")
+
+    structure = commands.add_parser("check-structure",
+                                    help="confirm from a block's GDS the guard rings and dummies that its sizing file declares")
+    structure.add_argument("cells", nargs="*",
+                           help="blocks or sizing files (default: every designs file with a ring or row)")
+    structure.add_argument("--gds", metavar="PATH", help="the layout of the one block named (default: build/gds/CELL.gds)")
     return parser
 
 
@@ -82,6 +88,9 @@ def main(argv=None):
         elif args.command == "mc":
             from quire import mc
             return mc.mc_command(args)
+        elif args.command == "check-structure":
+            from quire import structure
+            return structure.command(args)
     except QuireError as error:
         print(f"quire: {error}", file=sys.stderr)
         return 2

@@ -103,6 +103,29 @@ class Placed:
     def li1(self):
         return self.one("li1")
 
+    # Multi-finger devices
+
+    @property
+    def gates(self):
+        """The poly fingers across the diffusion, left to right."""
+        diff = self.diff
+        return sorted((box for box in self.boxes("poly") if box.bottom < diff.bottom and box.top > diff.top),
+                      key=lambda box: box.left)
+
+    @property
+    def strips(self):
+        """The source and drain strips, left to right."""
+        return self._strips()
+
+    def pads(self, side):
+        """The gate contact pads above ('top') or below ('bottom') the diffusion, left to right."""
+        diff = self.diff
+        if side == "top":
+            pads = [box for box in self.boxes("li1") if box.bottom >= diff.top]
+        else:
+            pads = [box for box in self.boxes("li1") if box.top <= diff.bottom]
+        return sorted(pads, key=lambda box: box.left)
+
 
 class Block:
     """One top cell with the devices it places."""
@@ -256,3 +279,289 @@ class Block:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
+
+
+# Primitives
+
+TRACK = 0.23        # a met1 track over a row of mcon cuts, 0.03 um each side
+TRACK_END = 0.145   # from the last cut's centre to the track's end, 0.06 um past the cut
+TRACK_PITCH = 0.45
+RING_TAP = 0.41     # a licon cut with 0.12 um of tap on each side
+RING_LI1 = 0.33
+RING_MET1 = 0.29
+GRID = sizing.GRID
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def grown(box, by):
+    return Box(box.left - by, box.bottom - by, box.right + by, box.top + by)
+
+
+def spread(start, end, pitch):
+    """Cut centres from start to end, both included, at least pitch apart and on the grid."""
+    count = int((end - start) // (pitch + GRID)) + 1
+    if count == 1:
+        return [snap((start + end) / 2)]
+    step = (end - start) / (count - 1)
+    return [snap(start + index * step) for index in range(count)]
+
+
+def pitch(layer):
+    return RULES[f"{layer}_size"] + {"licon": 0.17, "mcon": RULES["mcon_space"], "via": RULES["via_space"]}[layer]
+
+
+def frame(block, layer, centre, width):
+    """A closed rectangular ring of one layer, width wide, on the centre line of the box centre."""
+    half = width / 2
+    outer = grown(centre, half)
+    inner = grown(centre, -half)
+    block.rect(layer, outer.left, outer.bottom, outer.right, inner.bottom)
+    block.rect(layer, outer.left, inner.top, outer.right, outer.top)
+    block.rect(layer, outer.left, inner.bottom, inner.left, inner.top)
+    block.rect(layer, inner.right, inner.bottom, outer.right, inner.top)
+
+
+def contacts_along(block, layer, x0, y0, x1, y1, skip_ends=False):
+    """A line of cuts from (x0, y0) to (x1, y1), horizontal or vertical."""
+    if abs(y1 - y0) < 1e-9:
+        points = [(x, y0) for x in spread(x0, x1, pitch(layer))]
+    else:
+        points = [(x0, y) for y in spread(y0, y1, pitch(layer))]
+    if skip_ends:
+        points = points[1:-1]
+    for x, y in points:
+        block.cut(layer, x, y)
+
+
+def extent(block, layers=("diff", "tap", "poly", "li1", "met1", "met2")):
+    """The bounding box of what the block holds so far on some layers."""
+    box = db.Box()
+    for layer in layers:
+        box += db.Region(block.top.begin_shapes_rec(block.layer(layer))).bbox()
+    return Box.of(box)
+
+
+def guard_ring(block, kind, hole, net):
+    """A closed, contacted p-tap or n-tap ring around the box hole; the n-tap ring brings its nwell.
+
+    The ring carries tap with its implant, licon cuts on every side, an li1 ring, mcon cuts on every
+    side and a met1 ring, labelled net. Returns the ring's outer box.
+    """
+    if kind not in magic.TAP_KINDS:
+        raise pdk.QuireError(f"a guard ring is of ptap or ntap, not {kind!r}")
+    outer = grown(hole, RING_TAP)
+    centre = grown(hole, RING_TAP / 2)
+    frame(block, "tap", centre, RING_TAP)
+    frame(block, "psdm" if kind == "ptap" else "nsdm", centre, RING_TAP + 2 * RULES["implant_enclose"])
+    frame(block, "li1", centre, RING_LI1)
+    frame(block, "met1", centre, RING_MET1)
+
+    # Cuts: whole sides along top and bottom, the sides between them
+    for layer in ("licon", "mcon"):
+        for y in (centre.bottom, centre.top):
+            contacts_along(block, layer, centre.left, y, centre.right, y)
+        for x in (centre.left, centre.right):
+            contacts_along(block, layer, x, centre.bottom, x, centre.top, skip_ends=True)
+
+    if kind == "ntap":
+        block.box("nwell", grown(outer, RULES["nwell_enclose_ntap"]))
+    block.label("met1_label", net, (centre.left + centre.right) / 2, centre.bottom)
+    return outer
+
+
+def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD"):
+    """A contacted p-tap column centred at x with an n-tap column in its nwell to its left.
+
+    Returns the box of both columns with their implants and well.
+    """
+    well_enclose = max(RULES["nwell_enclose_ntap"], (RULES["nwell_width"] - RING_TAP) / 2)
+    columns = {"ptap": x, "ntap": snap(x - RING_TAP - well_enclose - 0.13)}
+    for kind, centre_x in columns.items():
+        tap = Box(centre_x - RING_TAP / 2, bottom, centre_x + RING_TAP / 2, top)
+        block.box("tap", tap)
+        block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
+        block.box("li1", Box(centre_x - RING_LI1 / 2, bottom + 0.04, centre_x + RING_LI1 / 2, top - 0.04))
+        block.box("met1", Box(centre_x - RING_MET1 / 2, bottom + 0.06, centre_x + RING_MET1 / 2, top - 0.06))
+        for layer in ("licon", "mcon"):
+            end = 0.205
+            contacts_along(block, layer, centre_x, bottom + end, centre_x, top - end)
+        block.label("met1_label", ground if kind == "ptap" else supply, centre_x, (bottom + top) / 2)
+        if kind == "ntap":
+            well = block.box("nwell", grown(tap, well_enclose))
+    return Box(well.left, bottom - RULES["implant_enclose"], x + RING_TAP / 2 + RULES["implant_enclose"],
+               top + RULES["implant_enclose"])
+
+
+class Row:
+    """A row of fingers drawn as one generated device: two fingers per unit with the drain strip in the
+    middle, sources between units, and a dummy finger at each end whose gate and outer strip sit on the
+    source net."""
+
+    def __init__(self, block, kind, w, l, units, dummies, source, bottom_pads=False, folder=None):
+        self.block = block
+        self.units = list(units)
+        self.source = source
+        device = magic.Device(kind, w, l, nf=2 * len(self.units) + 2, topc=True, botc=bottom_pads)
+        block.load_devices([device], folder)
+        self.placed = block.place(device, 0.0, 0.0)
+        self.strips = self.placed.strips
+        self.gates = self.placed.gates
+        if len(self.strips) != len(self.gates) + 1:
+            raise pdk.QuireError(f"{block.name}: row of {len(self.gates)} fingers has {len(self.strips)} strips")
+
+        # Nets of the strips and names of the fingers
+        self.strip_nets = [source]
+        self.finger_names = [dummies[0]]
+        for name, drain in self.units:
+            self.strip_nets += [source, drain]
+            self.finger_names += [name, name]
+        self.strip_nets += [source, source]
+        self.finger_names.append(dummies[1])
+
+        for gate, name in zip(self.gates, self.finger_names):
+            block.label("text", name, *gate.center)
+
+        # Dummy gates to the outer strips, on li1 above the row
+        for finger, strip in ((0, self.strips[0]), (-1, self.strips[-1])):
+            pad = self.placed.pads("top")[finger]
+            block.rect("li1", strip.left, strip.top - 0.05, strip.right, pad.top)
+            block.rect("li1", min(strip.left, pad.left), pad.bottom, max(strip.right, pad.right), pad.top)
+
+    @property
+    def diff(self):
+        return self.placed.diff
+
+    def unit_fingers(self, name_or_drain):
+        """Indices of the fingers of every unit with this name or drain net."""
+        return [1 + 2 * index + half for index, (name, drain) in enumerate(self.units)
+                if name_or_drain in (name, drain) for half in (0, 1)]
+
+    def tracks(self, nets):
+        """met1 tracks across the diffusion, top to bottom, each with an mcon on every strip of its net.
+
+        Every track spans the whole row, so that matched nets see equal lengths. Returns net -> y.
+        """
+        diff = self.diff
+        middle = (diff.bottom + diff.top) / 2
+        first = (len(nets) - 1) / 2 * TRACK_PITCH
+        places = {net: snap(middle + first - index * TRACK_PITCH) for index, net in enumerate(nets)}
+        if first + RULES["mcon_size"] / 2 > diff.height / 2 - 0.06 + 1e-9:
+            raise pdk.QuireError(f"{self.block.name}: {len(nets)} tracks need a wider finger than {diff.height:.3f} um")
+        left = self.strips[0].center[0] - TRACK_END
+        right = self.strips[-1].center[0] + TRACK_END
+        for net, y in places.items():
+            self.block.rect("met1", left, y - TRACK / 2, right, y + TRACK / 2)
+            for strip, strip_net in zip(self.strips, self.strip_nets):
+                if strip_net == net:
+                    self.block.cut("mcon", strip.center[0], y)
+            self.block.label("met1_label", net, (left + right) / 2, y)
+        self.tracks_y = places
+        return places
+
+    def gate_bar(self, fingers, side, net, layer="met1"):
+        """Join the pads of some fingers on one side with a bar across every unit finger.
+
+        A met1 bar takes an mcon on each joined pad and passes over the others; an li1 bar joins every
+        pad under it, so it is used only where all unit fingers share the gate.
+        """
+        pads = self.placed.pads(side)
+        first, last = pads[1], pads[-2]
+        y = first.center[1]
+        if layer == "met1":
+            for finger in fingers:
+                self.block.cut("mcon", pads[finger].center[0], y)
+            bar = self.block.rect("met1", first.center[0] - TRACK_END, y - TRACK / 2,
+                                  last.center[0] + TRACK_END, y + TRACK / 2)
+        else:
+            bar = self.block.rect("li1", first.left, first.bottom, last.right, first.top)
+        self.block.label(f"{layer}_label", net, *bar.center)
+        return bar
+
+
+def abba_pair(block, kind, w, l, names=("MA1", "MB1", "MB2", "MA2"), dummies=("MDL", "MDR"),
+              gates=("GA", "GB"), drains=("DA", "DB"), source="TAIL", folder=None):
+    """A common-centroid pair in the order A B B A on one diffusion, with a dummy finger at each end.
+
+    A's gates are joined above the row and B's below, on met1 bars of equal length; the drains and the
+    source run on met1 tracks across the whole row, A's drain above the source and B's below.
+    """
+    drain_of = {names[0]: drains[0], names[3]: drains[0], names[1]: drains[1], names[2]: drains[1]}
+    row = Row(block, kind, w, l, [(name, drain_of[name]) for name in names], dummies, source,
+              bottom_pads=True, folder=folder)
+    row.tracks([drains[0], source, drains[1]])
+    row.gate_bar(row.unit_fingers(drains[0]), "top", gates[0])
+    row.gate_bar(row.unit_fingers(drains[1]), "bottom", gates[1])
+    return row
+
+
+def current_mirror(block, kind, w, l, reference="MREF", outputs=("MO1", "MO2"), dummies=("MDL", "MDR"),
+                   nets=("IREF", "IOUT"), source="VSS", folder=None):
+    """A diode-connected reference interdigitated between its outputs, with a dummy finger at each end.
+
+    Every unit finger's gate pad joins one li1 bar, and the reference drain rises into it.
+    """
+    half = len(outputs) // 2
+    units = [(name, nets[1]) for name in outputs[:half]] + [(reference, nets[0])] + \
+            [(name, nets[1]) for name in outputs[half:]]
+    row = Row(block, kind, w, l, units, dummies, source, folder=folder)
+    row.tracks([nets[1], source])
+    bar = row.gate_bar([], "top", nets[0], layer="li1")
+    for strip, net in zip(row.strips, row.strip_nets):
+        if net == nets[0]:
+            block.rect("li1", strip.left, strip.top - 0.05, strip.right, bar.bottom + 0.05)
+    return row
+
+
+def cross_pair(block, kind, w, l, names=("MP1", "MP2"), nets=("X", "Y"), source="VDD", folder=None):
+    """Two devices whose gates take each other's drain, placed as mirror images about a vertical line.
+
+    The sources face each other in the middle. Each drain leaves outward on met1, rises and crosses
+    above the gates to the other device's gate pad, X on met1 and Y on met2 at the same height.
+    Returns the two placed devices.
+    """
+    device = magic.Device(kind, w, l, topc=True, botc=False)
+    block.load_devices([device], folder)
+    probe = block.probe(device)
+    axis = snap(probe.diff.right + max(RULES["diff_space"], 0.3) / 2 + 0.2)
+    left = block.place(device, 0.0, 0.0)
+    right = block.place(device, 2 * axis, 0.0, mirror=True)
+    for placed, name in ((left, names[0]), (right, names[1])):
+        block.label("text", name, *placed.gates[0].center)
+
+    # Sources joined between the devices
+    middle = snap((probe.diff.bottom + probe.diff.top) / 2)
+    for strip in (left.right, right.left):
+        block.cut("mcon", strip.center[0], middle)
+    source_bar = block.rect("met1", left.right.center[0] - TRACK_END, middle - TRACK / 2,
+                            right.left.center[0] + TRACK_END, middle + TRACK / 2)
+
+    # Drains out, up and across
+    pad_y = left.gate.center[1]
+    cross_y = snap(pad_y + 0.6)
+    riser_gap = 0.45
+    for placed, other, net, sign in ((left, right, nets[0], -1), (right, left, nets[1], 1)):
+        strip = placed.left if sign < 0 else placed.right
+        x = strip.center[0]
+        riser = snap(x + sign * riser_gap)
+        block.cut("mcon", x, middle)
+        block.rect("met1", min(x, riser) - TRACK_END, middle - TRACK / 2, max(x, riser) + TRACK_END,
+                   middle + TRACK / 2)
+        target = other.gate.center[0]
+        if net == nets[0]:
+            block.rect("met1", riser - 0.13, middle, riser + 0.13, cross_y + 0.13)
+            block.rect("met1", min(riser, target) - 0.13, cross_y - 0.13, max(riser, target) + 0.13, cross_y + 0.13)
+            block.rect("met1", target - 0.13, pad_y, target + 0.13, cross_y)
+            block.mcon(target, pad_y, horizontal=False)
+            block.label("met1_label", net, riser, cross_y)
+        else:
+            block.via(riser, middle, horizontal=False)
+            block.rect("met2", riser - 0.13, middle, riser + 0.13, cross_y + 0.13)
+            block.rect("met2", min(riser, target) - 0.13, cross_y - 0.13, max(riser, target) + 0.13, cross_y + 0.13)
+            block.rect("met2", target - 0.13, pad_y, target + 0.13, cross_y)
+            block.mcon(target, pad_y, horizontal=False)
+            block.via(target, pad_y, horizontal=False)
+            block.label("met2_label", net, riser, cross_y)
+    return left, right, source_bar

@@ -52,6 +52,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "text": (83, 44),
     "boundary": (235, 4),
 }
 
@@ -83,6 +84,7 @@ RULES = {
     "nwell_enclose_pdiff": 0.18,
     "nwell_space_ndiff": 0.34,
     "nwell_enclose_ntap": 0.18,
+    "nwell_width": 0.84,
     "poly_space": 0.21,
     "implant_enclose": 0.125,
 }

@@ -159,3 +159,69 @@ def cell(kind, out=".", name=None, **sizes):
     netlist = schematic.write_netlist(drawn, design, out, name=name)
     layout = cells.write_gds(drawn, design, out / f"{name}.gds", name=name)
     return Views(out / f"{name}.sch", out / f"{name}.sym", netlist, layout)
+
+
+# Primitive cells
+
+FINGER_KEYS = ("w", "l")
+
+
+def check_finger(design):
+    """Return the finger w and l of a primitive's sizing table as floats, refusing one the kit can't take.
+
+    Tables other than [finger], such as [[ring]] and [[row]], belong to the structure check and are
+    passed over.
+    """
+    if not isinstance(design, dict):
+        raise QuireError(f"a primitive's sizing must be a table holding [finger], not {type(design).__name__}")
+    entry = design.get("finger")
+    if not isinstance(entry, dict):
+        raise QuireError("sizing has no [finger] table with w and l")
+    unknown = sorted(set(entry) - set(FINGER_KEYS))
+    if unknown:
+        raise QuireError(f"unknown sizing key 'finger.{unknown[0]}' (keys: w, l)")
+    finger = {}
+    for dimension, least in (("w", pdk.MIN_WIDTH), ("l", pdk.MIN_LENGTH)):
+        value = entry.get(dimension)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise QuireError(f"sizing finger.{dimension} must be a number in um, got {value!r}")
+        if not value >= least - 1e-9:
+            raise QuireError(f"sizing finger.{dimension} = {value} um is below the model limit of {least} um")
+        if value > LARGEST:
+            raise QuireError(f"sizing finger.{dimension} = {value} um is over {LARGEST:g} um; sizes are in um")
+        if not on_grid(value):
+            raise QuireError(f"sizing finger.{dimension} = {value} um is off the {GRID * 1000:g} nm grid")
+        finger[dimension] = round(float(value), 6)
+    return {"finger": finger}
+
+
+def load_finger(cell, path):
+    """Read and check a primitive's sizing file; return its finger sizes."""
+    path = Path(path)
+    if not path.is_file():
+        raise QuireError(f"no sizing file {path}")
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise QuireError(f"{path.name} is not a valid sizing file: {error}") from None
+    if design.get("cell") != cell:
+        raise QuireError(f"{path.name}: cell = {design.get('cell')!r}, not {cell!r}")
+    try:
+        return check_finger(design)
+    except QuireError as error:
+        raise QuireError(f"{path.name}: {error}") from None
+
+
+def resolve_finger(cell, design=None):
+    """The checked finger sizes of a primitive and where they came from.
+
+    design is None for designs/CELL.toml, a sizing file, or a table holding [finger] as in that file.
+    """
+    if design is None:
+        design = design_path(cell)
+    if isinstance(design, (str, Path)):
+        return load_finger(cell, design), source_of(design)
+    if isinstance(design, dict) and design.get("cell", cell) != cell:
+        raise QuireError(f"the sizing passed is for {design['cell']!r}, not {cell!r}")
+    return check_finger(design), "a sizing passed by the caller"

@@ -3,7 +3,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from quire import cells, magic, pdk
+from quire import cells, layout, magic, pdk, sizing
 from quire.pdk import QuireError
 
 
@@ -85,3 +85,88 @@ def test_cell_ratio_variant_draws(tmp_path):
     design = {"pd": {"w": 0.84, "l": 0.375}, "pg": {"w": 0.42, "l": 0.15}, "pu": {"w": 0.42, "l": 0.15}}
     path = cells.write_gds("cell6t", design=design, out=tmp_path / "variant.gds")
     assert path.is_file()
+
+
+# primitives
+
+def gate_fingers(path):
+    """(left edge, W, L) of every gate finger in a GDS, left to right, in um."""
+    gds = db.Layout()
+    gds.read(str(path))
+    top = gds.top_cell()
+    diff = db.Region(top.begin_shapes_rec(gds.layer(*pdk.LAYERS["diff"])))
+    poly = db.Region(top.begin_shapes_rec(gds.layer(*pdk.LAYERS["poly"])))
+    boxes = [gate.bbox() for gate in (diff & poly).merged().each()]
+    return sorted((round(box.left * gds.dbu, 3), round(box.height() * gds.dbu, 3), round(box.width() * gds.dbu, 3))
+                  for box in boxes)
+
+
+def test_cut_spread_keeps_the_pitch_and_the_grid():
+    points = layout.spread(0.0, 2.0, 0.34)
+    assert points[0] == 0.0 and points[-1] == 2.0
+    assert min(b - a for a, b in zip(points, points[1:])) >= 0.34
+    assert all(sizing.on_grid(point) for point in points)
+    assert layout.spread(0.0, 0.2, 0.34) == [0.1]
+
+
+def test_guard_ring_of_unknown_kind_fails():
+    block = layout.Block("nokit_ring")
+    with pytest.raises(QuireError, match="ptap or ntap"):
+        layout.guard_ring(block, "nokit", layout.Box(0, 0, 2, 2), "VSS")
+
+
+def test_guard_ring_tap_is_one_closed_loop():
+    block = layout.Block("ring")
+    layout.guard_ring(block, "ptap", layout.Box(0, 0, 3, 2), "VSS")
+    tap = db.Region(block.top.begin_shapes_rec(block.layer("tap"))).merged()
+    assert tap.count() == 1
+    assert next(tap.each()).holes() == 1
+
+
+def test_abba_row_has_a_dummy_at_each_end(tmp_path):
+    path = cells.write_gds("prim_abba", out=tmp_path / "prim_abba.gds")
+    fingers = gate_fingers(path)
+    assert len(fingers) == 10
+    assert {(w, l) for _, w, l in fingers} == {(1.5, 0.3)}
+    _, _, found = labels(path)
+    for port in ("GA", "GB", "DA", "DB", "TAIL", "VSS"):
+        assert found[port] in {pdk.LAYERS["met1_label"], pdk.LAYERS["met2_label"]}
+
+
+def test_mirror_is_interdigitated_with_dummies(tmp_path):
+    path = cells.write_gds("prim_mirror", out=tmp_path / "prim_mirror.gds")
+    gds = db.Layout()
+    gds.read(str(path))
+    texts = db.Texts(gds.top_cell().begin_shapes_rec(gds.layer(*pdk.LAYERS["text"])))
+    order = [text.string for text in sorted(texts.each(), key=lambda text: text.position().x)]
+    assert order == ["MDL", "MO1", "MO1", "MREF", "MREF", "MO2", "MO2", "MDR"]
+
+
+def test_cross_pair_is_mirror_symmetric(tmp_path):
+    path = cells.write_gds("prim_cross", out=tmp_path / "prim_cross.gds")
+    fingers = gate_fingers(path)
+    assert len(fingers) == 2
+    gds = db.Layout()
+    gds.read(str(path))
+    diff = db.Region(gds.top_cell().begin_shapes_rec(gds.layer(*pdk.LAYERS["diff"])))
+    boxes = sorted((box.bbox() for box in diff.each()), key=lambda box: box.left)
+    axis = (boxes[0].right + boxes[1].left) / 2
+    assert boxes[0].left + boxes[1].right == 2 * axis
+
+
+def test_too_many_tracks_for_the_finger_fail(tmp_path):
+    block = layout.Block("narrow")
+    row = layout.Row(block, "nfet", 0.42, 0.3, [("MA", "DA")], ("MDL", "MDR"), "TAIL", folder=tmp_path)
+    with pytest.raises(QuireError, match="wider finger"):
+        row.tracks(["DA", "TAIL", "DB"])
+
+
+@pytest.mark.parametrize("finger, words", [
+    ({"w": 1.0}, "finger.l must be a number"),
+    ({"w": 1.0, "l": 0.14}, "below the model limit of 0.15"),
+    ({"w": 1.001, "l": 0.15}, "grid"),
+    ({"w": "wide", "l": 0.15}, "number"),
+])
+def test_bad_primitive_sizing_fails(no_magic, finger, words):
+    with pytest.raises(QuireError, match=words):
+        cells.write_gds("prim_abba", design={"finger": finger})
