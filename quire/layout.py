@@ -424,11 +424,15 @@ class Row:
         for gate, name in zip(self.gates, self.finger_names):
             block.label("text", name, *gate.center)
 
-        # Dummy gates to the outer strips, on li1 above the row
-        for finger, strip in ((0, self.strips[0]), (-1, self.strips[-1])):
-            pad = self.placed.pads("top")[finger]
-            block.rect("li1", strip.left, strip.top - 0.05, strip.right, pad.top)
-            block.rect("li1", min(strip.left, pad.left), pad.bottom, max(strip.right, pad.right), pad.top)
+        # Dummy gates to the outer strips, on li1 at every gate contact they have
+        for side in ("top", "bottom") if bottom_pads else ("top",):
+            for finger, strip in ((0, self.strips[0]), (-1, self.strips[-1])):
+                pad = self.placed.pads(side)[finger]
+                if side == "top":
+                    block.rect("li1", strip.left, strip.top - 0.05, strip.right, pad.top)
+                else:
+                    block.rect("li1", strip.left, pad.bottom, strip.right, strip.bottom + 0.05)
+                block.rect("li1", min(strip.left, pad.left), pad.bottom, max(strip.right, pad.right), pad.top)
 
     @property
     def diff(self):

@@ -55,28 +55,30 @@ def check(design):
     unknown = sorted(set(design) - set(ROLES))
     if unknown:
         raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(ROLES)})")
-    sizes = {}
-    for role in ROLES:
-        entry = design.get(role)
-        if not isinstance(entry, dict):
-            raise QuireError(f"sizing has no [{role}] table with w and l")
-        unknown = sorted(set(entry) - set(DIMENSIONS))
-        if unknown:
-            raise QuireError(f"unknown sizing key '{role}.{unknown[0]}' (keys: w, l)")
-        size = {}
-        for dimension, least in (("w", pdk.MIN_WIDTH), ("l", pdk.MIN_LENGTH)):
-            value = entry.get(dimension)
-            if isinstance(value, bool) or not isinstance(value, numbers.Real):
-                raise QuireError(f"sizing {role}.{dimension} must be a number in um, got {value!r}")
-            if not value >= least - 1e-9:
-                raise QuireError(f"sizing {role}.{dimension} = {value} um is below the model limit of {least} um")
-            if value > LARGEST:
-                raise QuireError(f"sizing {role}.{dimension} = {value} um is over {LARGEST:g} um; sizes are in um")
-            if not on_grid(value):
-                raise QuireError(f"sizing {role}.{dimension} = {value} um is off the {GRID * 1000:g} nm grid")
-            size[dimension] = round(float(value), 6)
-        sizes[role] = size
-    return sizes
+    return {role: check_size(design, role) for role in ROLES}
+
+
+def check_size(design, role):
+    """The w and l of one table of a sizing, as floats, refusing a size that the kit can't take."""
+    entry = design.get(role)
+    if not isinstance(entry, dict):
+        raise QuireError(f"sizing has no [{role}] table with w and l")
+    unknown = sorted(set(entry) - set(DIMENSIONS))
+    if unknown:
+        raise QuireError(f"unknown sizing key '{role}.{unknown[0]}' (keys: w, l)")
+    size = {}
+    for dimension, least in (("w", pdk.MIN_WIDTH), ("l", pdk.MIN_LENGTH)):
+        value = entry.get(dimension)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise QuireError(f"sizing {role}.{dimension} must be a number in um, got {value!r}")
+        if not value >= least - 1e-9:
+            raise QuireError(f"sizing {role}.{dimension} = {value} um is below the model limit of {least} um")
+        if value > LARGEST:
+            raise QuireError(f"sizing {role}.{dimension} = {value} um is over {LARGEST:g} um; sizes are in um")
+        if not on_grid(value):
+            raise QuireError(f"sizing {role}.{dimension} = {value} um is off the {GRID * 1000:g} nm grid")
+        size[dimension] = round(float(value), 6)
+    return size
 
 
 def design_path(cell):
@@ -163,9 +165,6 @@ def cell(kind, out=".", name=None, **sizes):
 
 # Primitive cells
 
-FINGER_KEYS = ("w", "l")
-
-
 def check_finger(design):
     """Return the finger w and l of a primitive's sizing table as floats, refusing one the kit can't take.
 
@@ -174,25 +173,7 @@ def check_finger(design):
     """
     if not isinstance(design, dict):
         raise QuireError(f"a primitive's sizing must be a table holding [finger], not {type(design).__name__}")
-    entry = design.get("finger")
-    if not isinstance(entry, dict):
-        raise QuireError("sizing has no [finger] table with w and l")
-    unknown = sorted(set(entry) - set(FINGER_KEYS))
-    if unknown:
-        raise QuireError(f"unknown sizing key 'finger.{unknown[0]}' (keys: w, l)")
-    finger = {}
-    for dimension, least in (("w", pdk.MIN_WIDTH), ("l", pdk.MIN_LENGTH)):
-        value = entry.get(dimension)
-        if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise QuireError(f"sizing finger.{dimension} must be a number in um, got {value!r}")
-        if not value >= least - 1e-9:
-            raise QuireError(f"sizing finger.{dimension} = {value} um is below the model limit of {least} um")
-        if value > LARGEST:
-            raise QuireError(f"sizing finger.{dimension} = {value} um is over {LARGEST:g} um; sizes are in um")
-        if not on_grid(value):
-            raise QuireError(f"sizing finger.{dimension} = {value} um is off the {GRID * 1000:g} nm grid")
-        finger[dimension] = round(float(value), 6)
-    return {"finger": finger}
+    return {"finger": check_size(design, "finger")}
 
 
 def load_finger(cell, path):

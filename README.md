@@ -50,6 +50,23 @@ After extraction the cell meets the specification's 6T rows at all ten corners.
 The cell's area of 17.08 um2 misses the 5 um2 stretch row, because each device is drawn by the
 generator with its own contacts and the cell is not yet compacted.
 
+## Layout primitives
+
+The sense amplifier and the array will be built from matched layout primitives in `quire.layout`:
+an ABBA common-centroid pair with a dummy finger at each end, a mirror-symmetric cross-coupled
+pair, an interdigitated current mirror with dummies, p-tap and n-tap guard rings, and a tap strip.
+Each is signed off on its own in a small demonstration cell with its own xschem schematic.
+
+| Cell | Circuit | Ports |
+|---|---|---|
+| `prim_abba` | nfet pair, four two-finger units in the order A B B A with a dummy at each end, inside a p-tap ring | GA GB DA DB TAIL VSS |
+| `prim_cross` | cross-coupled pfet pair, mirror-symmetric, inside an n-tap ring | X Y VDD |
+| `prim_mirror` | 1:2 nfet mirror, MO1 MREF MO2 with a dummy at each end, beside a tap strip | IREF IOUT VDD VSS |
+
+The finger sizes and the guard rings and dummy rows that each cell must hold are in
+`designs/prim_*.toml`. `quire check-structure` confirms those rings and dummies from the GDS alone.
+`doc/primitives.md` shows each cell and explains how a block calls the primitives.
+
 ## Getting started
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
@@ -82,7 +99,9 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire bench snm6t` | the same measurement at one corner, as a signoff command bench |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row |
-| `make gds netlists drc lvs pex snm signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the whole sign-off, and the tests |
+| `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `designs/prim_*.toml` |
+| `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
+| `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
 
 ## Other sizings
 
@@ -198,5 +217,6 @@ The histogram above is the `--plot` output of the seed-0 run.
 
 - `doc/sizing_6t.md`, the sizing study of the 6T cell and its cell-ratio-0.8 variant.
 - `doc/write_margins_6t.md`, the write figures and ratios of the 6T cell, and the cross-check of each figure kind.
+- `doc/primitives.md`, the layout primitives, their demonstration cells and the structure check.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
