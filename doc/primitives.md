@@ -71,6 +71,24 @@ contacts, and A's and B's pads would then collide.
 | MA1, MA2, MB1, MB2 | 3.0 | 0.3 | 2 |
 | MDL, MDR (dummies) | 1.5 | 0.3 | 1 |
 
+`signoff extract signoff/quire.toml prim_abba` on commit 39e6ecd gave these wiring
+capacitances, read from `build/extracted/prim_abba.spice`.
+
+| Coupling | A side (fF) | B side (fF) |
+|---|---|---|
+| drain to TAIL | 1.085 | 1.085 |
+| drain to own gate | 0.476 | 0.476 |
+| drain to VSS | 0.155 | 0.154 |
+| gate to VSS | 0.990 | 0.982 |
+| gate to TAIL | 0.310 | 0.157 |
+
+The drains balance to within 1 aF. Every A and B finger has a drain area of 0.2175 um2 in the same
+netlist, which is what we expect by hand, since each drain strip is 0.29 um wide between gates and
+1.5 um tall and is shared by the unit's two fingers. The gates do not balance against TAIL,
+because the dummies, whose gates are on TAIL, sit next to A's outer fingers and not to B's. That
+0.15 fF difference loads the two inputs unequally in a transient, and it does not shift the DC
+offset.
+
 ## Cross-coupled pair
 
 ![prim_cross](primitives/prim_cross.png)
