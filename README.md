@@ -66,6 +66,13 @@ Each is signed off on its own in a small demonstration cell with its own xschem 
 The finger sizes and the guard rings and dummy rows that each cell must hold are in
 `designs/prim_*.toml`. `quire check-structure` confirms those rings and dummies from the GDS alone.
 `doc/primitives.md` shows each cell and explains how a block calls the primitives.
+`signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit f253195, gave:
+
+| Cell | DRC | LVS | Area (um2) | Wiring (fF) | Structure check |
+|---|---|---|---|---|---|
+| `prim_abba` | no violation | 6 devices and 6 ports match | 30.93 | 7.22 | 1 ring and 1 row with 2 dummies confirmed |
+| `prim_cross` | no violation | 2 devices and 3 ports match | 18.38 | 5.21 | 1 ring confirmed |
+| `prim_mirror` | no violation | 5 devices and 4 ports match | 20.44 | 3.56 | 1 row with 2 dummies confirmed |
 
 ## Getting started
 
@@ -134,12 +141,15 @@ signoff/quire.toml` on commit 197bc03 gave:
 
 Each fault that the specification names is a patch under `tests/faults/`. signoff's faults check
 applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
-The same run on commit 197bc03 caught both faults built so far.
+The run on commit 197bc03 caught the two 6T faults, and the CI run on commit f253195 caught all
+four faults built so far. The two `prim_abba` rows below come from that second run.
 
 | Fault | Patch | Rebuild | Caught by | Result |
 |---|---|---|---|---|
 | `cell6t_cell_ratio` | PD lengthened to 0.375 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 236.91 mV at sf_1v62, against at least 280 mV |
 | `cell6t_cross_couple_open` | the met2 link from qb to the left gate pad left out | `make gds` | `lvs` | 8 nets in the layout against 7 in the schematic |
+| `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
+| `prim_abba_guard_ring_removed` | the p-tap ring left out of `prim_abba` | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
 
 ## Measurement
 
