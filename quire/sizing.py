@@ -85,16 +85,22 @@ def design_path(cell):
     return ROOT / "designs" / f"{cell}.toml"
 
 
-def load(path):
-    """Read and check a sizing file; return its generator and sizes."""
+def read(path):
+    """The table of a sizing file, refusing a missing file or one that is not TOML."""
     path = Path(path)
     if not path.is_file():
         raise QuireError(f"no sizing file {path}")
     try:
         with open(path, "rb") as handle:
-            design = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise QuireError(f"{path.name} is not a valid sizing file: {error}") from None
+
+
+def load(path):
+    """Read and check a sizing file; return its generator and sizes."""
+    path = Path(path)
+    design = read(path)
     cell = design.pop("cell", None)
     if cell not in KINDS.values():
         raise QuireError(f"{path.name}: cell = {cell!r} names no generator (have {', '.join(KINDS.values())})")
@@ -179,13 +185,7 @@ def check_finger(design):
 def load_finger(cell, path):
     """Read and check a primitive's sizing file; return its finger sizes."""
     path = Path(path)
-    if not path.is_file():
-        raise QuireError(f"no sizing file {path}")
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise QuireError(f"{path.name} is not a valid sizing file: {error}") from None
+    design = read(path)
     if design.get("cell") != cell:
         raise QuireError(f"{path.name}: cell = {design.get('cell')!r}, not {cell!r}")
     try:
