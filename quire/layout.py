@@ -310,7 +310,7 @@ def spread(start, end, pitch):
 
 
 def pitch(layer):
-    return RULES[f"{layer}_size"] + {"licon": 0.17, "mcon": RULES["mcon_space"], "via": RULES["via_space"]}[layer]
+    return RULES[f"{layer}_size"] + RULES[f"{layer}_space"]
 
 
 def frame(block, layer, centre, width):
@@ -375,22 +375,22 @@ def guard_ring(block, kind, hole, net):
 def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD"):
     """A contacted p-tap column centred at x with an n-tap column in its nwell to its left.
 
-    Returns the box of both columns with their implants and well.
+    Each column is the stack of one side of a guard ring. Returns the box of both columns with their
+    implants and well.
     """
     well_enclose = max(RULES["nwell_enclose_ntap"], (RULES["nwell_width"] - RING_TAP) / 2)
-    columns = {"ptap": x, "ntap": snap(x - RING_TAP - well_enclose - 0.13)}
+    columns = {"ptap": x, "ntap": snap(x - RING_TAP - well_enclose - RULES["tap_diff_space"])}
     for kind, centre_x in columns.items():
         tap = Box(centre_x - RING_TAP / 2, bottom, centre_x + RING_TAP / 2, top)
         block.box("tap", tap)
         block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
-        block.box("li1", Box(centre_x - RING_LI1 / 2, bottom + 0.04, centre_x + RING_LI1 / 2, top - 0.04))
-        block.box("met1", Box(centre_x - RING_MET1 / 2, bottom + 0.06, centre_x + RING_MET1 / 2, top - 0.06))
+        block.box("li1", grown(tap, -(RING_TAP - RING_LI1) / 2))
+        block.box("met1", grown(tap, -(RING_TAP - RING_MET1) / 2))
         for layer in ("licon", "mcon"):
-            end = 0.205
-            contacts_along(block, layer, centre_x, bottom + end, centre_x, top - end)
+            contacts_along(block, layer, centre_x, bottom + RING_TAP / 2, centre_x, top - RING_TAP / 2)
         block.label("met1_label", ground if kind == "ptap" else supply, centre_x, (bottom + top) / 2)
-        if kind == "ntap":
-            well = block.box("nwell", grown(tap, well_enclose))
+    well = block.box("nwell", grown(Box(columns["ntap"] - RING_TAP / 2, bottom, columns["ntap"] + RING_TAP / 2, top),
+                                    well_enclose))
     return Box(well.left, bottom - RULES["implant_enclose"], x + RING_TAP / 2 + RULES["implant_enclose"],
                top + RULES["implant_enclose"])
 
@@ -524,12 +524,14 @@ def cross_pair(block, kind, w, l, names=("MP1", "MP2"), nets=("X", "Y"), source=
 
     The sources face each other in the middle. Each drain leaves outward on met1, rises and crosses
     above the gates to the other device's gate pad, X on met1 and Y on met2 at the same height.
-    Returns the two placed devices.
+    Returns the two placed devices and the met1 bar that joins their sources.
     """
     device = magic.Device(kind, w, l, topc=True, botc=False)
     block.load_devices([device], folder)
     probe = block.probe(device)
-    axis = snap(probe.diff.right + max(RULES["diff_space"], 0.3) / 2 + 0.2)
+
+    # The diffusions sit 0.7 um apart, which leaves room for a met1 drop from the source bar between them
+    axis = snap(probe.diff.right + 0.35)
     left = block.place(device, 0.0, 0.0)
     right = block.place(device, 2 * axis, 0.0, mirror=True)
     for placed, name in ((left, names[0]), (right, names[1])):

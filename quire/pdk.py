@@ -78,6 +78,7 @@ RULES = {
     "met2_enclose_via_end": 0.085,
     "met2_min_area": 0.0676,
     "licon_size": 0.17,
+    "licon_space": 0.17,
     "tap_enclose_licon": 0.12,
     "diff_space": 0.27,
     "tap_diff_space": 0.13,
