@@ -181,15 +181,13 @@ RING_CLEARANCE = 0.25
 
 def ring_hole(block):
     """The hole of a guard ring around what the block holds, clear of its wiring, diffusion and implants."""
-    content = layout.grown(layout.extent(block), RING_CLEARANCE)
-    diffusion = layout.grown(layout.extent(block, ("diff",)), pdk.RULES["diff_space"])
-    content = layout.Box(min(content.left, diffusion.left), min(content.bottom, diffusion.bottom),
-                         max(content.right, diffusion.right), max(content.top, diffusion.top))
-    implants = layout.grown(layout.extent(block, ("nsdm", "psdm")), pdk.RULES["implant_enclose"] + 0.005)
-    return layout.Box(layout.snap(min(content.left, implants.left) - GRID),
-                      layout.snap(min(content.bottom, implants.bottom) - GRID),
-                      layout.snap(max(content.right, implants.right) + GRID),
-                      layout.snap(max(content.top, implants.top) + GRID))
+    clear = [layout.grown(layout.extent(block), RING_CLEARANCE),
+             layout.grown(layout.extent(block, ("diff",)), pdk.RULES["diff_space"]),
+             layout.grown(layout.extent(block, ("nsdm", "psdm")), pdk.RULES["implant_enclose"] + 0.005)]
+    return layout.Box(layout.snap(min(box.left for box in clear) - GRID),
+                      layout.snap(min(box.bottom for box in clear) - GRID),
+                      layout.snap(max(box.right for box in clear) + GRID),
+                      layout.snap(max(box.top for box in clear) + GRID))
 
 
 def draw_prim_abba(sizes, name="prim_abba", devices_folder=None):
