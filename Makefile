@@ -2,7 +2,7 @@
 PYTHON ?= python3
 QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
-CELLS = cell6t prim_abba prim_cross prim_mirror
+CELLS = cell6t prim_abba prim_cross prim_mirror senseamp
 
 .PHONY: all gds netlists variants drc lvs pex snm signoff test unit clean check-structure
 
@@ -13,6 +13,7 @@ gds: variants
 
 netlists: variants
 	$(QUIRE) netlist $(CELLS)
+	$(PYTHON) -m quire.senseamp
 
 # A second 6T sizing, with PD 1.5 times as wide, that signoff checks for DRC and LVS
 variants:
@@ -39,7 +40,7 @@ signoff: gds netlists
 check-structure: gds
 	$(QUIRE) check-structure
 
-unit:
+unit: netlists
 	$(PYTHON) -m pytest -q
 
 test: unit check-structure signoff

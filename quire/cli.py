@@ -40,10 +40,10 @@ def build_parser():
     snm.add_argument("--csv", help="also write the table to this CSV file")
     snm.add_argument("--plot", metavar="DIR", help="write a butterfly PNG per corner and mode into DIR")
 
-    mc = commands.add_parser("mc", help="SNM spread of a bit cell under the kit's mismatch")
-    mc.add_argument("cell")
-    mc.add_argument("--mode", default="read", help="read or hold")
-    mc.add_argument("--runs", type=int, help="samples (default: the specification's sample count)")
+    mc = commands.add_parser("mc", help="SNM spread of a bit cell, or offset spread of the sense amplifier, under the kit's mismatch")
+    mc.add_argument("cell", help="cell6t or senseamp")
+    mc.add_argument("--mode", help="read or hold, for a bit cell only (default: read)")
+    mc.add_argument("--runs", type=int, help="samples (default: the specification's sample count for the cell)")
     mc.add_argument("--seed", type=int, default=0, help="fixes every sample's ngspice seed; 0 draws the samples of signoff's Monte Carlo rows")
     mc.add_argument("--corner", default="tt_1v62", help="a corner of the specification")
     mc.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",

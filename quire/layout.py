@@ -571,3 +571,123 @@ def cross_pair(block, kind, w, l, names=("MP1", "MP2"), nets=("X", "Y"), source=
             block.via(target, pad_y, horizontal=False)
             block.label("met2_label", net, riser, cross_y)
     return left, right, source_bar
+
+
+# Multi-finger devices wired on tracks
+
+STRAP_GAP = 0.11    # a poly strap's edge from the diffusion, as the generator leaves under an nfet's pads
+EDGE_TRACK = 0.145  # first track's centre from a diffusion edge, its cut 0.06 um inside the diffusion
+WIRE = 0.26         # a vertical met1 or met2 wire, as wide as a via's pads
+
+
+def strips_from(placed, outer):
+    """The source and drain strips of a placed device, counted from its outer side ('left' or 'right').
+
+    The outer strip and every second one after it are sources, the others drains.
+    """
+    strips = placed.strips if outer == "left" else placed.strips[::-1]
+    return strips[0::2], strips[1::2]
+
+
+def track(block, y, cuts, reach=(), net=None):
+    """A met1 track at y with an mcon at each x of cuts, spanning them and every x of reach."""
+    xs = list(cuts) + list(reach)
+    if not xs:
+        raise pdk.QuireError(f"{block.name}: a track at y = {y:.3f} um has nothing to join")
+    for x in cuts:
+        block.cut("mcon", x, y)
+    bar = block.rect("met1", min(xs) - TRACK_END, y - TRACK / 2, max(xs) + TRACK_END, y + TRACK / 2)
+    if net:
+        block.label("met1_label", net, *bar.center)
+    return bar
+
+
+def vertical(block, layer, x, bottom, top):
+    return block.rect(layer, x - WIRE / 2, bottom, x + WIRE / 2, top)
+
+
+def _side_shapes(placed, layer, side):
+    diff = placed.diff
+    if side == "top":
+        return [box for box in placed.boxes(layer) if box.bottom >= diff.top - 1e-6]
+    return [box for box in placed.boxes(layer) if box.top <= diff.bottom + 1e-6]
+
+
+def strap(block, devices, side):
+    """Join every gate finger of one or more placed devices on one side with a poly bar.
+
+    The generator contacts short fingers on alternate sides, so the bar runs over the contact pads on
+    this side and over the bare finger ends between them. The devices' diffusion edges on that side
+    must line up. The pads are joined by an li1 bar and their npc by one npc bar. Returns the li1 bar.
+    """
+    edges = {round(placed.diff.top if side == "top" else placed.diff.bottom, 6) for placed in devices}
+    if len(edges) != 1:
+        raise pdk.QuireError(f"{block.name}: a gate strap joins devices whose {side} edges differ")
+    edge = edges.pop()
+    pads = [box for placed in devices for box in _side_shapes(placed, "poly", side)]
+    lines = [box for placed in devices for box in placed.pads(side)]
+    npc = [box for placed in devices for box in _side_shapes(placed, "npc", side)]
+    if not pads or not lines:
+        raise pdk.QuireError(f"{block.name}: {devices[0].device.name} has no gate contact on its {side} side")
+    fingers = [gate for placed in devices for gate in placed.gates]
+    left = min(box.left for box in pads + fingers)
+    right = max(box.right for box in pads + fingers)
+    if side == "top":
+        block.rect("poly", left, edge + STRAP_GAP, right, max(box.top for box in pads))
+    else:
+        block.rect("poly", left, min(box.bottom for box in pads), right, edge - STRAP_GAP)
+    block.rect("npc", min(box.left for box in npc), min(box.bottom for box in npc),
+               max(box.right for box in npc), max(box.top for box in npc))
+    return block.rect("li1", min(box.left for box in lines), lines[0].bottom,
+                      max(box.right for box in lines), lines[0].top)
+
+
+def gate_plate(block, lower, upper):
+    """Join the gates of a device and of the one above it on one poly plate across the gap between them.
+
+    Both devices must have their gate contacts on the facing sides, on one net. The plate keeps the
+    strap's gap from both diffusions and takes in every pad and finger end between them. Returns the
+    li1 bar over the lower device's pads.
+    """
+    pads = _side_shapes(lower, "poly", "top") + _side_shapes(upper, "poly", "bottom")
+    fingers = lower.gates + upper.gates
+    bottom = lower.diff.top + STRAP_GAP
+    top = upper.diff.bottom - STRAP_GAP
+    if top - bottom < RULES["poly_space"]:
+        raise pdk.QuireError(f"{block.name}: no room for a gate plate between {lower.device.name} and {upper.device.name}")
+    block.rect("poly", min(box.left for box in pads + fingers), bottom, max(box.right for box in pads + fingers), top)
+
+    # One npc over both rows of pads, which would otherwise sit closer than the npc spacing
+    npc = _side_shapes(lower, "npc", "top") + _side_shapes(upper, "npc", "bottom")
+    block.rect("npc", min(box.left for box in npc), min(box.bottom for box in npc),
+               max(box.right for box in npc), max(box.top for box in npc))
+    lines = lower.pads("top")
+    if not lines:
+        raise pdk.QuireError(f"{block.name}: {lower.device.name} has no gate contact on its top side")
+    return block.rect("li1", lines[0].left, lines[0].bottom, lines[-1].right, lines[0].top)
+
+
+def label_fingers(block, placed, name):
+    """The device's name as text over each of its gate fingers, for the structure check."""
+    for gate in placed.gates:
+        block.label("text", name, *gate.center)
+
+
+def tap_bar(block, kind, left, right, y, net):
+    """A contacted tap bar centred on y from left to right, with the stack of one side of a guard ring.
+
+    An n-tap bar brings its own nwell. Returns the bar's box with its implant.
+    """
+    if kind not in magic.TAP_KINDS:
+        raise pdk.QuireError(f"a tap bar is of ptap or ntap, not {kind!r}")
+    tap = Box(left, y - RING_TAP / 2, right, y + RING_TAP / 2)
+    block.box("tap", tap)
+    implant = block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
+    block.box("li1", grown(tap, -(RING_TAP - RING_LI1) / 2))
+    block.box("met1", grown(tap, -(RING_TAP - RING_MET1) / 2))
+    for layer in ("licon", "mcon"):
+        contacts_along(block, layer, left + RING_TAP / 2, y, right - RING_TAP / 2, y)
+    if kind == "ntap":
+        block.box("nwell", grown(tap, RULES["nwell_enclose_ntap"]))
+    block.label("met1_label", net, (left + right) / 2, y)
+    return implant

@@ -1,4 +1,4 @@
-"""Monte Carlo of a bit cell's SNM under the kit's mismatch: `quire mc`."""
+"""Monte Carlo under the kit's mismatch: a bit cell's SNM or the sense amplifier's offset."""
 
 import csv
 import math
@@ -9,14 +9,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from quire import bench, spice
+from quire import netlist as netlists
 from quire.pdk import ROOT, QuireError
 
-CELLS = ("cell6t",)
-NOT_BUILT = {"senseamp": "the sense amplifier is not built yet, so quire mc measures only cell6t"}
+BIT_CELLS = ("cell6t",)
+CELLS = BIT_CELLS + ("senseamp",)
 MODES = ("read", "hold")
 BUTTERFLIES = ("hold", "read")
 OUT = ROOT / "build" / "mc"
 SIGMAS = 4
+
+# Sense amplifier
+OFFSET_ROW = "senseamp_offset"
+OFFSET_SIGMAS = 3
+SENSEAMP_PORTS = ("BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS")
 
 # Sample i (from 1) of seed s runs with ngspice seed s * SEED_STRIDE + i. Seed 0 therefore
 # draws the same samples as signoff's Monte Carlo rows, whose samples carry seeds 1 to N.
@@ -48,6 +54,15 @@ class Statistics:
     def floor(self):
         """mean - 4 sigma"""
         return self.mean - SIGMAS * self.sigma
+
+    @property
+    def offset_bound(self):
+        """|mean| + 3 sigma"""
+        return abs(self.mean) + OFFSET_SIGMAS * self.sigma
+
+    def band(self, sigmas):
+        """(mean - sigmas x sigma, mean + sigmas x sigma)"""
+        return self.mean - sigmas * self.sigma, self.mean + sigmas * self.sigma
 
 
 def statistics(values):
@@ -175,14 +190,23 @@ def _corner(name):
     return known[name]
 
 
+def read_netlist(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise QuireError(f"can't read netlist {path}: {getattr(error, 'strerror', None) or error}") from None
+
+
 def mc_command(args):
-    """quire mc CELL: SNM spread of one cell under mismatch."""
-    if args.cell in NOT_BUILT:
-        raise QuireError(NOT_BUILT[args.cell])
+    """quire mc CELL: SNM spread of a bit cell, or offset spread of the sense amplifier."""
     if args.cell not in CELLS:
         raise QuireError(f"unknown cell {args.cell} (known: {', '.join(CELLS)})")
-    if args.mode not in MODES:
-        raise QuireError(f"unknown mode {args.mode} (known: {', '.join(MODES)})")
+    if args.cell in BIT_CELLS:
+        mode = "read" if args.mode is None else args.mode
+        if mode not in MODES:
+            raise QuireError(f"unknown mode {mode} (known: {', '.join(MODES)})")
+    elif args.mode is not None:
+        raise QuireError(f"--mode is for the bit cells, and quire mc {args.cell} measures the offset")
     runs = spec_samples(args.cell) if args.runs is None else args.runs
     if not 2 <= runs <= RUNS_MAX:
         raise QuireError(f"--runs {runs} is outside 2 to {RUNS_MAX}")
@@ -191,32 +215,201 @@ def mc_command(args):
     if args.jobs < 0:
         raise QuireError(f"--jobs {args.jobs} is negative")
     entry = _corner(args.corner)
-    row = spec_row(args.cell, args.mode)
+    if args.cell == "senseamp":
+        return offset_command(args, runs, entry)
+    return snm_command(args, mode, runs, entry)
+
+
+def snm_command(args, mode, runs, entry):
+    row = spec_row(args.cell, mode)
     source = bench.netlist_path(args.netlist, args.cell)
-    text = source.read_text()
+    text = read_netlist(source)
     bench.opened_cell(text, args.cell)  # fail here, once, before any run
 
     folder = OUT / args.cell / entry.name / f"seed{args.seed}"
     samples = run_samples(args.cell, text, entry, args.seed, runs, folder, jobs=args.jobs,
                           progress=sys.stderr.isatty())
-    values = figures_mv(samples, args.mode)
+    values = figures_mv(samples, mode)
     spread = statistics(values) if len(values) >= 2 else None
-    print_table(args.cell, args.mode, entry, args.seed, source, samples, spread, row)
+    print_table(args.cell, mode, entry, args.seed, source, samples, spread, row)
 
     if args.csv:
         write_csv(args.csv, samples)
     status = 0
     if args.plot:
         if spread:
-            netlist = args.netlist if args.netlist in ("extracted", "schematic") else Path(args.netlist).name
             from quire import plots
             plots.histogram_png(
                 args.plot, values, spread.mean, spread.sigma, row[1], f"row {row[0]}",
-                f"{args.cell} {args.mode} SNM, {entry.name}, {runs} runs, seed {args.seed}, {netlist} netlist",
-                f"{args.mode} SNM (mV)", sigmas=SIGMAS)
+                f"{args.cell} {mode} SNM, {entry.name}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
+                f"{mode} SNM (mV)", sigmas=SIGMAS)
         else:
             print("quire: no histogram, fewer than two samples were measured", file=sys.stderr)
             status = 1
+    for sample in samples:
+        if sample.error:
+            print(f"quire: sample {sample.index} (ngspice seed {sample.seed}) failed in {sample.folder}: "
+                  f"{sample.error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+def _label(choice):
+    return choice if choice in ("extracted", "schematic") else Path(choice).name
+
+
+# Sense-amp offset
+
+@dataclass(frozen=True)
+class Offset:
+    index: int
+    seed: int  # the ngspice seed
+    folder: Path
+    offset: float | None  # mV, v(BL) - v(BLB) at which the decision changes
+    error: str | None = None
+
+
+def offset_row(limits=spice.LIMITS):
+    """(name, least, greatest) of the specification's offset row, in mV."""
+    rows = [row for row in _limits(limits).get("spec", []) if row.get("name") == OFFSET_ROW]
+    if len(rows) != 1:
+        raise QuireError(f"{limits} has {len(rows)} rows named {OFFSET_ROW}, expected one")
+    row = rows[0]
+    least, greatest = row.get("min"), row.get("max")
+    numbers = all(isinstance(bound, (int, float)) and not isinstance(bound, bool) and math.isfinite(bound)
+                  for bound in (least, greatest))
+    if (row.get("stretch") or row.get("statistic") != "3sigma" or row.get("unit") != "mV"
+            or not numbers or not least < greatest):
+        raise QuireError(f"row {OFFSET_ROW} of {limits} is not a binding 3sigma band in mV")
+    return OFFSET_ROW, float(least), float(greatest)
+
+
+def offset_meets(spread, row):
+    """True when mean - 3 sigma and mean + 3 sigma both lie within the row's bounds."""
+    _, least, greatest = row
+    low, high = spread.band(OFFSET_SIGMAS)
+    return least <= low and high <= greatest
+
+
+def limit_text(least, greatest):
+    if least == -greatest:
+        return f"\u00b1{greatest:g} mV"
+    return f"{least:g} to {greatest:g} mV"
+
+
+def check_senseamp(text, source):
+    """Refuse a netlist whose .subckt senseamp is missing or lacks the deck's seven ports, in order."""
+    try:
+        ports = netlists.subckt_ports(text, "senseamp")
+    except QuireError as error:
+        raise QuireError(f"{source}: {error}") from None
+    if [port.upper() for port in ports] != list(SENSEAMP_PORTS):
+        raise QuireError(f"{source}: .subckt senseamp has the ports {' '.join(ports) or '(none)'}, "
+                         f"expected {' '.join(SENSEAMP_PORTS)}")
+
+
+def _run_offset(netlist_text, entry, index, seed, folder):
+    """One sample of the saoffset deck in a worker, in its own folder."""
+    from quire import senseamp
+
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        figures = senseamp.run_deck("saoffset", entry, netlist_text, folder, seed=seed)
+        value = figures.get("offset") if isinstance(figures, dict) else None
+        if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)):
+            raise QuireError(f"saoffset gave no finite offset ({value!r})")
+        return Offset(index, seed, folder, float(value))
+    except (QuireError, OSError) as error:
+        return Offset(index, seed, folder, None, str(error))
+
+
+def run_offsets(netlist_text, entry, seed, runs, out, jobs=0, progress=False):
+    """Measure samples 1 to runs in a process pool; return them in order, failed ones included."""
+    out = Path(out)
+    calls = [(netlist_text, entry, index, ngspice_seed(seed, index), out / str(index))
+             for index in range(1, runs + 1)]
+    return spice.run_pool(_run_offset, calls, jobs, f"senseamp {entry.name}", progress)
+
+
+def print_offsets(entry, seed, source, samples, spread, row):
+    from rich.console import Console
+    from rich.table import Table
+    from rich.text import Text
+
+    name, least, greatest = row
+    failed = sum(1 for sample in samples if sample.error)
+    console = Console(width=max(100, Console().width))
+    print(f"senseamp offset under mismatch at {entry.name}, seed {seed}, netlist {source}")
+
+    runs = Table()
+    runs.add_column("run", justify="right")
+    runs.add_column("ngspice seed", justify="right")
+    runs.add_column("offset (mV)", justify="right", overflow="fold")
+    for sample in samples:
+        if sample.error:
+            runs.add_row(str(sample.index), str(sample.seed), Text(sample.error, justify="left"), style="red")
+        else:
+            runs.add_row(str(sample.index), str(sample.seed), f"{sample.offset:.2f}")
+    console.print(runs)
+
+    summary = Table()
+    summary.add_column("figure")
+    summary.add_column("value", justify="right")
+    summary.add_row("runs", str(len(samples)))
+    summary.add_row("failed", str(failed), style="red" if failed else None)
+    if spread:
+        summary.add_row("mean", f"{spread.mean:.2f} mV")
+        summary.add_row("sigma", f"{spread.sigma:.2f} mV")
+        summary.add_row("min", f"{spread.minimum:.2f} mV")
+        summary.add_row("max", f"{spread.maximum:.2f} mV")
+        summary.add_row("|mean| + 3\u03c3", f"{spread.offset_bound:.2f} mV", style="bold")
+    else:
+        summary.add_row("mean, sigma", "fewer than two samples measured", style="red")
+    summary.add_row(f"held against row {name}", limit_text(least, greatest))
+    console.print(summary)
+    if spread:
+        verdict = "meets" if offset_meets(spread, row) else "misses"
+        print(f"|mean| + 3\u03c3 = {spread.offset_bound:.2f} mV {verdict} the {limit_text(least, greatest)} "
+              f"of row {name}")
+
+
+def write_offsets_csv(path, samples):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "ngspice_seed", "offset_mv", "folder", "error"])
+        for sample in samples:
+            offset = "" if sample.offset is None else f"{sample.offset:.3f}"
+            writer.writerow([sample.index, sample.seed, offset, sample.folder, sample.error or ""])
+
+
+def offset_command(args, runs, entry):
+    from quire import senseamp
+
+    row = offset_row()
+    source = bench.netlist_path(args.netlist, "senseamp")
+    text = read_netlist(source)
+    check_senseamp(text, source)
+    senseamp.deck_path("saoffset")
+
+    folder = OUT / "senseamp" / entry.name / f"seed{args.seed}"
+    samples = run_offsets(text, entry, args.seed, runs, folder, jobs=args.jobs, progress=sys.stderr.isatty())
+    values = [sample.offset for sample in samples if sample.error is None]
+    spread = statistics(values) if len(values) >= 2 else None
+    print_offsets(entry, args.seed, source, samples, spread, row)
+
+    if args.csv:
+        write_offsets_csv(args.csv, samples)
+    status = 0
+    if spread is None:
+        print(f"quire: no statistics, {len(values)} of {runs} samples ran", file=sys.stderr)
+        status = 1
+    elif args.plot:
+        from quire import plots
+        plots.histogram_png(
+            args.plot, values, spread.mean, spread.sigma, (row[1], row[2]), f"row {row[0]}",
+            f"senseamp offset, {entry.name}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
+            "offset v(BL) \u2212 v(BLB) (mV)", sigmas=OFFSET_SIGMAS)
     for sample in samples:
         if sample.error:
             print(f"quire: sample {sample.index} (ngspice seed {sample.seed}) failed in {sample.folder}: "

@@ -87,13 +87,20 @@ def butterfly_png(path, curves, squares, title, vdd=None):
 
 
 def histogram_png(path, values, mean, sigma, limit, limit_label, title, xlabel, sigmas=4, unit="mV"):
-    """Histogram of Monte Carlo samples with the mean, mean +- sigmas x sigma and a limit line."""
+    """Histogram of Monte Carlo samples with the mean, mean +- sigmas x sigma and one or more limit lines."""
     from matplotlib.ticker import MaxNLocator
 
     values = np.asarray(values, dtype=float)
+    try:
+        limits = np.atleast_1d(np.asarray(limit, dtype=float))
+    except (TypeError, ValueError):
+        raise QuireError(f"limit {limit!r} is not a number or a list of numbers") from None
     if values.ndim != 1 or len(values) < 2:
         raise QuireError("a histogram needs at least two samples")
-    if not (np.all(np.isfinite(values)) and all(math.isfinite(value) for value in (mean, sigma, limit))):
+    if limits.ndim != 1 or len(limits) < 1:
+        raise QuireError("a histogram needs at least one limit")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(limits))
+            and all(math.isfinite(value) for value in (mean, sigma))):
         raise QuireError("a histogram value is not finite")
 
     figure = _figure(7.0, 4.5)
@@ -106,11 +113,21 @@ def histogram_png(path, values, mean, sigma, limit, limit_label, title, xlabel, 
                  label=f"mean \u2212 {sigmas}\u03c3 {low:.1f} {unit}")
     axes.axvline(high, color="black", linestyle=":", linewidth=1,
                  label=f"mean + {sigmas}\u03c3 {high:.1f} {unit}")
-    axes.axvline(limit, color="tab:red", linewidth=1.5, label=f"{limit_label} {limit:g} {unit}")
 
-    span = max(high, np.max(values), limit) - min(low, np.min(values), limit)
+    # Limits, one legend entry
+    if len(limits) == 2 and limits[0] == -limits[1]:
+        written = f"\u00b1{abs(limits[0]):g}"
+    else:
+        written = ", ".join(f"{value:g}" for value in limits)
+    for index, value in enumerate(limits):
+        axes.axvline(value, color="tab:red", linewidth=1.5,
+                     label=f"{limit_label} {written} {unit}" if index == 0 else None)
+
+    least = min(low, np.min(values), np.min(limits))
+    greatest = max(high, np.max(values), np.max(limits))
+    span = greatest - least
     margin = 0.05 * span if span > 0 else 1.0
-    axes.set_xlim(min(low, np.min(values), limit) - margin, max(high, np.max(values), limit) + margin)
+    axes.set_xlim(least - margin, greatest + margin)
     axes.set_xlabel(xlabel)
     axes.set_ylabel("samples")
     axes.yaxis.set_major_locator(MaxNLocator(integer=True))

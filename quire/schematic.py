@@ -110,6 +110,39 @@ PRIM_MIRROR_DEVICES = _finger_devices([
     ("MDR", NFET, 560, 0, 1, ("VSS", "VSS", "VSS", "VSS")),
 ])
 
+def _senseamp_devices(sizes):
+    """The StrongARM latch, drawn top to bottom as it is stacked: pfets, nfet latch, input pair, tail."""
+    # name, group, symbol, x, y, flip, fingers (None for the group's), terminals D G S B
+    table = [
+        ("MRC", "reset", PFET, -900, -360, 0, None, ("da", "SAE", "VDD", "VDD")),
+        ("MRA", "reset", PFET, -640, -360, 0, None, ("qa", "SAE", "VDD", "VDD")),
+        ("MPA", "latch_p", PFET, -260, -360, 0, None, ("qa", "qb", "VDD", "VDD")),
+        ("MPB", "latch_p", PFET, 260, -360, 1, None, ("qb", "qa", "VDD", "VDD")),
+        ("MRB", "reset", PFET, 640, -360, 1, None, ("qb", "SAE", "VDD", "VDD")),
+        ("MRD", "reset", PFET, 900, -360, 1, None, ("db", "SAE", "VDD", "VDD")),
+        ("MNA", "latch_n", NFET, -260, -120, 0, None, ("qa", "qb", "da", "VSS")),
+        ("MNB", "latch_n", NFET, 260, -120, 1, None, ("qb", "qa", "db", "VSS")),
+        ("MDL", "input", NFET, -700, 120, 0, 1, ("tail", "tail", "tail", "VSS")),
+        ("MA1", "input", NFET, -420, 120, 0, 2, ("da", "BL", "tail", "VSS")),
+        ("MB1", "input", NFET, -140, 120, 0, 2, ("db", "BLB", "tail", "VSS")),
+        ("MB2", "input", NFET, 140, 120, 1, 2, ("db", "BLB", "tail", "VSS")),
+        ("MA2", "input", NFET, 420, 120, 1, 2, ("da", "BL", "tail", "VSS")),
+        ("MDR", "input", NFET, 700, 120, 1, 1, ("tail", "tail", "tail", "VSS")),
+        ("MT", "tail", NFET, 0, 360, 0, None, ("tail", "SAE", "VSS", "VSS")),
+        ("MIPA", "inverter_p", PFET, -1300, -240, 0, None, ("OUT", "qa", "VDD", "VDD")),
+        ("MINA", "inverter_n", NFET, -1300, 0, 0, None, ("OUT", "qa", "VSS", "VSS")),
+        ("MIPB", "inverter_p", PFET, 1300, -240, 1, None, ("OUTB", "qb", "VDD", "VDD")),
+        ("MINB", "inverter_n", NFET, 1300, 0, 1, None, ("OUTB", "qb", "VSS", "VSS")),
+    ]
+    devices = []
+    for name, group, symbol, x, y, flip, fingers, nets in table:
+        size = sizes[group]
+        fingers = size["fingers"] if fingers is None else fingers
+        devices.append(Device(name, symbol, x, y, flip, round(fingers * size["w"], 6), size["l"], fingers,
+                              dict(zip("DGSB", nets))))
+    return devices
+
+
 CELLS = {
     "cell6t": Cell(
         read=sizing.resolve,
@@ -148,6 +181,18 @@ CELLS = {
                "VDD ties only the tap strip's n-tap and nwell, so no device uses it"),
         title_at=(-860, -320),
         ports_at=(-860, -60),
+    ),
+    "senseamp": Cell(
+        read=sizing.resolve_senseamp,
+        ports=(Port("BL", "ipin", "left"), Port("BLB", "ipin", "left"), Port("SAE", "ipin", "bottom"),
+               Port("OUT", "opin", "right"), Port("OUTB", "opin", "right"), Port("VDD", "iopin", "top"),
+               Port("VSS", "iopin", "bottom")),
+        devices=_senseamp_devices,
+        notes=("StrongARM sense amplifier: OUT rises when BL is above BLB",
+               "Input pair MA1 MB1 MB2 MA2 in ABBA order; dummies MDL and MDR have their gates on tail",
+               "Reset pfets MRA to MRD hold qa, qb, da and db at VDD while SAE is low"),
+        title_at=(-1400, -640),
+        ports_at=(-1700, -360),
     ),
 }
 

@@ -206,3 +206,62 @@ def resolve_finger(cell, design=None):
     if isinstance(design, dict) and design.get("cell", cell) != cell:
         raise QuireError(f"the sizing passed is for {design['cell']!r}, not {cell!r}")
     return check_finger(design), "a sizing passed by the caller"
+
+
+# Sense amplifier
+
+SENSEAMP_GROUPS = ("input", "tail", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p")
+FINGERS_MAX = 64
+
+
+def check_group(design, group):
+    """The finger w and l and the finger count of one device group, refusing what the kit can't take."""
+    entry = design.get(group)
+    if not isinstance(entry, dict):
+        raise QuireError(f"sizing has no [{group}] table with w, l and fingers")
+    unknown = sorted(set(entry) - {"w", "l", "fingers"})
+    if unknown:
+        raise QuireError(f"unknown sizing key '{group}.{unknown[0]}' (keys: w, l, fingers)")
+    fingers = entry.get("fingers")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= FINGERS_MAX:
+        raise QuireError(f"sizing {group}.fingers must be a whole number from 1 to {FINGERS_MAX}, got {fingers!r}")
+    size = check_size({group: {key: entry[key] for key in entry if key != "fingers"}}, group)
+    size["fingers"] = fingers
+    return size
+
+
+def check_senseamp(design):
+    """The groups of a sense-amp sizing table; [[ring]] and [[row]] belong to the structure check."""
+    if not isinstance(design, dict):
+        raise QuireError(f"a sense-amp sizing must be a table of device groups, not {type(design).__name__}")
+    unknown = sorted(set(design) - set(SENSEAMP_GROUPS) - {"cell", "ring", "row"})
+    if unknown:
+        raise QuireError(f"unknown sizing table '{unknown[0]}' (groups: {', '.join(SENSEAMP_GROUPS)})")
+    sizes = {group: check_group(design, group) for group in SENSEAMP_GROUPS}
+
+    # The input pair is drawn as ABBA units of two fingers, two units a side
+    if sizes["input"]["fingers"] != 4:
+        raise QuireError(f"sizing input.fingers must be 4 (two units of two fingers a side), "
+                         f"got {sizes['input']['fingers']}")
+    return sizes
+
+
+def resolve_senseamp(cell="senseamp", design=None):
+    """The checked group sizes of the sense amplifier and where they came from.
+
+    design is None for designs/senseamp.toml, a sizing file, or a table as in that file.
+    """
+    if design is None:
+        design = design_path(cell)
+    if isinstance(design, (str, Path)):
+        path = Path(design)
+        table = read(path)
+        if table.get("cell") != cell:
+            raise QuireError(f"{path.name}: cell = {table.get('cell')!r}, not {cell!r}")
+        try:
+            return check_senseamp(table), source_of(path)
+        except QuireError as error:
+            raise QuireError(f"{path.name}: {error}") from None
+    if isinstance(design, dict) and design.get("cell", cell) != cell:
+        raise QuireError(f"the sizing passed is for {design['cell']!r}, not {cell!r}")
+    return check_senseamp(design), "a sizing passed by the caller"

@@ -1,13 +1,16 @@
-"""quire.mc and quire.plots: statistics, seeds, the command's errors and a short run under mismatch."""
+"""quire.mc and quire.plots: statistics, seeds, the command's errors and short runs under mismatch."""
 
 import csv
 import math
+import sys
 import tomllib
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import quire
 from quire import cli, mc, plots, spice
 from quire.pdk import QuireError
 from quire.snm import Butterfly
@@ -140,7 +143,6 @@ def test_verdict_just_either_side_of_the_row(capsys):
 # Command errors
 
 @pytest.mark.parametrize("argv, message", [
-    (["mc", "senseamp"], "sense amplifier is not built yet"),
     (["mc", "cell9t"], "unknown cell cell9t"),
     (["mc", "cell6t", "--mode", "write"], "unknown mode write"),
     (["mc", "cell6t", "--runs", "1"], "--runs 1 is outside"),
@@ -186,8 +188,22 @@ def test_histogram_png(tmp_path):
     path = plots.histogram_png(tmp_path / "h.png", [360.0, 371.0, 380.0], 370.3, 10.0, 150, "row x",
                                "title", "read SNM (mV)")
     assert path.read_bytes()[:8] == PNG
+    path = plots.histogram_png(tmp_path / "band.png", [-4.0, 2.5, 7.0], 1.8, 5.5, (-30, 30), "row y",
+                               "title", "offset (mV)", sigmas=3)
+    assert path.read_bytes()[:8] == PNG
+
+
+@pytest.mark.parametrize("values, limit", [
+    ([360.0], 150),
+    ([360.0, 370.0], ()),
+    ([360.0, 370.0], "low"),
+    ([360.0, 370.0], (-30, math.nan)),
+    ([360.0, math.inf], 150),
+])
+def test_histogram_png_refuses_garbled_input(tmp_path, values, limit):
     with pytest.raises(QuireError):
-        plots.histogram_png(tmp_path / "one.png", [360.0], 360.0, 0.0, 150, "row x", "title", "mV")
+        plots.histogram_png(tmp_path / "h.png", values, 360.0, 5.0, limit, "row x", "title", "mV")
+    assert not (tmp_path / "h.png").exists()
 
 
 # Runs under mismatch
@@ -232,3 +248,257 @@ def test_failed_samples_are_reported_with_their_folders(monkeypatch, tmp_path, c
         assert f"sample {index}" in error and str(tmp_path / "cell6t" / "tt_1v62" / "seed1" / str(index)) in error
     rows = _read_csv(tmp_path / "samples.csv")
     assert len(rows) == 2 and all(row["error"] and not row["read_snm_mv"] for row in rows)
+
+
+# Sense-amp offset: the statistic and the row
+
+def test_offset_bound_by_hand():
+    # mean -16 / 4 = -4; squares 64 + 64 + 16 + 16 = 160 over n - 1 = 3
+    spread = mc.statistics([-12.0, 4.0, -8.0, 0.0])
+    assert spread.mean == pytest.approx(-4.0)
+    assert spread.sigma == pytest.approx(math.sqrt(160 / 3))
+    assert spread.offset_bound == pytest.approx(4.0 + 3 * math.sqrt(160 / 3))
+    assert spread.band(3) == pytest.approx((-4.0 - 3 * math.sqrt(160 / 3), -4.0 + 3 * math.sqrt(160 / 3)))
+
+
+def test_offset_bound_is_the_same_for_either_sign_of_the_mean():
+    negative = mc.statistics([-12.0, 4.0, -8.0, 0.0])
+    positive = mc.statistics([12.0, -4.0, 8.0, 0.0])
+    assert positive.mean == pytest.approx(4.0)
+    assert positive.offset_bound == pytest.approx(negative.offset_bound)
+
+
+def test_offset_least_and_greatest_in_both_orders():
+    for values in ([-9.5, 3.0], [3.0, -9.5]):
+        spread = mc.statistics(values)
+        assert (spread.minimum, spread.maximum) == (-9.5, 3.0)
+
+
+def _spread(mean, sigma):
+    return mc.Statistics(40, mean, sigma, mean - 2 * sigma, mean + 2 * sigma)
+
+
+ROW = ("senseamp_offset", -30.0, 30.0)
+
+
+@pytest.mark.parametrize("mean", [6.0, -6.0])
+def test_offset_verdict_either_side_of_30_mv(mean):
+    assert mc.offset_meets(_spread(mean, 7.99), ROW)  # 29.97 mV
+    assert mc.offset_meets(_spread(mean, 8.0), ROW)  # 30 mV exactly
+    assert not mc.offset_meets(_spread(mean, 8.01), ROW)  # 30.03 mV
+
+
+def test_offset_verdict_holds_each_side_to_its_own_bound():
+    row = ("senseamp_offset", -20.0, 30.0)
+    assert mc.offset_meets(_spread(5.0, 8.3), row)
+    assert not mc.offset_meets(_spread(-5.0, 8.3), row)
+
+
+def test_offset_row_comes_from_the_limits():
+    row = _rows()["senseamp_offset"]
+    assert mc.offset_row() == ("senseamp_offset", row["min"], row["max"])
+    assert mc.spec_samples("senseamp") == row["samples"]
+
+
+OFFSET_ROW = '[[spec]]\nname = "senseamp_offset"\nstatistic = "3sigma"\nunit = "mV"\n'
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    (OFFSET_ROW + "min = -30\nmax = 30\n") * 2,
+    OFFSET_ROW + "min = -30\nmax = 30\nstretch = true\n",
+    OFFSET_ROW.replace("3sigma", "sigma") + "min = -30\nmax = 30\n",
+    OFFSET_ROW.replace('unit = "mV"\n', "") + "min = -30\nmax = 30\n",
+    OFFSET_ROW + "max = 30\n",
+    OFFSET_ROW + "min = -30\n",
+    OFFSET_ROW + 'min = "-30"\nmax = 30\n',
+    OFFSET_ROW + "min = 30\nmax = -30\n",
+    OFFSET_ROW + "min = -30\nmax = nan\n",
+    "[[spec]\n",
+])
+def test_offset_row_refuses_a_missing_or_garbled_row(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(QuireError):
+        mc.offset_row(limits)
+
+
+def _offsets(capsys, values, row=ROW):
+    samples = [mc.Offset(index, index, Path(f"/run/{index}"), value) for index, value in enumerate(values, 1)]
+    mc.print_offsets(spice.corner("tt", 1.62), 0, "x.spice", samples, mc.statistics(values), row)
+    return capsys.readouterr().out
+
+
+def test_offset_table_prints_each_run_and_the_verdict(capsys):
+    # Two samples at mean +- s / sqrt(2) have a sigma of s
+    half = 7.99 / math.sqrt(2)
+    out = _offsets(capsys, [6.0 + half, 6.0 - half])
+    assert f"{6.0 + half:.2f}" in out and f"{6.0 - half:.2f}" in out
+    assert out.splitlines()[-1] == "|mean| + 3\u03c3 = 29.97 mV meets the \u00b130 mV of row senseamp_offset"
+    half = 8.01 / math.sqrt(2)
+    out = _offsets(capsys, [-6.0 - half, -6.0 + half])
+    assert out.splitlines()[-1] == "|mean| + 3\u03c3 = 30.03 mV misses the \u00b130 mV of row senseamp_offset"
+
+
+# Sense-amp offset: the command, on a stand-in for quire.senseamp
+
+class StandIn:
+    """quire.senseamp's deck_path and run_deck, with outcomes by ngspice seed."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.calls = []
+        self.outcomes = {}
+        self.deck_missing = False
+
+    def deck_path(self, bench):
+        if self.deck_missing:
+            raise QuireError(f"no deck build/benches/{bench}.spice (run make netlists first)")
+        return self.folder / f"{bench}.spice"
+
+    def run_deck(self, bench, entry, netlist_text, folder, seed=None, params=None, timeout=120):
+        self.calls.append((bench, entry.name, seed, Path(folder)))
+        outcome = self.outcomes.get(seed, {"offset": float(seed % 11) - 5.0})
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+
+@pytest.fixture
+def stand_in(monkeypatch, tmp_path):
+    decks = StandIn(tmp_path)
+    module = types.ModuleType("quire.senseamp")
+    module.deck_path, module.run_deck = decks.deck_path, decks.run_deck
+    monkeypatch.setitem(sys.modules, "quire.senseamp", module)
+    monkeypatch.setattr(quire, "senseamp", module, raising=False)
+    # Serial, so that the stand-in is the one called
+    monkeypatch.setattr(spice, "run_pool", lambda function, calls, *rest, **options: [function(*call) for call in calls])
+    monkeypatch.setattr(mc, "OUT", tmp_path / "mc")
+    return decks
+
+
+def _senseamp(argv):
+    return cli.main(["mc", "senseamp", "--netlist", str(CASES / "mc_senseamp_good.spice")] + argv)
+
+
+def test_offset_defaults_and_seeds(stand_in, capsys):
+    assert cli.main(["mc", "senseamp", "--seed", "7", "--netlist", str(CASES / "mc_senseamp_good.spice")]) == 0
+    runs = _rows()["senseamp_offset"]["samples"]
+    assert [call[2] for call in stand_in.calls] == [700000 + index for index in range(1, runs + 1)]
+    assert {call[:2] for call in stand_in.calls} == {("saoffset", "tt_1v62")}
+    assert stand_in.calls[2][3] == stand_in.folder / "mc" / "senseamp" / "tt_1v62" / "seed7" / "3"
+    out = capsys.readouterr().out
+    assert "senseamp_offset" in out and "|mean| + 3\u03c3" in out
+
+
+def test_offset_csv_and_plot(stand_in, tmp_path, capsys):
+    argv = ["--runs", "3", "--corner", "tt_1v80", "--csv", str(tmp_path / "o.csv"), "--plot", str(tmp_path / "o.png")]
+    assert _senseamp(argv) == 0
+    rows = _read_csv(tmp_path / "o.csv")
+    assert [(row["sample"], row["ngspice_seed"], row["offset_mv"]) for row in rows] == [
+        ("1", "1", "-4.000"), ("2", "2", "-3.000"), ("3", "3", "-2.000")]
+    assert (tmp_path / "o.png").read_bytes()[:8] == PNG
+    assert stand_in.calls[0][1] == "tt_1v80"
+
+
+@pytest.mark.parametrize("outcome", [
+    QuireError("bisection ended at the bound of 200 mV"),
+    {"t_resolve": 120.0},
+    {"offset": math.nan},
+    {"offset": "12.5"},
+    None,
+])
+def test_a_failed_sample_in_the_middle_is_listed(stand_in, tmp_path, capsys, outcome):
+    stand_in.outcomes[2] = outcome
+    assert _senseamp(["--runs", "4", "--csv", str(tmp_path / "o.csv")]) == 1
+    captured = capsys.readouterr()
+    folder = stand_in.folder / "mc" / "senseamp" / "tt_1v62" / "seed0" / "2"
+    assert f"sample 2 (ngspice seed 2) failed in {folder}" in captured.err
+    assert "sample 1" not in captured.err and "sample 3" not in captured.err
+    failed = [line.split() for line in captured.out.splitlines() if line.startswith("\u2502 failed ")]
+    assert len(failed) == 1 and failed[0][-2:] == ["1", "\u2502"]
+    listed = [line.split() for line in captured.out.splitlines() if line.startswith("\u2502   2 ")]
+    assert len(listed) == 1 and listed[0][3] not in ("-3.00", "")
+    # mean of -4, -2, -1
+    assert "-2.33 mV" in captured.out
+    rows = _read_csv(tmp_path / "o.csv")
+    assert rows[1]["error"] and not rows[1]["offset_mv"]
+    assert all(row["offset_mv"] and not row["error"] for row in (rows[0], rows[2], rows[3]))
+
+
+def test_fewer_than_two_samples_is_an_error(stand_in, tmp_path, capsys):
+    stand_in.outcomes[1] = QuireError("ngspice exited 1")
+    stand_in.outcomes[3] = QuireError("ngspice exited 1")
+    assert _senseamp(["--runs", "3", "--plot", str(tmp_path / "o.png")]) == 1
+    error = capsys.readouterr().err
+    assert "no statistics, 1 of 3 samples ran" in error
+    assert not (tmp_path / "o.png").exists()
+
+
+def _unreadable(tmp_path):
+    path = tmp_path / "senseamp.spice"
+    path.write_bytes(b".subckt senseamp BL BLB SAE OUT OUTB VDD VSS\n\xff\xfe\n.ends\n")
+    return str(path)
+
+
+def _garbled(tmp_path):
+    path = tmp_path / "senseamp.spice"
+    path.write_text("+ BL BLB SAE OUT OUTB VDD VSS\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--mode", "read"], "--mode is for the bit cells"),
+    (["--runs", "1"], "--runs 1 is outside 2 to"),
+    (["--runs", str(mc.RUNS_MAX + 1)], f"--runs {mc.RUNS_MAX + 1} is outside"),
+    (["--seed", "-1"], "--seed -1 is outside"),
+    (["--seed", str(mc.SEED_MAX + 1)], f"--seed {mc.SEED_MAX + 1} is outside"),
+    (["--jobs", "-1"], "--jobs -1 is negative"),
+    (["--corner", "tt_1v70"], "unknown corner tt_1v70"),
+    (["--netlist", "no/such.spice"], "no netlist no/such.spice"),
+    (["--netlist", _unreadable], "can't read netlist"),
+    (["--netlist", _garbled], "a continuation with nothing to continue"),
+    (["--netlist", str(CASES / "mc_senseamp_wrong_name.spice")], "no .subckt senseamp"),
+    (["--netlist", str(CASES / "mc_senseamp_no_ends.spice")], "has no .ends"),
+    (["--netlist", str(CASES / "mc_senseamp_six_ports.spice")],
+     "has the ports BL BLB SAE OUT VDD VSS, expected BL BLB SAE OUT OUTB VDD VSS"),
+    (["--netlist", str(CASES / "mc_senseamp_ports_swapped.spice")], "has the ports BLB BL SAE"),
+])
+def test_offset_command_errors(stand_in, tmp_path, capsys, argv, message):
+    argv = [value(tmp_path) if callable(value) else value for value in argv]
+    assert cli.main(["mc", "senseamp", "--runs", "2", "--netlist", str(CASES / "mc_senseamp_good.spice")] + argv) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("quire: ") and message in error and len(error.strip().splitlines()) == 1
+    assert stand_in.calls == []
+
+
+def test_offset_command_refuses_a_missing_deck(stand_in, capsys):
+    stand_in.deck_missing = True
+    assert _senseamp(["--runs", "2"]) == 2
+    error = capsys.readouterr().err
+    assert error == "quire: no deck build/benches/saoffset.spice (run make netlists first)\n"
+    assert stand_in.calls == []
+
+
+def test_offset_command_refuses_any_mode(stand_in, capsys):
+    assert _senseamp(["--runs", "2", "--mode", "hold"]) == 2
+    assert "--mode is for the bit cells" in capsys.readouterr().err
+
+
+# Sense-amp offset: a real run
+
+def test_two_real_offset_samples(monkeypatch, tmp_path, capsys):
+    from quire import senseamp
+
+    senseamp.deck_path("saoffset")  # build/benches/saoffset.spice, from make netlists
+    monkeypatch.setattr(mc, "OUT", tmp_path)
+    argv = ["mc", "senseamp", "--runs", "2", "--netlist", "schematic", "--jobs", "1",
+            "--csv", str(tmp_path / "o.csv")]
+    assert cli.main(argv) == 0
+    rows = _read_csv(tmp_path / "o.csv")
+    offsets = [float(row["offset_mv"]) for row in rows]
+    assert [row["ngspice_seed"] for row in rows] == ["1", "2"]
+    assert all(math.isfinite(value) and abs(value) < 200 for value in offsets)
+    assert offsets[0] != offsets[1]
+    out = capsys.readouterr().out
+    assert "of row senseamp_offset" in out.splitlines()[-1]

@@ -381,7 +381,7 @@ def test_file_that_declares_nothing_fails(tmp_path):
 
 
 def test_designs_with_declarations():
-    assert structure.declared_cells() == ["prim_abba", "prim_cross", "prim_mirror"]
+    assert structure.declared_cells() == ["prim_abba", "prim_cross", "prim_mirror", "senseamp"]
     assert structure.load_declarations("prim_cross")["rings"] == [{"tap": "ntap", "devices": ["MP1", "MP2"]}]
 
 

@@ -1,0 +1,3 @@
+* The subcircuit is never closed
+.subckt senseamp BL BLB SAE OUT OUTB VDD VSS
+XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4

@@ -1,0 +1,254 @@
+import copy
+import os
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from quire import cells, layout, pdk, sizing, structure
+from quire.magic import Device
+from quire.pdk import QuireError
+
+FAULT = pdk.ROOT / "tests" / "faults" / "senseamp_input_narrow.patch"
+RING_FAULT = pdk.ROOT / "tests" / "faults" / "senseamp_guard_ring_removed.patch"
+PAIRS = {"MA1": "MA2", "MB1": "MB2", "MDL": "MDR", "MT": "MT", "MNA": "MNB", "MPA": "MPB", "MRA": "MRB",
+         "MRC": "MRD", "MINA": "MINB", "MIPA": "MIPB"}
+PAIRS.update({right: left for left, right in PAIRS.items()})
+
+
+@pytest.fixture
+def no_magic(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("magic was started")
+    monkeypatch.setattr(subprocess, "run", refuse)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return cells.write_gds("senseamp", out=tmp_path_factory.mktemp("senseamp") / "senseamp.gds")
+
+
+def design(**changes):
+    table = copy.deepcopy(sizing.read(sizing.design_path("senseamp")))
+    for key in ("ring", "row"):
+        table.pop(key)
+    for group, change in changes.items():
+        table[group].update(change)
+    return table
+
+
+def gates(path):
+    """Every labelled gate finger, as device name -> sorted (left, bottom, right, top) in nm."""
+    gds = db.Layout()
+    gds.read(str(path))
+    top = gds.top_cell()
+    regions = {name: db.Region(top.begin_shapes_rec(gds.layer(*pdk.LAYERS[name]))) for name in ("diff", "poly")}
+    texts = list(db.Texts(top.begin_shapes_rec(gds.layer(*pdk.LAYERS["text"]))).each())
+    found = {}
+    for gate in (regions["diff"] & regions["poly"]).merged().each():
+        names = {text.string for text in texts if gate.inside(text.position())}
+        assert len(names) == 1, f"gate at {gate.bbox()} carries {names}"
+        box = gate.bbox()
+        found.setdefault(names.pop(), []).append((box.left, box.bottom, box.right, box.top))
+    return {name: sorted(boxes) for name, boxes in found.items()}
+
+
+def labels(path):
+    gds = db.Layout()
+    gds.read(str(path))
+    top = gds.top_cell()
+    found = {}
+    for index in gds.layer_indexes():
+        info = gds.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append(((info.layer, info.datatype), shape.text.x, shape.text.y))
+    return found
+
+
+# Floorplan
+
+def test_halves_mirror_each_other(drawn):
+    found = gates(drawn)
+    assert set(found) == set(PAIRS)
+    for name, boxes in found.items():
+        mirrored = sorted((-right, bottom, -left, top) for left, bottom, right, top in found[PAIRS[name]])
+        assert boxes == mirrored, name
+
+
+def test_latch_and_pfet_rows_mirror_on_every_layer_below_met2(drawn):
+    # Only the cross-coupling's met2 crossing and its vias differ between the halves up there
+    gds = db.Layout()
+    gds.read(str(drawn))
+    top = gds.top_cell()
+    latch = gates(drawn)["MNA"]
+    window = db.Region(top.bbox())
+    window -= db.Region(db.Box(top.bbox().left, top.bbox().bottom, top.bbox().right, min(box[1] for box in latch) - 500))
+    for name in ("diff", "poly", "npc", "licon", "li1", "mcon", "met1", "nsdm", "psdm", "nwell"):
+        shapes = db.Region(top.begin_shapes_rec(gds.layer(*pdk.LAYERS[name]))).merged() & window
+        assert not shapes.is_empty(), name
+        assert (shapes ^ shapes.transformed(db.Trans(db.Trans.M90))).is_empty(), name
+
+
+def test_internal_nets_are_labelled_at_mirror_images(drawn):
+    found = labels(drawn)
+    for left, right in (("qa", "qb"), ("OUT", "OUTB")):
+        assert sorted((layer, -x, y) for layer, x, y in found[left]) == sorted(found[right])
+
+
+def test_rows_stack_from_tail_to_pfets(drawn):
+    found = gates(drawn)
+
+    def bottom(name):
+        return min(box[1] for box in found[name])
+
+    def top(name):
+        return max(box[3] for box in found[name])
+
+    assert top("MT") < bottom("MA1") < top("MA1") < bottom("MNA") < top("MNA") < bottom("MPA")
+    assert top("MNA") == top("MINA")
+    assert bottom("MPA") == bottom("MRA") == bottom("MRC") == bottom("MIPA")
+    assert max(box[2] for box in found["MIPA"]) < min(box[0] for box in found["MRC"])
+    assert max(box[2] for box in found["MRC"]) < min(box[0] for box in found["MRA"])
+    assert max(box[2] for box in found["MRA"]) < min(box[0] for box in found["MPA"])
+    assert max(box[2] for box in found["MINA"]) < min(box[0] for box in found["MNA"])
+
+
+def test_ports_and_probed_nets_are_on_metal(drawn):
+    found = labels(drawn)
+    metal = {pdk.LAYERS["met1_label"], pdk.LAYERS["met2_label"]}
+    for net in ("BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS", "tail", "qa", "qb", "da", "db"):
+        assert net in found, net
+        assert {layer for layer, _, _ in found[net]} <= metal, net
+
+
+def test_finger_sizes_follow_the_sizing(drawn):
+    sizes, _ = sizing.resolve_senseamp()
+    found = gates(drawn)
+    groups = {"MA1": "input", "MB2": "input", "MDL": "input", "MT": "tail", "MNA": "latch_n", "MPB": "latch_p",
+              "MRC": "reset", "MINB": "inverter_n", "MIPA": "inverter_p"}
+    for name, group in groups.items():
+        fingers = {(top - bottom, right - left) for left, bottom, right, top in found[name]}
+        assert fingers == {(round(sizes[group]["w"] * 1000), round(sizes[group]["l"] * 1000))}, name
+    assert len(found["MT"]) == sizes["tail"]["fingers"]
+    assert len(found["MNA"]) == sizes["latch_n"]["fingers"]
+
+
+# Structure
+
+def test_ring_closes_around_the_input_pair(drawn):
+    assert structure.check(drawn, structure.load_declarations("senseamp")) == []
+
+
+def test_ring_left_out_is_caught(monkeypatch, tmp_path):
+    def no_ring(block, kind, hole, net):
+        return layout.grown(hole, layout.RING_TAP)
+    monkeypatch.setattr(layout, "guard_ring", no_ring)
+    path = cells.write_gds("senseamp", out=tmp_path / "senseamp.gds")
+    failures = structure.check(path, structure.load_declarations("senseamp"))
+    assert any("guard ring missing" in failure for failure in failures)
+
+
+# Helpers
+
+def test_tap_bar_of_unknown_kind_fails():
+    with pytest.raises(QuireError, match="ptap or ntap"):
+        layout.tap_bar(layout.Block("nokit_bar"), "nokit", -1.0, 1.0, 0.0, "VSS")
+
+
+def test_strap_over_unaligned_devices_fails():
+    block = layout.Block("straps")
+    short, tall = Device("nfet", 1.0, 0.15, nf=2), Device("nfet", 2.0, 0.15, nf=2)
+    block.load_devices([short, tall])
+    placed = [block.place(short, -2.0, 0.0), block.place(tall, 2.0, 0.0)]
+    with pytest.raises(QuireError, match="top edges differ"):
+        layout.strap(block, placed, "top")
+
+
+# Other sizings
+
+def test_other_widths_and_finger_counts_draw(tmp_path):
+    table = design(input={"w": 2.0}, latch_n={"w": 1.5, "fingers": 6}, latch_p={"fingers": 3},
+                   tail={"fingers": 2}, reset={"fingers": 2}, inverter_n={"w": 0.75, "fingers": 1})
+    path = cells.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds")
+    found = gates(path)
+    assert {box[3] - box[1] for box in found["MA1"] + found["MB1"]} == {2000}
+    assert {box[3] - box[1] for box in found["MNB"]} == {1500}
+    assert (len(found["MNA"]), len(found["MPA"]), len(found["MT"]), len(found["MRB"])) == (6, 3, 2, 2)
+    assert structure.check(path, structure.load_declarations("senseamp")) == []
+
+
+def test_narrowest_finger_for_two_tracks_draws(tmp_path):
+    table = design(reset={"w": 0.74}, inverter_n={"w": 0.74})
+    assert cells.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds").is_file()
+
+
+def test_finger_too_narrow_for_two_tracks_fails(no_magic):
+    with pytest.raises(QuireError, match="reset.w = 0.735 um is too narrow"):
+        cells.write_gds("senseamp", design=design(reset={"w": 0.735}))
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"input": {"fingers": 3}}, "input.fingers must be 4"),
+    ({"latch_n": {"w": "wide"}}, "latch_n.w must be a number"),
+    ({"tail": {"l": 0.14}}, "below the model limit"),
+    ({"reset": {"fingers": 0}}, "reset.fingers must be a whole number"),
+    ({"latch_p": {"depth": 1.0}}, "unknown sizing key 'latch_p.depth'"),
+])
+def test_garbled_sizing_fails_before_magic(no_magic, changes, words):
+    with pytest.raises(QuireError, match=words):
+        cells.write_gds("senseamp", design=design(**changes))
+
+
+def test_missing_group_fails_before_magic(no_magic):
+    table = design()
+    del table["inverter_p"]
+    with pytest.raises(QuireError, match=r"no \[inverter_p\] table"):
+        cells.write_gds("senseamp", design=table)
+
+
+# Planted fault
+
+def touched(patch):
+    return [line.split()[1].split("/", 1)[1] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
+
+
+def test_faults_say_they_are_test_bugs():
+    for fault in (FAULT, RING_FAULT):
+        assert "deliberate test bug" in fault.read_text().splitlines()[0].lower()
+    assert sorted(touched(FAULT)) == ["quire/cells.py", "quire/schematic.py"]
+    assert touched(RING_FAULT) == ["quire/cells.py"]
+
+
+@pytest.mark.parametrize("fault", [FAULT, RING_FAULT], ids=["input_narrow", "guard_ring_removed"])
+def test_fault_applies_cleanly(tmp_path, fault):
+    for name in touched(fault):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk.ROOT / name, tmp_path / name)
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(fault)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "FAILED" not in result.stdout and "fuzz" not in result.stdout
+
+
+def test_input_narrow_fault_draws_side_a_at_four_fifths(tmp_path):
+    shutil.copytree(pdk.ROOT / "quire", tmp_path / "quire", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(pdk.ROOT / "designs", tmp_path / "designs")
+    result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    script = ("import sys; from quire import cells, schematic, sizing; "
+              "sizes = sizing.resolve_senseamp()[0]; "
+              "cells.draw_senseamp(sizes, devices_folder=sys.argv[2]).write(__import__('pathlib').Path(sys.argv[1])); "
+              "print(' '.join(f'{d.name}={d.w}' for d in schematic._senseamp_devices(sizes) if d.name[:2] in ('MA', 'MB')))")
+    path = tmp_path / "senseamp.gds"
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
+    result = subprocess.run([sys.executable, "-c", script, str(path), str(pdk.ROOT / "build" / "devices")],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["MA1=4.8", "MB1=6.0", "MB2=6.0", "MA2=4.8"]
+    found = gates(path)
+    assert {box[3] - box[1] for name in ("MA1", "MA2") for box in found[name]} == {2400}
+    assert {box[3] - box[1] for name in ("MB1", "MB2") for box in found[name]} == {3000}
