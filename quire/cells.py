@@ -241,7 +241,6 @@ PRIMITIVES = {"prim_abba": draw_prim_abba, "prim_cross": draw_prim_cross, "prim_
 ROW_CLEARANCE = 0.3   # from a row's outermost shapes to the ring or tap bar beside it
 LATCH_GAP = 1.0       # from the nfet row's top edge to the pfet row's bottom edge
 GATE_COLUMN = 0.42    # each latch half's gate column from the axis, clear of the SAE wire on it
-TAIL_DROP = 0.5       # the two met2 drops from the input row's tail track, either side of SAE
 # From a vertical wire's centre to a neighbouring mcon's centre on met1: the mcon pad or track end,
 # the met1 spacing and the wire's half width
 CLEARANCE = layout.TRACK_END + pdk.RULES["met1_space"] + layout.WIRE / 2
@@ -309,8 +308,12 @@ def draw_senseamp(sizes, name="senseamp", devices_folder=None):
     # Input pair and ring
     size = sizes["input"]
     row = layout.abba_pair(block, "nfet", size["w"], size["l"], gates=("BL", "BLB"), drains=("da", "db"),
-                           source="tail", folder=devices_folder)
+                           source="tail", dummy_gate="VSS", folder=devices_folder)
     ring = layout.guard_ring(block, "ptap", ring_hole(block), "VSS")
+
+    # The dummies sit beside A's outer fingers only, so their gates go to the quiet ring rather than to
+    # tail, which falls when SAE fires and would otherwise pull BL more than BLB.
+    row.tie_dummies(ring)
 
     # Rows, nfets top-aligned and pfets bottom-aligned
     n_top = snap_up(ring.top + ROW_CLEARANCE + max(probe(dev).diff.height + reach(dev, "bottom")
@@ -370,12 +373,15 @@ def draw_senseamp(sizes, name="senseamp", devices_folder=None):
 
     # Inside the ring the input pair mirrors A onto B about its horizontal centre line, so every met2
     # wire that crosses the ring spans it from side to side. da and db rise over the source strips
-    # between the A and B units, which lie as near to A as to B.
+    # between the A and B units, which lie as near to A as to B. The tail drops run over the outer
+    # strips beside the quiet dummies, because the strip between the B units lies next to B's gates only.
     wire_pitch = layout.WIRE + rules["met2_space"]
     bitline_x = -row.placed.pads("top")[1].center[0]
     input_riser = -row.strips[3].center[0]
-    if not TAIL_DROP + wire_pitch - 1e-9 <= input_riser <= bitline_x - wire_pitch + 1e-9:
-        raise QuireError(f"{name}: the input pair's fingers are too short for da and db to rise between its units")
+    tail_x = -row.strips[0].center[0]
+    if not (wire_pitch - 1e-9 <= input_riser <= bitline_x - wire_pitch + 1e-9
+            and tail_x - bitline_x >= wire_pitch - 1e-9):
+        raise QuireError(f"{name}: the input pair's fingers are too short for da, db and tail to pass its units")
 
     # Tail device. Its gates are strapped below, away from the ring, and its sources rise to the ring
     # (VSS), so that only quiet metal faces the input pair.
@@ -390,13 +396,13 @@ def draw_senseamp(sizes, name="senseamp", devices_folder=None):
     sources, drains = layout.strips_from(mt, "left")
     ground_y = tail_top - layout.EDGE_TRACK
     tail_y = ground_y - layout.TRACK_PITCH
-    layout.track(block, tail_y, [strip.center[0] for strip in drains], reach=(-TAIL_DROP, TAIL_DROP))
+    layout.track(block, tail_y, [strip.center[0] for strip in drains], reach=(-tail_x, tail_x))
     layout.track(block, ground_y, [strip.center[0] for strip in sources])
     for strip in sources:
         layout.vertical(block, "met1", strip.center[0], ground_y, ring.bottom + layout.RING_TAP / 2)
 
     # Tail drops
-    for x in (-TAIL_DROP, TAIL_DROP):
+    for x in (-tail_x, tail_x):
         block.via(x, row.tracks_y["tail"], horizontal=False)
         block.via(x, tail_y, horizontal=False)
         layout.vertical(block, "met2", x, tail_y, ring.top)
@@ -498,12 +504,23 @@ def draw_senseamp(sizes, name="senseamp", devices_folder=None):
         block.via(sign * (reset_q_x + reset_d_x) / 2, bar.center[1])
     reset_y = bar.center[1]
 
-    # SAE up the axis to the reset gates
-    turn = layout.snap(ring.top + ROW_CLEARANCE)
-    layout.vertical(block, "met2", 0.0, bottom_edge, turn + 0.16)
+    # SAE around the input pair. It climbs on met2 over both sides of the ring, above the ring's VSS
+    # met1, and crosses to the axis on met1 above the ring, since a wire across the row on the axis
+    # lies over B's inner fingers and not over A's.
+    layout.vertical(block, "met2", 0.0, bottom_edge, sae_y + 0.16)
     block.label("met2_label", "SAE", 0.0, bottom_edge + 0.2)
-    block.via(0.0, turn, horizontal=False)
-    layout.vertical(block, "met1", 0.0, turn - 0.16, reset_y + 0.16)
+    side_x = ring.right - layout.RING_TAP / 2
+    jog_x = snap_up(bitline_x + layout.WIRE / 2 + rules["met2_space"] + 0.16)
+    turn = layout.snap(ring.top + ROW_CLEARANCE)
+    block.rect("met1", -jog_x, sae_y - 0.13, jog_x, sae_y + 0.13)
+    for sign in (-1, 1):
+        block.via(sign * jog_x, sae_y)
+        block.rect("met2", min(sign * jog_x, sign * side_x) - 0.13, sae_y - 0.13,
+                   max(sign * jog_x, sign * side_x) + 0.13, sae_y + 0.13)
+        layout.vertical(block, "met2", sign * side_x, sae_y - 0.13, turn + 0.16)
+        block.via(sign * side_x, turn, horizontal=False)
+    block.rect("met1", -side_x - 0.13, turn - 0.13, side_x + 0.13, turn + 0.13)
+    layout.vertical(block, "met1", 0.0, turn - 0.13, reset_y + 0.16)
     block.via(0.0, reset_y, horizontal=False)
     reach_x = (reset_q_x + reset_d_x) / 2 + 0.16
     block.rect("met2", -reach_x, reset_y - 0.13, reach_x, reset_y + 0.13)

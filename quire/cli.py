@@ -7,8 +7,15 @@ from quire import sizing
 from quire.pdk import QuireError
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage errors as one line, like every other error of the command."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
 def build_parser():
-    parser = argparse.ArgumentParser(prog="quire", description=__doc__)
+    parser = Parser(prog="quire", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
     gds = commands.add_parser("gds", help="draw the layout of a block into build/gds")

@@ -397,13 +397,15 @@ def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD"):
 
 class Row:
     """A row of fingers drawn as one generated device: two fingers per unit with the drain strip in the
-    middle, sources between units, and a dummy finger at each end whose gate and outer strip sit on the
-    source net."""
+    middle, sources between units, and a dummy finger at each end whose outer strip sits on the source
+    net. The dummies' gates are tied to that strip unless dummy_gate names another net."""
 
-    def __init__(self, block, kind, w, l, units, dummies, source, bottom_pads=False, folder=None):
+    def __init__(self, block, kind, w, l, units, dummies, source, bottom_pads=False, dummy_gate=None, folder=None):
         self.block = block
         self.units = list(units)
         self.source = source
+        self.bottom_pads = bottom_pads
+        self.dummy_gate = dummy_gate
         device = magic.Device(kind, w, l, nf=2 * len(self.units) + 2, topc=True, botc=bottom_pads)
         block.load_devices([device], folder)
         self.placed = block.place(device, 0.0, 0.0)
@@ -425,7 +427,7 @@ class Row:
             block.label("text", name, *gate.center)
 
         # Dummy gates to the outer strips, on li1 at every gate contact they have
-        for side in ("top", "bottom") if bottom_pads else ("top",):
+        for side in self.pad_sides() if dummy_gate is None else ():
             for finger, strip in ((0, self.strips[0]), (-1, self.strips[-1])):
                 pad = self.placed.pads(side)[finger]
                 if side == "top":
@@ -465,6 +467,25 @@ class Row:
         self.tracks_y = places
         return places
 
+    def pad_sides(self):
+        return ("top", "bottom") if self.bottom_pads else ("top",)
+
+    def tie_dummies(self, ring):
+        """Run each dummy gate pad outward on li1 into the li1 of the guard ring whose outer box is ring.
+
+        The row must have been drawn with dummy_gate naming the ring's net, so that the outer strips stay
+        on the source.
+        """
+        if self.dummy_gate is None:
+            raise pdk.QuireError(f"{self.block.name}: the row's dummies are tied to {self.source} already")
+        centre = grown(ring, -RING_TAP / 2)
+        if not (centre.left < self.diff.left and self.diff.right < centre.right):
+            raise pdk.QuireError(f"{self.block.name}: the ring does not lie around the row")
+        for side in self.pad_sides():
+            pads = self.placed.pads(side)
+            for pad, outer in ((pads[0], centre.left), (pads[-1], centre.right)):
+                self.block.rect("li1", min(pad.left, outer), pad.bottom, max(pad.right, outer), pad.top)
+
     def gate_bar(self, fingers, side, net, layer="met1"):
         """Join the pads of some fingers on one side with a bar across every unit finger.
 
@@ -486,15 +507,16 @@ class Row:
 
 
 def abba_pair(block, kind, w, l, names=("MA1", "MB1", "MB2", "MA2"), dummies=("MDL", "MDR"),
-              gates=("GA", "GB"), drains=("DA", "DB"), source="TAIL", folder=None):
+              gates=("GA", "GB"), drains=("DA", "DB"), source="TAIL", dummy_gate=None, folder=None):
     """A common-centroid pair in the order A B B A on one diffusion, with a dummy finger at each end.
 
     A's gates are joined above the row and B's below, on met1 bars of equal length; the drains and the
-    source run on met1 tracks across the whole row, A's drain above the source and B's below.
+    source run on met1 tracks across the whole row, A's drain above the source and B's below. The
+    dummies' gates sit on the source, or are left for Row.tie_dummies when dummy_gate names a net.
     """
     drain_of = {names[0]: drains[0], names[3]: drains[0], names[1]: drains[1], names[2]: drains[1]}
     row = Row(block, kind, w, l, [(name, drain_of[name]) for name in names], dummies, source,
-              bottom_pads=True, folder=folder)
+              bottom_pads=True, dummy_gate=dummy_gate, folder=folder)
     row.tracks([drains[0], source, drains[1]])
     row.gate_bar(row.unit_fingers(drains[0]), "top", gates[0])
     row.gate_bar(row.unit_fingers(drains[1]), "bottom", gates[1])

@@ -1,4 +1,4 @@
-"""PNG plots of butterflies and Monte Carlo spreads."""
+"""PNG plots of butterflies, Monte Carlo spreads and layouts."""
 
 import math
 from pathlib import Path
@@ -134,3 +134,21 @@ def histogram_png(path, values, mean, sigma, limit, limit_label, title, xlabel, 
     axes.set_title(title)
     axes.legend(loc="upper left", fontsize="small")
     return _save(figure, path)
+
+
+def layout_png(gds, png, size=(640, 400)):
+    """A KLayout screenshot of a GDS file in the kit's layer colours, every level of hierarchy shown."""
+    import klayout.lay as lay
+
+    from quire import pdk
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise QuireError(f"no layout {gds}; run make gds first")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(pdk.tech_dir() / "klayout" / "tech" / "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), *size)
+    return Path(png)

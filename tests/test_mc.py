@@ -502,3 +502,13 @@ def test_two_real_offset_samples(monkeypatch, tmp_path, capsys):
     assert offsets[0] != offsets[1]
     out = capsys.readouterr().out
     assert "of row senseamp_offset" in out.splitlines()[-1]
+
+
+@pytest.mark.parametrize("argv", [["mc", "senseamp", "--runs", "x"], ["mc", "senseamp", "--seed", "1.5"], ["mc"]])
+def test_usage_errors_are_one_line(capsys, argv):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(argv)
+    assert stop.value.code == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.splitlines()) == 1 and captured.err.startswith("quire mc: ")

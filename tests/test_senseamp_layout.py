@@ -142,6 +142,40 @@ def test_ring_closes_around_the_input_pair(drawn):
     assert structure.check(drawn, structure.load_declarations("senseamp")) == []
 
 
+def test_dummy_gates_reach_the_ring_and_not_tail(drawn):
+    declarations = structure.load_declarations("senseamp")
+    assert [row["rail"] for row in declarations["rows"]] == ["VSS"]
+    declarations["rows"][0]["rail"] = "tail"
+    failures = structure.check(drawn, declarations)
+    assert len(failures) == 2
+    assert all("does not reach tail" in failure for failure in failures)
+
+
+def test_sae_keeps_off_the_input_row(drawn):
+    layers = structure.conductors(structure.Flat(drawn, "senseamp"))
+    found = gates(drawn)
+    sae = structure.flood(layers, db.Region([db.Box(*box) for box in found["MT"]]))
+    row = db.Region([db.Box(*box) for name in ("MDL", "MA1", "MB1", "MB2", "MA2", "MDR") for box in found[name]])
+    around = db.Region(row.bbox().enlarged(500))
+    for layer in ("li1", "met1", "met2"):
+        assert not sae[layer].is_empty(), layer
+        assert (sae[layer] & around).is_empty(), layer
+
+
+def test_tying_dummies_twice_fails():
+    block = layout.Block("nokit_row")
+    row = layout.abba_pair(block, "nfet", 3.0, 0.3)
+    with pytest.raises(QuireError, match="tied to TAIL already"):
+        row.tie_dummies(layout.grown(row.diff, 1.0))
+
+
+def test_tying_dummies_to_a_ring_beside_the_row_fails():
+    block = layout.Block("nokit_row")
+    row = layout.abba_pair(block, "nfet", 3.0, 0.3, dummy_gate="VSS")
+    with pytest.raises(QuireError, match="does not lie around the row"):
+        row.tie_dummies(layout.grown(row.diff, 1.0).moved(3.0, 0.0))
+
+
 def test_ring_left_out_is_caught(monkeypatch, tmp_path):
     def no_ring(block, kind, hole, net):
         return layout.grown(hole, layout.RING_TAP)

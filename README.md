@@ -52,7 +52,7 @@ generator with its own contacts and the cell is not yet compacted.
 
 ## Layout primitives
 
-The sense amplifier and the array will be built from matched layout primitives in `quire.layout`:
+The sense amplifier is built, and the array will be built, from matched layout primitives in `quire.layout`:
 an ABBA common-centroid pair with a dummy finger at each end, a mirror-symmetric cross-coupled
 pair, an interdigitated current mirror with dummies, p-tap and n-tap guard rings, and a tap strip.
 Each is signed off on its own in a small demonstration cell with its own xschem schematic.
@@ -73,6 +73,24 @@ The finger sizes and the guard rings and dummy rows that each cell must hold are
 | `prim_abba` | no violation | 6 devices and 6 ports match | 30.93 | 7.22 | 1 ring and 1 row with 2 dummies confirmed |
 | `prim_cross` | no violation | 2 devices and 3 ports match | 18.38 | 5.21 | 1 ring confirmed |
 | `prim_mirror` | no violation | 5 devices and 4 ports match | 20.44 | 3.56 | 1 row with 2 dummies confirmed |
+
+## The sense amplifier
+
+`senseamp` is a StrongARM latch with ports BL, BLB, SAE, OUT, OUTB, VDD and VSS. Its input pair is
+the ABBA primitive inside a p-tap guard ring, and cross-coupled nfet and pfet pairs, four reset
+pfets on SAE, a tail nfet on SAE and an output inverter on each side complete it. OUT rises when BL
+is above BLB. The sizing is in `designs/senseamp.toml`, and `doc/senseamp.md` gives the design,
+the sizing study, the benches and the results.
+
+Three decks measure it. xschem netlists them from the testbench schematics under `benches/`, and
+signoff runs them on the extracted cell. Each bitline floats on 20 fF once its switch opens, and
+SAE rises 200 ps later.
+
+| Bench | Figure | Row |
+|---|---|---|
+| `saoffset` | `offset`, bisected over ±200 mV in 14 steps, in mV | `senseamp_offset`, \|mean\| + 3σ of 40 samples at most 30 mV at tt_1v80 and tt_1v62, and `senseamp_offset_sigma` |
+| `saresolve` | `t_resolve`, 50 mV input, SAE at 50% to OUT − OUTB at 90% of VDD, in ps | `senseamp_resolve`, at most 300 ps at ss_1v62 |
+| `sakick` | `kickback` and `kickback_diff`, in mV | `senseamp_kickback`, printed |
 
 ## Getting started
 
@@ -107,6 +125,9 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row |
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `designs/prim_*.toml` |
+| `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `designs/senseamp.toml` |
+| `python3 -m quire.senseamp` | netlists the three sense-amp testbenches into `build/benches/` |
+| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
 
@@ -228,5 +249,6 @@ The histogram above is the `--plot` output of the seed-0 run.
 - `doc/sizing_6t.md`, the sizing study of the 6T cell and its cell-ratio-0.8 variant.
 - `doc/write_margins_6t.md`, the write figures and ratios of the 6T cell, and the cross-check of each figure kind.
 - `doc/primitives.md`, the layout primitives, their demonstration cells and the structure check.
+- `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.

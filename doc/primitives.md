@@ -20,7 +20,8 @@ The finger sizes of each cell are in `designs/prim_abba.toml`, `designs/prim_cro
 structure check looks for. The schematics are written by `quire.schematic` from the same sizing,
 with every dummy drawn as an ordinary transistor whose gate sits on the source rail. LVS only
 drops a dummy whose terminals are all shorted, so a dummy that is missing from the schematic would
-otherwise fail the match.
+otherwise fail the match. A block may tie the dummy gates to another net with `abba_pair`'s
+`dummy_gate` and `Row.tie_dummies`, and the sense amplifier ties its input dummies to VSS.
 
 ## Calling a primitive
 
