@@ -13,7 +13,7 @@ gds: variants
 
 netlists: variants
 	$(QUIRE) netlist $(CELLS)
-	$(PYTHON) -m quire.senseamp
+	$(QUIRE) benches
 
 # A second 6T sizing, with PD 1.5 times as wide, that signoff checks for DRC and LVS
 variants:

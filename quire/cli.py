@@ -33,6 +33,8 @@ def build_parser():
     cell.add_argument("--name", help="the cell's name (default: cell6t for 6t)")
     cell.add_argument("--out", default=".", metavar="DIR", help="the folder to write into (default: here)")
 
+    commands.add_parser("benches", help="netlist the sense-amp testbenches under benches/ into build/benches")
+
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
     bench.add_argument("name", choices=["snm6t", "noise6t"])
 
@@ -78,6 +80,10 @@ def main(argv=None):
             from quire import schematic
             for cell in args.cells:
                 print(schematic.write_netlist(cell))
+        elif args.command == "benches":
+            from quire import senseamp
+            for path in senseamp.netlist_benches():
+                print(path)
         elif args.command == "bench" and args.name == "noise6t":
             from quire import noise
             return noise.run()

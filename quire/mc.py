@@ -136,28 +136,36 @@ def figures_mv(samples, mode):
     return [sample.results[mode].snm * 1e3 for sample in samples if sample.results]
 
 
-def print_table(cell, mode, entry, seed, source, samples, spread, row):
-    from rich.console import Console
+def summary_table(samples, spread, decimals, bound_label, bound, row_name, limit):
+    """The runs, failures and spread of a Monte Carlo run as a rich table, ending with the figure that
+    bound(spread) gives and the row it is held against."""
     from rich.table import Table
 
-    name, least = row
     failed = sum(1 for sample in samples if sample.error)
-    console = Console(width=max(80, Console().width))
-    print(f"{cell} {mode} SNM under mismatch at {entry.name}, seed {seed}, netlist {source}")
     table = Table()
     table.add_column("figure")
     table.add_column("value", justify="right")
     table.add_row("runs", str(len(samples)))
     table.add_row("failed", str(failed), style="red" if failed else None)
     if spread:
-        table.add_row("mean", f"{spread.mean:.1f} mV")
-        table.add_row("sigma", f"{spread.sigma:.1f} mV")
-        table.add_row("min", f"{spread.minimum:.1f} mV")
-        table.add_row("max", f"{spread.maximum:.1f} mV")
-        table.add_row(f"mean \u2212 {SIGMAS}\u03c3", f"{spread.floor:.1f} mV", style="bold")
+        for label, value in (("mean", spread.mean), ("sigma", spread.sigma), ("min", spread.minimum),
+                             ("max", spread.maximum)):
+            table.add_row(label, f"{value:.{decimals}f} mV")
+        table.add_row(bound_label, f"{bound(spread):.{decimals}f} mV", style="bold")
     else:
         table.add_row("mean, sigma", "fewer than two samples measured", style="red")
-    table.add_row(f"held against row {name}", f"at least {least:g} mV")
+    table.add_row(f"held against row {row_name}", limit)
+    return table
+
+
+def print_table(cell, mode, entry, seed, source, samples, spread, row):
+    from rich.console import Console
+
+    name, least = row
+    console = Console(width=max(80, Console().width))
+    print(f"{cell} {mode} SNM under mismatch at {entry.name}, seed {seed}, netlist {source}")
+    table = summary_table(samples, spread, 1, f"mean \u2212 {SIGMAS}\u03c3", lambda found: found.floor,
+                          name, f"at least {least:g} mV")
     console.print(table)
     if spread:
         verdict = "meets" if spread.floor >= least else "misses"
@@ -246,12 +254,16 @@ def snm_command(args, mode, runs, entry):
         else:
             print("quire: no histogram, fewer than two samples were measured", file=sys.stderr)
             status = 1
-    for sample in samples:
-        if sample.error:
-            print(f"quire: sample {sample.index} (ngspice seed {sample.seed}) failed in {sample.folder}: "
-                  f"{sample.error}", file=sys.stderr)
-            status = 1
-    return status
+    return 1 if report_failures(samples) else status
+
+
+def report_failures(samples):
+    """Name each failed sample on stderr; return how many failed."""
+    failed = [sample for sample in samples if sample.error]
+    for sample in failed:
+        print(f"quire: sample {sample.index} (ngspice seed {sample.seed}) failed in {sample.folder}: "
+              f"{sample.error}", file=sys.stderr)
+    return len(failed)
 
 
 def _label(choice):
@@ -338,7 +350,6 @@ def print_offsets(entry, seed, source, samples, spread, row):
     from rich.text import Text
 
     name, least, greatest = row
-    failed = sum(1 for sample in samples if sample.error)
     console = Console(width=max(100, Console().width))
     print(f"senseamp offset under mismatch at {entry.name}, seed {seed}, netlist {source}")
 
@@ -353,21 +364,8 @@ def print_offsets(entry, seed, source, samples, spread, row):
             runs.add_row(str(sample.index), str(sample.seed), f"{sample.offset:.2f}")
     console.print(runs)
 
-    summary = Table()
-    summary.add_column("figure")
-    summary.add_column("value", justify="right")
-    summary.add_row("runs", str(len(samples)))
-    summary.add_row("failed", str(failed), style="red" if failed else None)
-    if spread:
-        summary.add_row("mean", f"{spread.mean:.2f} mV")
-        summary.add_row("sigma", f"{spread.sigma:.2f} mV")
-        summary.add_row("min", f"{spread.minimum:.2f} mV")
-        summary.add_row("max", f"{spread.maximum:.2f} mV")
-        summary.add_row("|mean| + 3\u03c3", f"{spread.offset_bound:.2f} mV", style="bold")
-    else:
-        summary.add_row("mean, sigma", "fewer than two samples measured", style="red")
-    summary.add_row(f"held against row {name}", limit_text(least, greatest))
-    console.print(summary)
+    console.print(summary_table(samples, spread, 2, "|mean| + 3\u03c3", lambda found: found.offset_bound,
+                                name, limit_text(least, greatest)))
     if spread:
         verdict = "meets" if offset_meets(spread, row) else "misses"
         print(f"|mean| + 3\u03c3 = {spread.offset_bound:.2f} mV {verdict} the {limit_text(least, greatest)} "
@@ -410,9 +408,4 @@ def offset_command(args, runs, entry):
             args.plot, values, spread.mean, spread.sigma, (row[1], row[2]), f"row {row[0]}",
             f"senseamp offset, {entry.name}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
             "offset v(BL) \u2212 v(BLB) (mV)", sigmas=OFFSET_SIGMAS)
-    for sample in samples:
-        if sample.error:
-            print(f"quire: sample {sample.index} (ngspice seed {sample.seed}) failed in {sample.folder}: "
-                  f"{sample.error}", file=sys.stderr)
-            status = 1
-    return status
+    return 1 if report_failures(samples) else status

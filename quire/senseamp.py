@@ -2,7 +2,6 @@
 
 import math
 import re
-import sys
 from pathlib import Path
 
 from quire import schematic, spice, xschem
@@ -186,17 +185,3 @@ def run_deck(bench, entry, netlist_text, folder, seed=None, params=None, timeout
                     if line.strip().startswith(f"{bench} failed:")]
         raise QuireError(f"{error}: {said[0]}" if said else str(error)) from None
     return read_figures(bench, output)
-
-
-def main():
-    try:
-        for path in netlist_benches():
-            print(path)
-    except QuireError as error:
-        print(f"quire: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

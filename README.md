@@ -92,6 +92,10 @@ SAE rises 200 ps later.
 | `saresolve` | `t_resolve`, 50 mV input, SAE at 50% to OUT − OUTB at 90% of VDD, in ps | `senseamp_resolve`, at most 300 ps at ss_1v62 |
 | `sakick` | `kickback` and `kickback_diff`, in mV | `senseamp_kickback`, printed |
 
+The CI run on commit 2282acd met both binding rows on the extracted cell, with |mean| + 3σ of
+18.54 mV at tt_1v80 and 16.93 mV at tt_1v62 and a t_resolve of 244.38 ps at ss_1v62. The cell is
+215.43 um2, and drc, lvs, pex and the structure check pass.
+
 ## Getting started
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
@@ -126,7 +130,7 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row |
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `designs/prim_*.toml` |
 | `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `designs/senseamp.toml` |
-| `python3 -m quire.senseamp` | netlists the three sense-amp testbenches into `build/benches/` |
+| `quire benches` | netlists the three sense-amp testbenches under `benches/` into `build/benches/` |
 | `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
@@ -162,8 +166,11 @@ signoff/quire.toml` on commit 197bc03 gave:
 
 Each fault that the specification names is a patch under `tests/faults/`. signoff's faults check
 applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
-The run on commit 197bc03 caught the two 6T faults, and the CI run on commit f253195 caught all
-four faults built so far. The two `prim_abba` rows below come from that second run.
+The run on commit 197bc03 caught the two 6T faults, and the CI run on commit f253195 caught the
+four faults built by then. The two `prim_abba` rows below come from that second run, and the two
+sense-amp rows from the CI run on commit 2282acd. The input-narrow fault is not caught, because on
+floating bitlines the narrow side's smaller gate capacitance cancels most of its weaker drive.
+`doc/senseamp.md` gives the runs, and `signoff/pending` lists the miss.
 
 | Fault | Patch | Rebuild | Caught by | Result |
 |---|---|---|---|---|
@@ -171,6 +178,8 @@ four faults built so far. The two `prim_abba` rows below come from that second r
 | `cell6t_cross_couple_open` | the met2 link from qb to the left gate pad left out | `make gds` | `lvs` | 8 nets in the layout against 7 in the schematic |
 | `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
 | `prim_abba_guard_ring_removed` | the p-tap ring left out of `prim_abba` | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
+| `senseamp_guard_ring_removed` | the p-tap ring around the sense amp's input pair left out | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
+| `senseamp_input_narrow` | side A of the sense amp's input pair 20% narrow, in layout and schematic | `make gds netlists` | `spec:senseamp_offset` | not caught, 27.35 mV at tt_1v80 against at most 30 mV, a listed miss |
 
 ## Measurement
 
@@ -243,6 +252,12 @@ of two independent draws has a standard error of about 2 mV, and 2.8 mV lies wit
 ![Read SNM histogram of the seed-0 run](doc/cell6t_read_mc_tt_1v62_seed0_100runs.png)
 
 The histogram above is the `--plot` output of the seed-0 run.
+
+`quire mc senseamp` measures the sense amplifier's offset in the same way, one `saoffset` deck
+per sample, and holds mean ± 3σ against row `senseamp_offset`. It lists every run's offset, and a
+run whose search ended at a bound or was undecided is listed as failed. With seed 0 its 40 samples
+at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted cell of commit
+2282acd. `doc/senseamp.md` gives the figures.
 
 ## Documents
 

@@ -127,15 +127,27 @@ deck that brings its own models or cells or calls the amplifier other than once.
 
 ## Results after extraction
 
-The extracted cell meets both binding rows. `quire mc senseamp` with seed 0 draws the same 40
-samples as signoff's offset rows, and gave these figures on the extracted netlist of the
-balanced layout, before the commit that holds it.
+`.ci/run` on a fresh clone of commit 2282acd ran `signoff run signoff/quire.toml`, which measured
+the extracted cell. Both binding rows are met.
 
-| Figure | tt_1v80 | tt_1v62 |
-|---|---|---|
-| offset mean | 1.67 mV | 1.41 mV |
-| offset σ | 5.62 mV | 5.17 mV |
-| \|mean\| + 3σ | 18.54 mV | 16.93 mV |
+| Row | Figure | Corner | Limit |
+|---|---|---|---|
+| `senseamp_offset` | mean ± 3σ from −15.21 to 18.54 mV | tt_1v80 | within ±30 mV |
+| `senseamp_offset` | mean ± 3σ from −14.12 to 16.93 mV | tt_1v62 | within ±30 mV |
+| `senseamp_resolve` | 244.38 ps | ss_1v62 | at most 300 ps |
+| `senseamp_offset_sigma` | 5.17 mV | tt_1v62 | printed |
+| `senseamp_kickback` | 665.64 mV, from 560.32 to 680.79 mV over the ten corners | tt_1v80 | printed |
+
+`kickback_diff` lay between 20.5 and 22.7 mV at the ten corners of the same run. The cell is
+215.43 um2 with 42.29 fF of extracted wiring, and drc, lvs and pex passed.
+
+`quire mc senseamp --runs 40 --seed 0` draws the same samples as signoff. On the netlist that
+`signoff extract` wrote from the same layout, each of its 40 samples at tt_1v80 and at tt_1v62
+agreed with signoff's sample of the same number to 0.0005 mV, the rounding of our CSV. A second
+draw, `quire mc senseamp --runs 40 --seed 7` at tt_1v62, gave a mean of −1.07 mV, σ = 5.23 mV and
+|mean| + 3σ = 16.76 mV.
+
+![Offset histogram at tt_1v62, seed 0](senseamp/offset_mc_tt_1v62_seed0.png)
 
 ## Second measurements
 
@@ -147,16 +159,38 @@ tests, on the schematic netlist at tt_1v80.
 | `offset` | the same sample (seed 7) with `vos` = +10 mV | offset moved by 9.985 mV, against 10 ± 1 mV |
 | `t_resolve` | the same crossings found by numpy, by linear interpolation, in the waveform that the deck writes | agree within 5 ps, the test's bound |
 
-A swapped input or output would move the offset by −10 mV, and a factor of 2 in the bisection by
-5 or 20 mV. We also compared the crossings on the extracted netlist in one run at tt_1v80, where
+A source on the other input would move the offset the other way, and a factor of 2 in how the
+deck applies vin would show as 5 or 20 mV. We also compared the crossings on the extracted netlist in one run at tt_1v80, where
 the deck printed 169.605 ps and numpy found the same value to 1 fs.
 
 ## Planted faults
 
-| Fault | Patch | Rebuild | Caught by |
+| Fault | Patch | Rebuild | Meant to be caught by |
 |---|---|---|---|
 | `senseamp_input_narrow` | side A of the input pair (MA1 and MA2, all four fingers) 20% narrow, in the layout by a notch in the diffusion and in the schematic | `make gds netlists` | `spec:senseamp_offset` |
 | `senseamp_guard_ring_removed` | the p-tap ring around the input pair left out, its place kept | `make check-structure` | "guard ring missing" |
+
+The guard-ring fault is caught. The input-narrow fault is not caught by the balanced layout, and
+`signoff/pending` lists it as a miss. On floating bitlines a narrow input side is weaker, but its
+smaller gate capacitance is also kicked down less when SAE fires, and the two effects nearly cancel.
+These runs show it.
+
+| Run | Netlist | Offset or \|mean\| + 3σ |
+|---|---|---|
+| `saoffset`, seed 1, tt_1v80, bitlines floating | schematic, clean | −1.28 mV |
+| the same | schematic, side A at 0.8 | −2.87 mV |
+| the same with the bitlines held by their switches to the end | schematic, clean | −2.23 mV |
+| the same with the bitlines held by their switches to the end | schematic, side A at 0.8 | +35.75 mV |
+| `quire mc senseamp`, seed 0, tt_1v80 | extracted, fault patched on the balanced layout | \|mean\| + 3σ = 27.35 mV |
+| `quire mc senseamp`, seed 0, tt_1v62 | extracted, fault patched on the balanced layout | \|mean\| + 3σ = 19.13 mV |
+
+With driven bitlines the fault moves the offset by 38 mV, near the −33 mV that the design review
+expected, but the offset row is measured on floating bitlines as a read leaves them. The first
+layout, whose coupling imbalance already added about 4 mV, put the fault just past the limit
+(31.55 mV at tt_1v80 in the CI run on commit 478edab). We did not undo the balancing to keep the
+catch. The single runs used `quire.senseamp.run_deck` on the schematic netlist of commit 2282acd,
+the held case with the deck's wl source set to VDD throughout, and the two `quire mc` runs used
+the fault patch applied to a copy of the same sources, rebuilt and extracted.
 
 ## Open points
 
