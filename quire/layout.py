@@ -372,6 +372,27 @@ def guard_ring(block, kind, hole, net):
     return outer
 
 
+def tap_line(block, kind, tap, net):
+    """A straight contacted tap, the box tap one ring width across, with the stack of one side of a
+    guard ring: its implant, li1 and met1, and licon and mcon cuts along its middle. Returns the implant.
+    """
+    if kind not in magic.TAP_KINDS:
+        raise pdk.QuireError(f"a tap is of ptap or ntap, not {kind!r}")
+    block.box("tap", tap)
+    implant = block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
+    block.box("li1", grown(tap, -(RING_TAP - RING_LI1) / 2))
+    block.box("met1", grown(tap, -(RING_TAP - RING_MET1) / 2))
+    x, y = tap.center
+    if tap.width >= tap.height:
+        ends = (tap.left + RING_TAP / 2, y, tap.right - RING_TAP / 2, y)
+    else:
+        ends = (x, tap.bottom + RING_TAP / 2, x, tap.top - RING_TAP / 2)
+    for layer in ("licon", "mcon"):
+        contacts_along(block, layer, *ends)
+    block.label("met1_label", net, x, y)
+    return implant
+
+
 def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD"):
     """A contacted p-tap column centred at x with an n-tap column in its nwell to its left.
 
@@ -381,14 +402,8 @@ def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD"):
     well_enclose = max(RULES["nwell_enclose_ntap"], (RULES["nwell_width"] - RING_TAP) / 2)
     columns = {"ptap": x, "ntap": snap(x - RING_TAP - well_enclose - RULES["tap_diff_space"])}
     for kind, centre_x in columns.items():
-        tap = Box(centre_x - RING_TAP / 2, bottom, centre_x + RING_TAP / 2, top)
-        block.box("tap", tap)
-        block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
-        block.box("li1", grown(tap, -(RING_TAP - RING_LI1) / 2))
-        block.box("met1", grown(tap, -(RING_TAP - RING_MET1) / 2))
-        for layer in ("licon", "mcon"):
-            contacts_along(block, layer, centre_x, bottom + RING_TAP / 2, centre_x, top - RING_TAP / 2)
-        block.label("met1_label", ground if kind == "ptap" else supply, centre_x, (bottom + top) / 2)
+        tap_line(block, kind, Box(centre_x - RING_TAP / 2, bottom, centre_x + RING_TAP / 2, top),
+                 ground if kind == "ptap" else supply)
     well = block.box("nwell", grown(Box(columns["ntap"] - RING_TAP / 2, bottom, columns["ntap"] + RING_TAP / 2, top),
                                     well_enclose))
     return Box(well.left, bottom - RULES["implant_enclose"], x + RING_TAP / 2 + RULES["implant_enclose"],
@@ -700,16 +715,8 @@ def tap_bar(block, kind, left, right, y, net):
 
     An n-tap bar brings its own nwell. Returns the bar's box with its implant.
     """
-    if kind not in magic.TAP_KINDS:
-        raise pdk.QuireError(f"a tap bar is of ptap or ntap, not {kind!r}")
     tap = Box(left, y - RING_TAP / 2, right, y + RING_TAP / 2)
-    block.box("tap", tap)
-    implant = block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
-    block.box("li1", grown(tap, -(RING_TAP - RING_LI1) / 2))
-    block.box("met1", grown(tap, -(RING_TAP - RING_MET1) / 2))
-    for layer in ("licon", "mcon"):
-        contacts_along(block, layer, left + RING_TAP / 2, y, right - RING_TAP / 2, y)
+    implant = tap_line(block, kind, tap, net)
     if kind == "ntap":
         block.box("nwell", grown(tap, RULES["nwell_enclose_ntap"]))
-    block.label("met1_label", net, (left + right) / 2, y)
     return implant

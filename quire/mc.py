@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from quire import bench, spice
-from quire import netlist as netlists
 from quire.pdk import ROOT, QuireError
 
 BIT_CELLS = ("cell6t",)
@@ -22,7 +21,6 @@ SIGMAS = 4
 # Sense amplifier
 OFFSET_ROW = "senseamp_offset"
 OFFSET_SIGMAS = 3
-SENSEAMP_PORTS = ("BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS")
 
 # Sample i (from 1) of seed s runs with ngspice seed s * SEED_STRIDE + i. Seed 0 therefore
 # draws the same samples as signoff's Monte Carlo rows, whose samples carry seeds 1 to N.
@@ -309,17 +307,6 @@ def limit_text(least, greatest):
     return f"{least:g} to {greatest:g} mV"
 
 
-def check_senseamp(text, source):
-    """Refuse a netlist whose .subckt senseamp is missing or lacks the deck's seven ports, in order."""
-    try:
-        ports = netlists.subckt_ports(text, "senseamp")
-    except QuireError as error:
-        raise QuireError(f"{source}: {error}") from None
-    if [port.upper() for port in ports] != list(SENSEAMP_PORTS):
-        raise QuireError(f"{source}: .subckt senseamp has the ports {' '.join(ports) or '(none)'}, "
-                         f"expected {' '.join(SENSEAMP_PORTS)}")
-
-
 def _run_offset(netlist_text, entry, index, seed, folder):
     """One sample of the saoffset deck in a worker, in its own folder."""
     from quire import senseamp
@@ -387,7 +374,7 @@ def offset_command(args, runs, entry):
     row = offset_row()
     source = bench.netlist_path(args.netlist, "senseamp")
     text = read_netlist(source)
-    check_senseamp(text, source)
+    senseamp.check_cell(text, source)
     senseamp.deck_path("saoffset")
 
     folder = OUT / "senseamp" / entry.name / f"seed{args.seed}"

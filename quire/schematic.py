@@ -110,6 +110,7 @@ PRIM_MIRROR_DEVICES = _finger_devices([
     ("MDR", NFET, 560, 0, 1, ("VSS", "VSS", "VSS", "VSS")),
 ])
 
+
 def _senseamp_devices(sizes):
     """The StrongARM latch, drawn top to bottom as it is stacked: pfets, nfet latch, input pair, tail."""
     # name, group, symbol, x, y, flip, fingers (None for the group's), terminals D G S B

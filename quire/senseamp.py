@@ -4,6 +4,7 @@ import math
 import re
 from pathlib import Path
 
+from quire import netlist as netlists
 from quire import schematic, spice, xschem
 from quire.pdk import ROOT, QuireError
 
@@ -130,10 +131,21 @@ def deck_body(bench, text, params=None):
     return body
 
 
+def check_cell(netlist_text, source="the netlist"):
+    """Refuse a netlist whose .subckt senseamp is missing or lacks the cell's ports in order, since the
+    decks connect it by position."""
+    try:
+        found = netlists.subckt_ports(netlist_text, CELL)
+    except QuireError as error:
+        raise QuireError(f"{source}: {error}") from None
+    if [port.upper() for port in found] != ports():
+        raise QuireError(f"{source}: .subckt {CELL} has the ports {' '.join(found) or '(none)'}, "
+                         f"expected {' '.join(ports())}")
+
+
 def cell_text(netlist_text):
-    """The cell's netlist without a closing .end, refused when it holds no .subckt senseamp."""
-    if not re.search(rf"^\s*\.subckt\s+{CELL}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
-        raise QuireError(f"the netlist holds no .subckt {CELL}")
+    """The cell's netlist without a closing .end, refused as check_cell refuses it."""
+    check_cell(netlist_text)
     lines = [line for line in netlist_text.splitlines() if line.strip().lower() != ".end"]
     return "\n".join(lines) + "\n"
 

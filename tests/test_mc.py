@@ -343,7 +343,7 @@ def test_offset_table_prints_each_run_and_the_verdict(capsys):
 # Sense-amp offset: the command, on a stand-in for quire.senseamp
 
 class StandIn:
-    """quire.senseamp's deck_path and run_deck, with outcomes by ngspice seed."""
+    """quire.senseamp's deck_path and run_deck, with outcomes by ngspice seed; check_cell is the real one."""
 
     def __init__(self, folder):
         self.folder = folder
@@ -367,8 +367,11 @@ class StandIn:
 @pytest.fixture
 def stand_in(monkeypatch, tmp_path):
     decks = StandIn(tmp_path)
+    from quire import senseamp
+
     module = types.ModuleType("quire.senseamp")
     module.deck_path, module.run_deck = decks.deck_path, decks.run_deck
+    module.check_cell = senseamp.check_cell
     monkeypatch.setitem(sys.modules, "quire.senseamp", module)
     monkeypatch.setattr(quire, "senseamp", module, raising=False)
     # Serial, so that the stand-in is the one called

@@ -2,9 +2,7 @@
 
 import argparse
 import copy
-import statistics
 import sys
-from pathlib import Path
 
 from quire import mc, schematic, senseamp, sizing, spice
 from quire.pdk import ROOT, QuireError
@@ -29,13 +27,6 @@ def design(widths):
     return table
 
 
-def _offset(netlist_text, entry, seed, folder):
-    try:
-        return senseamp.run_deck("saoffset", entry, netlist_text, folder, seed=seed)["offset"]
-    except QuireError as error:
-        return str(error)
-
-
 def _nominal(bench, netlist_text, entry, folder):
     return senseamp.run_deck(bench, entry, netlist_text, folder)
 
@@ -49,14 +40,13 @@ def study(name, widths, runs, jobs):
 
     corners = OFFSET_CORNERS if name == "signed-off" else OFFSET_CORNERS[:1]
     for corner in corners:
-        calls = [(text, known[corner], mc.ngspice_seed(0, index), folder / corner / str(index))
-                 for index in range(1, runs + 1)]
-        values = spice.run_pool(_offset, calls, jobs)
-        failed = [value for value in values if isinstance(value, str)]
+        samples = mc.run_offsets(text, known[corner], 0, runs, folder / corner, jobs)
+        failed = [sample.error for sample in samples if sample.error]
         if failed:
             raise QuireError(f"{name} at {corner}: {len(failed)} samples failed, first: {failed[0]}")
-        row[f"sigma {corner}"] = statistics.stdev(values)
-        row[f"worst {corner}"] = abs(statistics.fmean(values)) + 3 * statistics.stdev(values)
+        spread = mc.statistics([sample.offset for sample in samples])
+        row[f"sigma {corner}"] = spread.sigma
+        row[f"worst {corner}"] = spread.offset_bound
 
     resolve, kick = spice.run_pool(_nominal, [("saresolve", text, known["ss_1v62"], folder / "saresolve"),
                                               ("sakick", text, known["tt_1v80"], folder / "sakick")], jobs)
