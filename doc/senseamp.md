@@ -49,13 +49,14 @@ edge, OUT and OUTB leave on met1 at the sides, and VDD and VSS are the met1 tap 
 
 The bitlines float while the amplifier decides, so any difference between what BL and BLB couple
 to becomes offset when SAE fires. Our first layout coupled BL more strongly than BLB to tail,
-which falls by about 1.3 V at enable, because the dummy gates of the input row sat on tail beside
+which falls to near ground at enable, because the dummy gates of the input row sat on tail beside
 A's outer fingers. It also ran SAE across the input row over the B units. Its extracted netlist
 had a nominal offset of +4.11 mV at tt_1v80. We then tied the input row's dummy gates to VSS
 through the guard ring (their sources and drains stay on tail), routed SAE around the ring, and
 moved the tail drops out beside the dummies. The nominal offset of the extracted cell fell to
 −0.16 mV at tt_1v80 and −0.31 mV at tt_1v62. These were single runs of `saoffset` without
-mismatch on the two extracted netlists, through `quire.senseamp.run_deck`.
+mismatch through `quire.senseamp.run_deck`, on the netlists that `signoff extract` wrote from the
+layouts of commits 478edab and 2282acd.
 
 | Coupling to the bitlines (aF) | BL | BLB |
 |---|---|---|
@@ -66,7 +67,7 @@ mismatch on the two extracted netlists, through `quire.senseamp.run_deck`.
 | VSS, static | 1484.8 | 1323.8 |
 
 The table is read from the coupling capacitors of the extracted netlist that
-`signoff extract signoff/quire.toml senseamp` wrote from the final layout. The remaining
+`signoff extract signoff/quire.toml senseamp` wrote from the layout of commit 2282acd. The remaining
 differences partly cancel one another, so the small nominal offset does not mean that every pair
 is matched. `designs/senseamp.toml` declares the guard ring and the dummy row, and
 `quire check-structure` confirms both on the GDS.
@@ -152,7 +153,8 @@ draw, `quire mc senseamp --runs 40 --seed 7` at tt_1v62, gave a mean of −1.07 
 ## Second measurements
 
 Signoff runs our three decks, so two figures are checked against a second measurement in the unit
-tests, on the schematic netlist at tt_1v80.
+tests, on the schematic netlist at tt_1v80. The results below are from the same measurements run
+on commit efe3514.
 
 | Figure | Second measurement | Result |
 |---|---|---|
@@ -160,8 +162,10 @@ tests, on the schematic netlist at tt_1v80.
 | `t_resolve` | the same crossings found by numpy, by linear interpolation, in the waveform that the deck writes | agree within 5 ps, the test's bound |
 
 A source on the other input would move the offset the other way, and a factor of 2 in how the
-deck applies vin would show as 5 or 20 mV. We also compared the crossings on the extracted netlist in one run at tt_1v80, where
-the deck printed 169.605 ps and numpy found the same value to 1 fs.
+deck applies vin would show as 5 or 20 mV. On the schematic the deck printed 151.380 ps and numpy
+found 151.380 ps. We also compared the crossings once on the extracted netlist of the layout of
+commit 2282acd at tt_1v80, where the deck printed 167.346 ps and numpy found the same value to
+0.001 ps.
 
 ## Planted faults
 
@@ -194,8 +198,9 @@ the fault patch applied to a copy of the same sources, rebuilt and extracted.
 
 ## Open points
 
-- Kickback is large, about 660 mV in common mode on a floating 20 fF bitline. The row is printed
-  without a limit, and the array bench will show whether it disturbs the next access.
+- Kickback is large, 665.64 mV in common mode at tt_1v80 on a floating 20 fF bitline in the CI
+  run on commit 2282acd. The row is printed without a limit, and the array bench will show whether
+  it disturbs the next access.
 - The bitline is a lumped 20 fF without resistance until the extracted array bitline exists.
 - `saresolve` measures the positive input only. The layout is mirror-symmetric, but the negative
   input has not been run.
