@@ -8,7 +8,8 @@ import time
 from pathlib import Path
 
 from quire import bench, spice
-from quire.pdk import ROOT
+
+CHECKOUT = Path(__file__).resolve().parents[1]
 
 # Analyses of the snm6t deck's control block, one naive run each
 ANALYSES = {
@@ -56,29 +57,29 @@ def timed(action):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default="extracted")
-    parser.add_argument("--report", type=Path, default=ROOT / "doc" / "benchmark_snm.md")
+    parser.add_argument("--report", type=Path, default=CHECKOUT / "doc" / "benchmark_snm.md")
     args = parser.parse_args()
 
     netlist = bench.netlist_path(args.netlist, "cell6t")
     text = netlist.read_text()
     entries = spice.corners()
-    out = ROOT / "build" / "benchmark"
+    out = CHECKOUT / "build" / "benchmark"
     command = [sys.executable, "-m", "quire", "snm", "cell6t", "--netlist", str(netlist),
                "--corners", ",".join(entry.name for entry in entries)]
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown"
+                            cwd=CHECKOUT).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=ROOT).stdout.strip()
+                           text=True, cwd=CHECKOUT).stdout.strip()
     cores = len(os.sched_getaffinity(0))
     run = f"`python3 benchmarks/snm_speed.py` at commit {commit}{' with local changes' if dirty else ''}, " \
-          f"on {cores} cores, netlist {netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist}"
+          f"on {cores} cores, netlist {netlist.relative_to(CHECKOUT) if netlist.is_relative_to(CHECKOUT) else netlist}"
 
     naive = timed(lambda: naive_loop(text, entries, out / "naive"))
     pooled = {}
     for jobs in (1, 2):
         pooled[jobs] = timed(lambda: subprocess.run(command + ["--jobs", str(jobs)], check=True,
-                                                    stdout=subprocess.DEVNULL, cwd=ROOT))
+                                                    stdout=subprocess.DEVNULL, cwd=CHECKOUT))
     rows = [("naive loop, 5 ngspice runs per corner, one at a time", naive, len(entries) * len(ANALYSES)),
             ("`quire snm`, one ngspice run per corner, 1 job", pooled[1], len(entries)),
             ("`quire snm`, one ngspice run per corner, 2 jobs", pooled[2], len(entries))]

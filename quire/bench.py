@@ -9,8 +9,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 from quire import netlist as netlists
-from quire import roles, snm, spice
-from quire.pdk import ROOT, QuireError
+from quire import pdk, roles, snm, spice
+from quire.pdk import QuireError
 
 CELLS = ("cell6t",)
 MODES = ("hold", "read", "write")
@@ -232,10 +232,10 @@ def run(name):
 def netlist_path(choice, cell):
     """extracted, schematic, or a path to a netlist file."""
     if choice == "extracted":
-        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        path = pdk.BUILD / "extracted" / f"{cell}.spice"
         hint = " (run signoff extract first)"
     elif choice == "schematic":
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        path = pdk.BUILD / "netlist" / f"{cell}.spice"
         hint = f" (run quire netlist {cell} first)"
     else:
         path = Path(choice)
@@ -259,7 +259,7 @@ def _run_corner(entry, netlist_text, cell, folder):
 
 def sweep_corners(cell, netlist_text, entries, jobs=0, out=None, progress=True):
     """Measure every corner in a process pool; return [(corner, results, error)] in order."""
-    out = Path(out) if out else ROOT / "build" / "snm"
+    out = Path(out) if out else pdk.BUILD / "snm"
     calls = [(entry, netlist_text, cell, out / entry.name) for entry in entries]
     return spice.run_pool(_run_corner, calls, jobs, "ngspice", progress)
 
@@ -430,7 +430,7 @@ def snm_command(args):
     text = source.read_text()
     opened_cell(text, args.cell)  # fail here, once, before any run
     cell_roles(text, args.cell)
-    out = ROOT / "build" / "snm"
+    out = pdk.BUILD / "snm"
     rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, out=out, progress=sys.stderr.isatty())
     print_table(args.cell, source, rows, modes)
     if args.csv:

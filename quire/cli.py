@@ -31,7 +31,7 @@ def build_parser():
             cell.add_argument(f"--{role}-{dimension}", type=float, metavar="UM",
                               help=f"{role.upper()} {word} (default: the signed-off sizing's)")
     cell.add_argument("--name", help="the cell's name (default: cell6t for 6t)")
-    cell.add_argument("--out", default=".", metavar="DIR", help="the folder to write into (default: here)")
+    cell.add_argument("--out", metavar="DIR", help="the folder to write into (default: build/cells)")
 
     commands.add_parser("benches", help="netlist the sense-amp testbenches under benches/ into build/benches")
 
@@ -73,13 +73,13 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         if args.command == "gds":
-            from quire import cells
+            from quire import blocks
             for cell in args.cells:
-                print(cells.write_gds(cell))
+                print(blocks.write_gds(cell))
         elif args.command == "netlist":
-            from quire import schematic
+            from quire import blocks
             for cell in args.cells:
-                print(schematic.write_netlist(cell))
+                print(blocks.write_netlist(cell))
         elif args.command == "benches":
             from quire import senseamp
             for path in senseamp.netlist_benches():
@@ -90,7 +90,8 @@ def main(argv=None):
         elif args.command == "cell":
             sizes = {f"{role}_{dimension}": getattr(args, f"{role}_{dimension}")
                      for role in sizing.ROLES for dimension in sizing.DIMENSIONS}
-            for path in sizing.cell(args.kind, args.out, args.name, **sizes):
+            import quire
+            for path in quire.cell(args.kind, args.out, args.name, **sizes):
                 print(path)
         elif args.command == "bench":
             from quire import bench

@@ -1,5 +1,6 @@
 """Layout helpers on klayout.db: device placement, wires, contacts and labels."""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -296,6 +297,14 @@ def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
 
+def snap_up(value):
+    return math.ceil(round(value / GRID, 6)) * GRID
+
+
+def snap_down(value):
+    return math.floor(round(value / GRID, 6)) * GRID
+
+
 def grown(box, by):
     return Box(box.left - by, box.bottom - by, box.right + by, box.top + by)
 
@@ -342,6 +351,20 @@ def extent(block, layers=("diff", "tap", "poly", "li1", "met1", "met2")):
     for layer in layers:
         box += db.Region(block.top.begin_shapes_rec(block.layer(layer))).bbox()
     return Box.of(box)
+
+
+RING_CLEARANCE = 0.25
+
+
+def ring_hole(block):
+    """The hole of a guard ring around what the block holds, clear of its wiring, diffusion and implants."""
+    clear = [grown(extent(block), RING_CLEARANCE),
+             grown(extent(block, ("diff",)), RULES["diff_space"]),
+             grown(extent(block, ("nsdm", "psdm")), RULES["implant_enclose"] + 0.005)]
+    return Box(snap(min(box.left for box in clear) - GRID),
+               snap(min(box.bottom for box in clear) - GRID),
+               snap(max(box.right for box in clear) + GRID),
+               snap(max(box.top for box in clear) + GRID))
 
 
 def guard_ring(block, kind, hole, net):

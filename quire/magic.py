@@ -76,7 +76,7 @@ def device_tcl(device):
 
 def draw(devices, folder=None):
     """Draw every device not yet in the cache in one Magic run; return name -> GDS path."""
-    folder = Path(folder or pdk.ROOT / "build" / "devices")
+    folder = Path(folder or pdk.BUILD / "devices")
     unique = sorted(set(devices), key=lambda device: device.name)
     for device in unique:
         device.check()

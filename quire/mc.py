@@ -8,14 +8,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from quire import bench, spice
-from quire.pdk import ROOT, QuireError
+from quire import bench, pdk, spice
+from quire.pdk import QuireError
 
 BIT_CELLS = ("cell6t",)
 CELLS = BIT_CELLS + ("senseamp",)
 MODES = ("read", "hold")
 BUTTERFLIES = ("hold", "read")
-OUT = ROOT / "build" / "mc"
+OUT = pdk.BUILD / "mc"
 SIGMAS = 4
 
 # Sense amplifier

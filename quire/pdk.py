@@ -1,14 +1,24 @@
 """SKY130 paths, layers and the drawing rules that quire's layout helpers use."""
 
 import os
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+# Package data (sizing files, testbench sources, xschemrc, the specification) lies beside the code,
+# and everything that quire writes goes under build/ of the working folder
+PACKAGE = Path(__file__).resolve().parent
+BUILD = Path("build")
 
 
 class QuireError(Exception):
     """An error that the command line reports as one line."""
+
+
+def package_file(relative):
+    """A file that ships inside the package, refused when the installation lacks it."""
+    path = PACKAGE / relative
+    if not path.is_file():
+        raise QuireError(f"package data file {relative} is missing from {PACKAGE} (reinstall quire)")
+    return path
 
 
 def pdk_root():
@@ -94,13 +104,3 @@ RULES = {
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.15
 
-
-def load_design(name_or_path):
-    """Read a sizing file from designs/ by block name or by path."""
-    path = Path(name_or_path)
-    if not path.suffix:
-        path = ROOT / "designs" / f"{name_or_path}.toml"
-    if not path.is_file():
-        raise QuireError(f"no sizing file {path}")
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)

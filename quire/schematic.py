@@ -1,10 +1,10 @@
-"""xschem schematics and symbols of quire's cells, written from their sizing files."""
+"""xschem schematics and symbols of quire's blocks, written from a block's schematic table and its sizing."""
 
 from pathlib import Path
 from typing import Callable, NamedTuple
 
 from quire import pdk, sizing, xschem
-from quire.pdk import QuireError, ROOT
+from quire.pdk import QuireError
 
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 
@@ -63,21 +63,7 @@ def _number(value):
 
 # Device tables
 
-def _cell6t_devices(sizes):
-    # name, sizing key, symbol, x, y, flip, terminals
-    table = [
-        ("PU_L", "pu", PFET, -160, -120, 0, {"D": "q", "G": "qb", "S": "VDD", "B": "VDD"}),
-        ("PD_L", "pd", NFET, -160, 120, 0, {"D": "q", "G": "qb", "S": "VSS", "B": "VSS"}),
-        ("PU_R", "pu", PFET, 160, -120, 1, {"D": "qb", "G": "q", "S": "VDD", "B": "VDD"}),
-        ("PD_R", "pd", NFET, 160, 120, 1, {"D": "qb", "G": "q", "S": "VSS", "B": "VSS"}),
-        ("PG_L", "pg", NFET, -420, 0, 0, {"D": "BL", "G": "WL", "S": "q", "B": "VSS"}),
-        ("PG_R", "pg", NFET, 420, 0, 1, {"D": "BLB", "G": "WL", "S": "qb", "B": "VSS"}),
-    ]
-    return [Device(name, symbol, x, y, flip, sizes[key]["w"], sizes[key]["l"], 1, terminals)
-            for name, key, symbol, x, y, flip, terminals in table]
-
-
-def _finger_devices(table):
+def finger_devices(table):
     """Devices of a primitive from rows of name, symbol, x, flip, fingers and terminals, all at y = 0."""
     def devices(sizes):
         finger = sizes["finger"]
@@ -85,117 +71,6 @@ def _finger_devices(table):
                        dict(zip("DGSB", nets)))
                 for name, symbol, x, flip, fingers, nets in table]
     return devices
-
-
-# Rows in the order of the layout, dummies at the ends
-PRIM_ABBA_DEVICES = _finger_devices([
-    ("MDL", NFET, -700, 0, 1, ("TAIL", "TAIL", "TAIL", "VSS")),
-    ("MA1", NFET, -420, 0, 2, ("DA", "GA", "TAIL", "VSS")),
-    ("MB1", NFET, -140, 0, 2, ("DB", "GB", "TAIL", "VSS")),
-    ("MB2", NFET, 140, 0, 2, ("DB", "GB", "TAIL", "VSS")),
-    ("MA2", NFET, 420, 0, 2, ("DA", "GA", "TAIL", "VSS")),
-    ("MDR", NFET, 700, 0, 1, ("TAIL", "TAIL", "TAIL", "VSS")),
-])
-
-PRIM_CROSS_DEVICES = _finger_devices([
-    ("MP1", PFET, -160, 0, 1, ("X", "Y", "VDD", "VDD")),
-    ("MP2", PFET, 160, 1, 1, ("Y", "X", "VDD", "VDD")),
-])
-
-PRIM_MIRROR_DEVICES = _finger_devices([
-    ("MDL", NFET, -560, 0, 1, ("VSS", "VSS", "VSS", "VSS")),
-    ("MO1", NFET, -280, 0, 2, ("IOUT", "IREF", "VSS", "VSS")),
-    ("MREF", NFET, 0, 0, 2, ("IREF", "IREF", "VSS", "VSS")),
-    ("MO2", NFET, 280, 0, 2, ("IOUT", "IREF", "VSS", "VSS")),
-    ("MDR", NFET, 560, 0, 1, ("VSS", "VSS", "VSS", "VSS")),
-])
-
-
-def _senseamp_devices(sizes):
-    """The StrongARM latch, drawn top to bottom as it is stacked: pfets, nfet latch, input pair, tail."""
-    # name, group, symbol, x, y, flip, fingers (None for the group's), terminals D G S B
-    table = [
-        ("MRC", "reset", PFET, -900, -360, 0, None, ("da", "SAE", "VDD", "VDD")),
-        ("MRA", "reset", PFET, -640, -360, 0, None, ("qa", "SAE", "VDD", "VDD")),
-        ("MPA", "latch_p", PFET, -260, -360, 0, None, ("qa", "qb", "VDD", "VDD")),
-        ("MPB", "latch_p", PFET, 260, -360, 1, None, ("qb", "qa", "VDD", "VDD")),
-        ("MRB", "reset", PFET, 640, -360, 1, None, ("qb", "SAE", "VDD", "VDD")),
-        ("MRD", "reset", PFET, 900, -360, 1, None, ("db", "SAE", "VDD", "VDD")),
-        ("MNA", "latch_n", NFET, -260, -120, 0, None, ("qa", "qb", "da", "VSS")),
-        ("MNB", "latch_n", NFET, 260, -120, 1, None, ("qb", "qa", "db", "VSS")),
-        ("MDL", "input", NFET, -700, 120, 0, 1, ("tail", "VSS", "tail", "VSS")),
-        ("MA1", "input", NFET, -420, 120, 0, 2, ("da", "BL", "tail", "VSS")),
-        ("MB1", "input", NFET, -140, 120, 0, 2, ("db", "BLB", "tail", "VSS")),
-        ("MB2", "input", NFET, 140, 120, 1, 2, ("db", "BLB", "tail", "VSS")),
-        ("MA2", "input", NFET, 420, 120, 1, 2, ("da", "BL", "tail", "VSS")),
-        ("MDR", "input", NFET, 700, 120, 1, 1, ("tail", "VSS", "tail", "VSS")),
-        ("MT", "tail", NFET, 0, 360, 0, None, ("tail", "SAE", "VSS", "VSS")),
-        ("MIPA", "inverter_p", PFET, -1300, -240, 0, None, ("OUT", "qa", "VDD", "VDD")),
-        ("MINA", "inverter_n", NFET, -1300, 0, 0, None, ("OUT", "qa", "VSS", "VSS")),
-        ("MIPB", "inverter_p", PFET, 1300, -240, 1, None, ("OUTB", "qb", "VDD", "VDD")),
-        ("MINB", "inverter_n", NFET, 1300, 0, 1, None, ("OUTB", "qb", "VSS", "VSS")),
-    ]
-    devices = []
-    for name, group, symbol, x, y, flip, fingers, nets in table:
-        size = sizes[group]
-        fingers = size["fingers"] if fingers is None else fingers
-        devices.append(Device(name, symbol, x, y, flip, round(fingers * size["w"], 6), size["l"], fingers,
-                              dict(zip("DGSB", nets))))
-    return devices
-
-
-CELLS = {
-    "cell6t": Cell(
-        read=sizing.resolve,
-        ports=(Port("BL", "iopin", "left"), Port("BLB", "iopin", "right"), Port("WL", "ipin", "left"),
-               Port("VDD", "iopin", "top"), Port("VSS", "iopin", "bottom")),
-        devices=_cell6t_devices,
-        notes=("6T bit cell: storage nodes q (BL side) and qb",),
-        title_at=(-480, -320),
-        ports_at=(-640, -200),
-    ),
-    "prim_abba": Cell(
-        read=sizing.resolve_finger,
-        ports=(Port("GA", "ipin", "left"), Port("GB", "ipin", "left"), Port("DA", "iopin", "right"),
-               Port("DB", "iopin", "right"), Port("TAIL", "iopin", "bottom"), Port("VSS", "iopin", "bottom")),
-        devices=PRIM_ABBA_DEVICES,
-        notes=("ABBA nfet pair: MA1 and MA2 drive DA, MB1 and MB2 drive DB, all from TAIL",
-               "Dummies MDL and MDR have their gates on the source rail TAIL"),
-        title_at=(-1000, -300),
-        ports_at=(-1000, -100),
-    ),
-    "prim_cross": Cell(
-        read=sizing.resolve_finger,
-        ports=(Port("X", "iopin", "left"), Port("Y", "iopin", "right"), Port("VDD", "iopin", "top")),
-        devices=PRIM_CROSS_DEVICES,
-        notes=("Cross-coupled pfet pair: each drain drives the other gate",),
-        title_at=(-440, -240),
-        ports_at=(-440, -40),
-    ),
-    "prim_mirror": Cell(
-        read=sizing.resolve_finger,
-        ports=(Port("IREF", "ipin", "left"), Port("IOUT", "opin", "right"), Port("VDD", "iopin", "top"),
-               Port("VSS", "iopin", "bottom")),
-        devices=PRIM_MIRROR_DEVICES,
-        notes=("1:2 nfet current mirror: MREF is diode-connected on IREF, MO1 and MO2 drive IOUT",
-               "Dummies MDL and MDR have their gates on the source rail VSS",
-               "VDD ties only the tap strip's n-tap and nwell, so no device uses it"),
-        title_at=(-860, -320),
-        ports_at=(-860, -60),
-    ),
-    "senseamp": Cell(
-        read=sizing.resolve_senseamp,
-        ports=(Port("BL", "ipin", "left"), Port("BLB", "ipin", "left"), Port("SAE", "ipin", "bottom"),
-               Port("OUT", "opin", "right"), Port("OUTB", "opin", "right"), Port("VDD", "iopin", "top"),
-               Port("VSS", "iopin", "bottom")),
-        devices=_senseamp_devices,
-        notes=("StrongARM sense amplifier: OUT rises when BL is above BLB",
-               "Input pair MA1 MB1 MB2 MA2 in ABBA order; dummies MDL and MDR sit on tail with their gates on VSS",
-               "Reset pfets MRA to MRD hold qa, qb, da and db at VDD while SAE is low"),
-        title_at=(-1400, -640),
-        ports_at=(-1700, -360),
-    ),
-}
 
 
 # Writers
@@ -302,52 +177,44 @@ def _symbol(cell, sizes, source):
     return "".join(records)
 
 
-def _cell(cell):
-    if cell not in CELLS:
-        raise QuireError(f"no schematic generator for {cell!r} (have {', '.join(sorted(CELLS))})")
-    return CELLS[cell]
-
-
-def _write_views(cell, design, out_dir, name):
-    drawn = _cell(cell)
-    sizes, source = drawn.read(cell, design)
+def _write_views(table, cell, design, out_dir, name):
+    sizes, source = table.read(cell, design)
     name = sizing.check_name(name if name is not None else cell)
-    out_dir = Path(out_dir) if out_dir is not None else ROOT / "build" / "xschem"
+    out_dir = Path(out_dir) if out_dir is not None else pdk.BUILD / "xschem"
     out_dir.mkdir(parents=True, exist_ok=True)
     schematic = out_dir / f"{name}.sch"
     symbol = out_dir / f"{name}.sym"
-    schematic.write_text(_schematic(drawn, sizes, source))
-    symbol.write_text(_symbol(drawn, sizes, source))
+    schematic.write_text(_schematic(table, sizes, source))
+    symbol.write_text(_symbol(table, sizes, source))
     return schematic, symbol, source, sizes
 
 
-def write_views(cell, design=None, out_dir=None, name=None):
+def write_views(table, cell, design=None, out_dir=None, name=None):
     """Write NAME.sch and NAME.sym of a sizing into out_dir (default build/xschem) and return both paths.
 
-    design is a sizing table as in designs/CELL.toml, or a sizing file; by default designs/CELL.toml.
-    The views are named name, by default the cell's.
+    table is the block's schematic table, and design a sizing table as in designs/CELL.toml, or a
+    sizing file; by default designs/CELL.toml. The views are named name, by default the cell's.
     """
-    schematic, symbol, _, _ = _write_views(cell, design, out_dir, name)
+    schematic, symbol, _, _ = _write_views(table, cell, design, out_dir, name)
     return schematic, symbol
 
 
-def write_netlist(cell, design=None, out_dir=None, name=None):
+def write_netlist(table, cell, design=None, out_dir=None, name=None):
     """Write the views of a sizing, netlist them with xschem, check the netlist and return its path.
 
     With out_dir the views and the netlist both go there; by default the views go to
     build/xschem and the netlist to build/netlist.
     """
-    drawn = _cell(cell)
     if out_dir is None:
-        views_dir = ROOT / "build" / "xschem"
-        netlist_dir = ROOT / "build" / "netlist"
+        views_dir = pdk.BUILD / "xschem"
+        netlist_dir = pdk.BUILD / "netlist"
     else:
         views_dir = netlist_dir = Path(out_dir)
-    schematic, _, source, sizes = _write_views(cell, design, views_dir, name)
+    schematic, _, source, sizes = _write_views(table, cell, design, views_dir, name)
     return xschem.netlist(
         schematic,
         netlist_dir / f"{schematic.stem}.spice",
-        expect_ports=[port.name for port in drawn.ports],
-        expect_devices=len(drawn.devices(sizes)),
+        expect_ports=[port.name for port in table.ports],
+        expect_devices=len(table.devices(sizes)),
         note=f"Generated by quire.schematic from {source} through xschem",
     )

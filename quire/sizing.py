@@ -1,13 +1,12 @@
-"""Bit-cell sizings: the signed-off files under designs/ and the sizes that a caller passes."""
+"""Sizings: the signed-off files that ship under designs/ in the package, and the sizes that a caller passes."""
 
 import numbers
 import re
 import tomllib
 from pathlib import Path
-from typing import NamedTuple
 
 from quire import pdk
-from quire.pdk import QuireError, ROOT
+from quire.pdk import QuireError
 
 # Cell kinds, with the generator and default name of each
 KINDS = {"6t": "cell6t"}
@@ -18,15 +17,6 @@ DIMENSIONS = ("w", "l")
 GRID = 0.005
 LARGEST = 100.0
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
-
-
-class Views(NamedTuple):
-    """The four files of one sizing."""
-
-    schematic: Path
-    symbol: Path
-    netlist: Path
-    layout: Path
 
 
 def generator(kind):
@@ -82,7 +72,12 @@ def check_size(design, role):
 
 
 def design_path(cell):
-    return ROOT / "designs" / f"{cell}.toml"
+    return pdk.PACKAGE / "designs" / f"{cell}.toml"
+
+
+def signed_off(cell):
+    """The signed-off sizing file of a cell, which the package must hold."""
+    return pdk.package_file(f"designs/{cell}.toml")
 
 
 def read(path):
@@ -112,7 +107,7 @@ def load(path):
 
 def source_of(path):
     try:
-        return Path(path).resolve().relative_to(ROOT).as_posix()
+        return Path(path).resolve().relative_to(pdk.PACKAGE).as_posix()
     except ValueError:
         return Path(path).name
 
@@ -125,7 +120,7 @@ def resolve(cell, design=None):
     if cell not in KINDS.values():
         raise QuireError(f"unknown cell '{cell}' (quire draws {', '.join(KINDS.values())})")
     if design is None:
-        design = design_path(cell)
+        design = signed_off(cell)
     if isinstance(design, (str, Path)):
         drawn, sizes = load(design)
         if drawn != cell:
@@ -140,33 +135,12 @@ def from_arguments(cell, sizes):
     unknown = [key for key in sizes if key not in keys]
     if unknown:
         raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(keys)})")
-    _, design = load(design_path(cell))
+    _, design = load(signed_off(cell))
     for key, value in sizes.items():
         if value is not None:
             role, dimension = key.split("_")
             design[role][dimension] = value
     return check(design)
-
-
-def cell(kind, out=".", name=None, **sizes):
-    """Write the schematic, symbol, netlist and layout of one sizing into the folder out.
-
-    Sizes are given as pd_w, pd_l, pg_w, pg_l, pu_w and pu_l in um; those left out come from the
-    signed-off file under designs/. The cell is named name, by default after its generator.
-    """
-    drawn = generator(kind)
-    name = check_name(name if name is not None else drawn)
-    design = from_arguments(drawn, sizes)
-    out = Path(out).absolute()
-    if out.exists() and not out.is_dir():
-        raise QuireError(f"{out} is a file, not a folder to write the views into")
-
-    # Imported here, so that the sizing checks run without klayout or xschem
-    from quire import cells, schematic
-
-    netlist = schematic.write_netlist(drawn, design, out, name=name)
-    layout = cells.write_gds(drawn, design, out / f"{name}.gds", name=name)
-    return Views(out / f"{name}.sch", out / f"{name}.sym", netlist, layout)
 
 
 # Primitive cells
@@ -200,7 +174,7 @@ def resolve_finger(cell, design=None):
     design is None for designs/CELL.toml, a sizing file, or a table holding [finger] as in that file.
     """
     if design is None:
-        design = design_path(cell)
+        design = signed_off(cell)
     if isinstance(design, (str, Path)):
         return load_finger(cell, design), source_of(design)
     if isinstance(design, dict) and design.get("cell", cell) != cell:
@@ -252,7 +226,7 @@ def resolve_senseamp(cell="senseamp", design=None):
     design is None for designs/senseamp.toml, a sizing file, or a table as in that file.
     """
     if design is None:
-        design = design_path(cell)
+        design = signed_off(cell)
     if isinstance(design, (str, Path)):
         path = Path(design)
         table = read(path)

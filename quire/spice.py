@@ -7,9 +7,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from quire.pdk import ROOT, QuireError, combined_lib
+from quire import pdk
+from quire.pdk import QuireError, combined_lib
 
-LIMITS = ROOT / "signoff" / "quire.limits.toml"
+# The specification, a link in the checkout to signoff/quire.limits.toml and a copy in an installed package
+LIMITS = pdk.PACKAGE / "quire.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 

@@ -102,9 +102,9 @@ def check_row_entry(entry, index, source):
 
 
 def declared_cells():
-    """Every block under designs/ whose sizing file declares a ring or a row."""
+    """Every block whose signed-off sizing file declares a ring or a row."""
     found = []
-    for path in sorted((pdk.ROOT / "designs").glob("*.toml")):
+    for path in sorted((pdk.PACKAGE / "designs").glob("*.toml")):
         declarations = load_declarations(path)
         if declarations["rings"] or declarations["rows"]:
             found.append(path.stem)
@@ -394,7 +394,7 @@ def summary(declarations):
 
 
 def gds_path(cell):
-    return pdk.ROOT / "build" / "gds" / f"{cell}.gds"
+    return pdk.BUILD / "gds" / f"{cell}.gds"
 
 
 def command(args):

@@ -7,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 from quire import pdk
-from quire.pdk import QuireError, ROOT
+from quire.pdk import QuireError
 
 TIMEOUT = 120
 
@@ -23,10 +23,7 @@ MISSING = "IS MISSING"
 
 
 def rcfile():
-    path = ROOT / "xschemrc"
-    if not path.is_file():
-        raise QuireError(f"no xschemrc at {path}")
-    return path
+    return pdk.package_file("xschemrc")
 
 
 def share_dir():
@@ -242,12 +239,12 @@ def check_netlist(text, cell, expect_ports, expect_devices, name="netlist"):
 
 # running xschem
 
-def _environment():
-    """xschem refuses to start without $HOME/.xschem, so make it; without HOME use one under build/."""
+def _environment(folder):
+    """xschem refuses to start without $HOME/.xschem, so make it; without HOME use one in folder."""
     env = dict(os.environ)
     home = env.get("HOME")
     if not home:
-        home = str(ROOT / "build" / "xschem" / "home")
+        home = str(Path(folder) / "xschem-home")
         env["HOME"] = home
     try:
         (Path(home) / ".xschem").mkdir(parents=True, exist_ok=True)
@@ -289,7 +286,7 @@ def netlist(sch_path, out_path, expect_ports, expect_devices=None, note=None):
         str(sch_path),
     ]
     try:
-        run = subprocess.run(command, env=_environment(), stdin=subprocess.DEVNULL, capture_output=True,
+        run = subprocess.run(command, env=_environment(out_path.parent), stdin=subprocess.DEVNULL, capture_output=True,
                              text=True, timeout=TIMEOUT, cwd=out_path.parent)
     except FileNotFoundError:
         raise QuireError("xschem is not on PATH")

@@ -9,6 +9,8 @@ import quire
 from quire import layout, magic, pdk, sizing
 from quire.pdk import QuireError
 
+CHECKOUT = pdk.PACKAGE.parent
+
 
 @pytest.fixture
 def no_tools(monkeypatch):
@@ -103,7 +105,7 @@ def test_output_folder_that_is_a_file_fails(no_tools, tmp_path):
 
 def run_quire(*arguments, cwd):
     return subprocess.run([sys.executable, "-m", "quire", *arguments], capture_output=True, text=True,
-                          cwd=cwd, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(pdk.ROOT)}, timeout=60)
+                          cwd=cwd, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(CHECKOUT)}, timeout=60)
 
 
 def test_command_refuses_a_bad_size_in_one_line(tmp_path):

@@ -3,7 +3,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from quire import cells, layout, magic, pdk, sizing
+from quire import blocks, layout, magic, pdk, sizing
 from quire.pdk import QuireError
 
 
@@ -57,7 +57,7 @@ def labels(path):
 
 
 def test_cell6t_ports_are_labelled_on_metal(tmp_path):
-    path = cells.write_gds("cell6t", out=tmp_path / "cell6t.gds")
+    path = blocks.write_gds("cell6t", out=tmp_path / "cell6t.gds")
     _, _, found = labels(path)
     metal = {pdk.LAYERS["met1_label"], pdk.LAYERS["met2_label"]}
     for port in ("BL", "BLB", "WL", "VDD", "VSS"):
@@ -66,7 +66,7 @@ def test_cell6t_ports_are_labelled_on_metal(tmp_path):
 
 
 def test_cell6t_taps_are_whole_and_centred_on_the_edges(tmp_path):
-    path = cells.write_gds("cell6t", out=tmp_path / "cell6t.gds")
+    path = blocks.write_gds("cell6t", out=tmp_path / "cell6t.gds")
     layout, top, _ = labels(path)
     tap = layout.layer(*pdk.LAYERS["tap"])
     boxes = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(tap)).each()]
@@ -77,13 +77,13 @@ def test_cell6t_taps_are_whole_and_centred_on_the_edges(tmp_path):
 
 
 def test_unknown_cell_fails():
-    with pytest.raises(QuireError, match="unknown cell 'nokit_cell'"):
-        cells.write_gds("nokit_cell")
+    with pytest.raises(QuireError, match="unknown block 'nokit_cell'"):
+        blocks.write_gds("nokit_cell")
 
 
 def test_cell_ratio_variant_draws(tmp_path):
     design = {"pd": {"w": 0.84, "l": 0.375}, "pg": {"w": 0.42, "l": 0.15}, "pu": {"w": 0.42, "l": 0.15}}
-    path = cells.write_gds("cell6t", design=design, out=tmp_path / "variant.gds")
+    path = blocks.write_gds("cell6t", design=design, out=tmp_path / "variant.gds")
     assert path.is_file()
 
 
@@ -124,7 +124,7 @@ def test_guard_ring_tap_is_one_closed_loop():
 
 
 def test_abba_row_has_a_dummy_at_each_end(tmp_path):
-    path = cells.write_gds("prim_abba", out=tmp_path / "prim_abba.gds")
+    path = blocks.write_gds("prim_abba", out=tmp_path / "prim_abba.gds")
     fingers = gate_fingers(path)
     assert len(fingers) == 10
     assert {(w, l) for _, w, l in fingers} == {(1.5, 0.3)}
@@ -134,7 +134,7 @@ def test_abba_row_has_a_dummy_at_each_end(tmp_path):
 
 
 def test_mirror_is_interdigitated_with_dummies(tmp_path):
-    path = cells.write_gds("prim_mirror", out=tmp_path / "prim_mirror.gds")
+    path = blocks.write_gds("prim_mirror", out=tmp_path / "prim_mirror.gds")
     gds = db.Layout()
     gds.read(str(path))
     texts = db.Texts(gds.top_cell().begin_shapes_rec(gds.layer(*pdk.LAYERS["text"])))
@@ -143,7 +143,7 @@ def test_mirror_is_interdigitated_with_dummies(tmp_path):
 
 
 def test_cross_pair_is_mirror_symmetric(tmp_path):
-    path = cells.write_gds("prim_cross", out=tmp_path / "prim_cross.gds")
+    path = blocks.write_gds("prim_cross", out=tmp_path / "prim_cross.gds")
     fingers = gate_fingers(path)
     assert len(fingers) == 2
     gds = db.Layout()
@@ -169,4 +169,4 @@ def test_too_many_tracks_for_the_finger_fail(tmp_path):
 ])
 def test_bad_primitive_sizing_fails(no_magic, finger, words):
     with pytest.raises(QuireError, match=words):
-        cells.write_gds("prim_abba", design={"finger": finger})
+        blocks.write_gds("prim_abba", design={"finger": finger})

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from quire import netlist, roles
-from quire.pdk import ROOT, QuireError
+from quire import netlist, pdk, roles
+from quire.pdk import QuireError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -26,7 +26,7 @@ def found(text):
 
 
 def sizing_ratios():
-    with open(ROOT / "designs" / "cell6t.toml", "rb") as handle:
+    with open(pdk.PACKAGE / "designs" / "cell6t.toml", "rb") as handle:
         design = tomllib.load(handle)
     strength = {role: design[role]["w"] / design[role]["l"] for role in ("pd", "pg", "pu")}
     return strength["pd"] / strength["pg"], strength["pu"] / strength["pg"]

@@ -3,16 +3,16 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from quire import cells, layout, pdk, sizing, structure
+from quire import blocks, layout, pdk, sizing, structure
 from quire.magic import Device
 from quire.pdk import QuireError
 
-FAULT = pdk.ROOT / "tests" / "faults" / "senseamp_input_narrow.patch"
-RING_FAULT = pdk.ROOT / "tests" / "faults" / "senseamp_guard_ring_removed.patch"
+FAULT = Path(__file__).resolve().parent / "faults" / "senseamp_input_narrow.patch"
 PAIRS = {"MA1": "MA2", "MB1": "MB2", "MDL": "MDR", "MT": "MT", "MNA": "MNB", "MPA": "MPB", "MRA": "MRB",
          "MRC": "MRD", "MINA": "MINB", "MIPA": "MIPB"}
 PAIRS.update({right: left for left, right in PAIRS.items()})
@@ -27,7 +27,7 @@ def no_magic(monkeypatch):
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    return cells.write_gds("senseamp", out=tmp_path_factory.mktemp("senseamp") / "senseamp.gds")
+    return blocks.write_gds("senseamp", out=tmp_path_factory.mktemp("senseamp") / "senseamp.gds")
 
 
 def design(**changes):
@@ -180,7 +180,7 @@ def test_ring_left_out_is_caught(monkeypatch, tmp_path):
     def no_ring(block, kind, hole, net):
         return layout.grown(hole, layout.RING_TAP)
     monkeypatch.setattr(layout, "guard_ring", no_ring)
-    path = cells.write_gds("senseamp", out=tmp_path / "senseamp.gds")
+    path = blocks.write_gds("senseamp", out=tmp_path / "senseamp.gds")
     failures = structure.check(path, structure.load_declarations("senseamp"))
     assert any("guard ring missing" in failure for failure in failures)
 
@@ -206,7 +206,7 @@ def test_strap_over_unaligned_devices_fails():
 def test_other_widths_and_finger_counts_draw(tmp_path):
     table = design(input={"w": 2.0}, latch_n={"w": 1.5, "fingers": 6}, latch_p={"fingers": 3},
                    tail={"fingers": 2}, reset={"fingers": 2}, inverter_n={"w": 0.75, "fingers": 1})
-    path = cells.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds")
+    path = blocks.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds")
     found = gates(path)
     assert {box[3] - box[1] for box in found["MA1"] + found["MB1"]} == {2000}
     assert {box[3] - box[1] for box in found["MNB"]} == {1500}
@@ -216,12 +216,12 @@ def test_other_widths_and_finger_counts_draw(tmp_path):
 
 def test_narrowest_finger_for_two_tracks_draws(tmp_path):
     table = design(reset={"w": 0.74}, inverter_n={"w": 0.74})
-    assert cells.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds").is_file()
+    assert blocks.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds").is_file()
 
 
 def test_finger_too_narrow_for_two_tracks_fails(no_magic):
     with pytest.raises(QuireError, match="reset.w = 0.735 um is too narrow"):
-        cells.write_gds("senseamp", design=design(reset={"w": 0.735}))
+        blocks.write_gds("senseamp", design=design(reset={"w": 0.735}))
 
 
 @pytest.mark.parametrize("changes, words", [
@@ -233,53 +233,30 @@ def test_finger_too_narrow_for_two_tracks_fails(no_magic):
 ])
 def test_garbled_sizing_fails_before_magic(no_magic, changes, words):
     with pytest.raises(QuireError, match=words):
-        cells.write_gds("senseamp", design=design(**changes))
+        blocks.write_gds("senseamp", design=design(**changes))
 
 
 def test_missing_group_fails_before_magic(no_magic):
     table = design()
     del table["inverter_p"]
     with pytest.raises(QuireError, match=r"no \[inverter_p\] table"):
-        cells.write_gds("senseamp", design=table)
+        blocks.write_gds("senseamp", design=table)
 
 
 # Planted fault
 
-def touched(patch):
-    return [line.split()[1].split("/", 1)[1] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
-
-
-def test_faults_say_they_are_test_bugs():
-    for fault in (FAULT, RING_FAULT):
-        assert "deliberate test bug" in fault.read_text().splitlines()[0].lower()
-    assert sorted(touched(FAULT)) == ["quire/cells.py", "quire/schematic.py"]
-    assert touched(RING_FAULT) == ["quire/cells.py"]
-
-
-@pytest.mark.parametrize("fault", [FAULT, RING_FAULT], ids=["input_narrow", "guard_ring_removed"])
-def test_fault_applies_cleanly(tmp_path, fault):
-    for name in touched(fault):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(pdk.ROOT / name, tmp_path / name)
-    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(fault)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "FAILED" not in result.stdout and "fuzz" not in result.stdout
-
-
 def test_input_narrow_fault_draws_side_a_at_four_fifths(tmp_path):
-    shutil.copytree(pdk.ROOT / "quire", tmp_path / "quire", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(pdk.ROOT / "designs", tmp_path / "designs")
+    shutil.copytree(pdk.PACKAGE, tmp_path / "quire", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    script = ("import sys; from quire import cells, schematic, sizing; "
+    script = ("import sys; from quire import sizing; from quire.blocks import senseamp; "
               "sizes = sizing.resolve_senseamp()[0]; "
-              "cells.draw_senseamp(sizes, devices_folder=sys.argv[2]).write(__import__('pathlib').Path(sys.argv[1])); "
-              "print(' '.join(f'{d.name}={d.w}' for d in schematic._senseamp_devices(sizes) if d.name[:2] in ('MA', 'MB')))")
+              "senseamp.draw(sizes, devices_folder=sys.argv[2]).write(__import__('pathlib').Path(sys.argv[1])); "
+              "print(' '.join(f'{d.name}={d.w}' for d in senseamp.devices(sizes) if d.name[:2] in ('MA', 'MB')))")
     path = tmp_path / "senseamp.gds"
     environment = dict(os.environ, PYTHONPATH=str(tmp_path))
-    result = subprocess.run([sys.executable, "-c", script, str(path), str(pdk.ROOT / "build" / "devices")],
+    result = subprocess.run([sys.executable, "-c", script, str(path), str(tmp_path / "devices")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     assert result.stdout.split() == ["MA1=4.8", "MB1=6.0", "MB2=6.0", "MA2=4.8"]

@@ -4,10 +4,10 @@ import argparse
 import copy
 import sys
 
-from quire import mc, schematic, senseamp, sizing, spice
-from quire.pdk import ROOT, QuireError
+from quire import blocks, mc, pdk, senseamp, sizing, spice
+from quire.pdk import QuireError
 
-OUT = ROOT / "build" / "study" / "senseamp"
+OUT = pdk.BUILD / "study" / "senseamp"
 
 # Candidates, each a change of finger widths from the signed-off sizing
 CANDIDATES = {
@@ -33,7 +33,7 @@ def _nominal(bench, netlist_text, entry, folder):
 
 def study(name, widths, runs, jobs):
     folder = OUT / name.replace(" ", "_")
-    netlist = schematic.write_netlist("senseamp", design=design(widths), out_dir=folder)
+    netlist = blocks.write_netlist("senseamp", design=design(widths), out_dir=folder)
     text = netlist.read_text()
     known = {entry.name: entry for entry in spice.corners()}
     row = {"candidate": name}

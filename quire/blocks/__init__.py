@@ -1,0 +1,46 @@
+"""The blocks that quire draws, each a module with its layout and its schematic table."""
+
+from pathlib import Path
+
+from quire import pdk, schematic, sizing
+from quire.blocks import cell6t, prim_abba, prim_cross, prim_mirror, senseamp
+from quire.pdk import QuireError
+
+# Adding a block takes its module and one line here
+BLOCKS = {
+    "cell6t": cell6t,
+    "prim_abba": prim_abba,
+    "prim_cross": prim_cross,
+    "prim_mirror": prim_mirror,
+    "senseamp": senseamp,
+}
+
+
+def block(name):
+    """The module of a block, refusing a name that quire does not draw."""
+    if name not in BLOCKS:
+        raise QuireError(f"unknown block '{name}' (quire draws {', '.join(BLOCKS)})")
+    return BLOCKS[name]
+
+
+def write_gds(cell, design=None, out=None, name=None, devices_folder=None):
+    """Draw a sizing of a block into out (default build/gds/NAME.gds) and return the path.
+
+    design is a sizing table as in designs/CELL.toml, or a sizing file; by default designs/CELL.toml.
+    The top cell is named name, by default the block's.
+    """
+    module = block(cell)
+    sizes, _ = module.SCHEMATIC.read(cell, design)
+    name = sizing.check_name(name if name is not None else cell)
+    drawn = module.draw(sizes, name, devices_folder)
+    return drawn.write(Path(out) if out is not None else pdk.BUILD / "gds" / f"{name}.gds")
+
+
+def write_views(cell, design=None, out_dir=None, name=None):
+    """The xschem schematic and symbol of a sizing of a block, as schematic.write_views writes them."""
+    return schematic.write_views(block(cell).SCHEMATIC, cell, design, out_dir, name)
+
+
+def write_netlist(cell, design=None, out_dir=None, name=None):
+    """The checked xschem netlist of a sizing of a block, as schematic.write_netlist writes it."""
+    return schematic.write_netlist(block(cell).SCHEMATIC, cell, design, out_dir, name)
