@@ -110,6 +110,32 @@ def spec_samples(cell, limits=spice.LIMITS):
     return int(counts.pop())
 
 
+def spec_corners(cell, limits=spice.LIMITS):
+    """The corners at which the specification's Monte Carlo rows of a cell sample mismatch, in the
+    order of its corner list."""
+    data = _limits(limits)
+    rows = [row for row in data.get("spec", []) if row.get("cell") == cell and "samples" in row]
+    if not rows:
+        raise QuireError(f"{limits} has no Monte Carlo row for {cell}")
+    known = [entry.get("name") for entry in data.get("corner", [])]
+    named = set()
+    for row in rows:
+        corners = row.get("corners")
+        if not (isinstance(corners, list) and corners and all(isinstance(name, str) for name in corners)):
+            raise QuireError(f"row {row.get('name')} of {limits} names no corners for {cell}")
+        for name in corners:
+            if name not in known:
+                raise QuireError(f"row {row.get('name')} names {name}, which is not a corner of {limits}")
+        named.update(corners)
+    return tuple(name for name in known if name in named)
+
+
+def no_verdict(cell, corner, corners):
+    """The line printed in place of a verdict at a corner that the Monte Carlo rows don't name."""
+    listed = corners[0] if len(corners) == 1 else f"{', '.join(corners[:-1])} and {corners[-1]}"
+    return f"no verdict: the specification samples {cell}'s mismatch at {listed}, not at {corner}"
+
+
 def _run_sample(cell, netlist_text, entry, index, seed, folder):
     """One sample in a worker, in its own folder."""
     folder = Path(folder)
@@ -136,7 +162,7 @@ def figures_mv(samples, mode):
 
 def summary_table(samples, spread, decimals, bound_label, bound, row_name, limit):
     """The runs, failures and spread of a Monte Carlo run as a rich table, ending with the figure that
-    bound(spread) gives and the row it is held against."""
+    bound(spread) gives and the row it is held against, or no row when limit is None."""
     from rich.table import Table
 
     failed = sum(1 for sample in samples if sample.error)
@@ -152,20 +178,24 @@ def summary_table(samples, spread, decimals, bound_label, bound, row_name, limit
         table.add_row(bound_label, f"{bound(spread):.{decimals}f} mV", style="bold")
     else:
         table.add_row("mean, sigma", "fewer than two samples measured", style="red")
-    table.add_row(f"held against row {row_name}", limit)
+    if limit is not None:
+        table.add_row(f"held against row {row_name}", limit)
     return table
 
 
-def print_table(cell, mode, entry, seed, source, samples, spread, row):
+def print_table(cell, mode, entry, seed, source, samples, spread, row, corners):
     from rich.console import Console
 
     name, least = row
+    held = entry.name in corners
     console = Console(width=max(80, Console().width))
     print(f"{cell} {mode} SNM under mismatch at {entry.name}, seed {seed}, netlist {source}")
     table = summary_table(samples, spread, 1, f"mean \u2212 {SIGMAS}\u03c3", lambda found: found.floor,
-                          name, f"at least {least:g} mV")
+                          name, f"at least {least:g} mV" if held else None)
     console.print(table)
-    if spread:
+    if not held:
+        print(no_verdict(cell, entry.name, corners))
+    elif spread:
         verdict = "meets" if spread.floor >= least else "misses"
         print(f"mean \u2212 {SIGMAS}\u03c3 = {spread.floor:.1f} mV {verdict} the {least:g} mV of row {name}")
 
@@ -221,12 +251,13 @@ def mc_command(args):
     if args.jobs < 0:
         raise QuireError(f"--jobs {args.jobs} is negative")
     entry = _corner(args.corner)
+    corners = spec_corners(args.cell)
     if args.cell == "senseamp":
-        return offset_command(args, runs, entry)
-    return snm_command(args, mode, runs, entry)
+        return offset_command(args, runs, entry, corners)
+    return snm_command(args, mode, runs, entry, corners)
 
 
-def snm_command(args, mode, runs, entry):
+def snm_command(args, mode, runs, entry, corners):
     row = spec_row(args.cell, mode)
     source = bench.netlist_path(args.netlist, args.cell)
     text = read_netlist(source)
@@ -237,7 +268,7 @@ def snm_command(args, mode, runs, entry):
                           progress=sys.stderr.isatty())
     values = figures_mv(samples, mode)
     spread = statistics(values) if len(values) >= 2 else None
-    print_table(args.cell, mode, entry, args.seed, source, samples, spread, row)
+    print_table(args.cell, mode, entry, args.seed, source, samples, spread, row, corners)
 
     if args.csv:
         write_csv(args.csv, samples)
@@ -246,7 +277,8 @@ def snm_command(args, mode, runs, entry):
         if spread:
             from quire import plots
             plots.histogram_png(
-                args.plot, values, spread.mean, spread.sigma, row[1], f"row {row[0]}",
+                args.plot, values, spread.mean, spread.sigma, row[1],
+                limit_label(row[0], entry, corners),
                 f"{args.cell} {mode} SNM, {entry.name}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
                 f"{mode} SNM (mV)", sigmas=SIGMAS)
         else:
@@ -262,6 +294,13 @@ def report_failures(samples):
         print(f"quire: sample {sample.index} (ngspice seed {sample.seed}) failed in {sample.folder}: "
               f"{sample.error}", file=sys.stderr)
     return len(failed)
+
+
+def limit_label(name, entry, corners):
+    """The legend of the row's limit line in the histogram."""
+    if entry.name in corners:
+        return f"row {name}"
+    return f"no verdict at {entry.name}, row {name}"
 
 
 def _label(choice):
@@ -331,12 +370,13 @@ def run_offsets(netlist_text, entry, seed, runs, out, jobs=0, progress=False):
     return spice.run_pool(_run_offset, calls, jobs, f"senseamp {entry.name}", progress)
 
 
-def print_offsets(entry, seed, source, samples, spread, row):
+def print_offsets(entry, seed, source, samples, spread, row, corners):
     from rich.console import Console
     from rich.table import Table
     from rich.text import Text
 
     name, least, greatest = row
+    held = entry.name in corners
     console = Console(width=max(100, Console().width))
     print(f"senseamp offset under mismatch at {entry.name}, seed {seed}, netlist {source}")
 
@@ -352,8 +392,10 @@ def print_offsets(entry, seed, source, samples, spread, row):
     console.print(runs)
 
     console.print(summary_table(samples, spread, 2, "|mean| + 3\u03c3", lambda found: found.offset_bound,
-                                name, limit_text(least, greatest)))
-    if spread:
+                                name, limit_text(least, greatest) if held else None))
+    if not held:
+        print(no_verdict("senseamp", entry.name, corners))
+    elif spread:
         verdict = "meets" if offset_meets(spread, row) else "misses"
         print(f"|mean| + 3\u03c3 = {spread.offset_bound:.2f} mV {verdict} the {limit_text(least, greatest)} "
               f"of row {name}")
@@ -368,7 +410,7 @@ def write_offsets_csv(path, samples):
             writer.writerow([sample.index, sample.seed, offset, sample.folder, sample.error or ""])
 
 
-def offset_command(args, runs, entry):
+def offset_command(args, runs, entry, corners):
     from quire import senseamp
 
     row = offset_row()
@@ -381,7 +423,7 @@ def offset_command(args, runs, entry):
     samples = run_offsets(text, entry, args.seed, runs, folder, jobs=args.jobs, progress=sys.stderr.isatty())
     values = [sample.offset for sample in samples if sample.error is None]
     spread = statistics(values) if len(values) >= 2 else None
-    print_offsets(entry, args.seed, source, samples, spread, row)
+    print_offsets(entry, args.seed, source, samples, spread, row, corners)
 
     if args.csv:
         write_offsets_csv(args.csv, samples)
@@ -392,7 +434,8 @@ def offset_command(args, runs, entry):
     elif args.plot:
         from quire import plots
         plots.histogram_png(
-            args.plot, values, spread.mean, spread.sigma, (row[1], row[2]), f"row {row[0]}",
+            args.plot, values, spread.mean, spread.sigma, (row[1], row[2]),
+            limit_label(row[0], entry, corners),
             f"senseamp offset, {entry.name}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
             "offset v(BL) \u2212 v(BLB) (mV)", sigmas=OFFSET_SIGMAS)
     return 1 if report_failures(samples) else status

@@ -109,6 +109,56 @@ def test_spec_samples_refuses_two_counts(tmp_path):
         mc.spec_samples("cell6t", limits)
 
 
+# The corners of the Monte Carlo rows
+
+def test_spec_corners_come_from_the_limits():
+    rows = _rows()
+    assert mc.spec_corners("cell6t") == tuple(rows["cell6t_read_snm_mc_mean"]["corners"])
+    assert mc.spec_corners("senseamp") == tuple(rows["senseamp_offset"]["corners"])
+    # senseamp_resolve names ss_1v62 but samples no mismatch
+    assert "ss_1v62" not in mc.spec_corners("senseamp")
+
+
+CORNERS = ('[[corner]]\nname = "tt_1v80"\nprocess = "tt"\nvdd = 1.8\n'
+           '[[corner]]\nname = "tt_1v62"\nprocess = "tt"\nvdd = 1.62\n')
+MC_ROW = '[[spec]]\nname = "senseamp_offset"\ncell = "senseamp"\nsamples = 40\n'
+WIDE = MC_ROW + 'corners = ["tt_1v62", "tt_1v80"]\n'
+NARROW = MC_ROW.replace("senseamp_offset", "senseamp_offset_sigma") + 'corners = ["tt_1v62"]\n'
+
+
+@pytest.mark.parametrize("rows", [WIDE + NARROW, NARROW + WIDE])
+def test_spec_corners_in_both_row_orders(tmp_path, rows):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(CORNERS + rows)
+    assert mc.spec_corners("senseamp", limits) == ("tt_1v80", "tt_1v62")
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("", "no Monte Carlo row for senseamp"),
+    ('[[spec]]\nname = "senseamp_resolve"\ncell = "senseamp"\ncorners = ["tt_1v62"]\n', "no Monte Carlo row"),
+    (MC_ROW, "row senseamp_offset of .* names no corners"),
+    (MC_ROW + "corners = []\n", "names no corners for senseamp"),
+    (MC_ROW + 'corners = "tt_1v62"\n', "names no corners for senseamp"),
+    (MC_ROW + "corners = [162]\n", "names no corners for senseamp"),
+    (MC_ROW + NARROW, "row senseamp_offset of .* names no corners"),
+    (NARROW + MC_ROW, "row senseamp_offset of .* names no corners"),
+    (MC_ROW + 'corners = ["tt_1v70"]\n', "names tt_1v70, which is not a corner of"),
+    ("[[spec]\n", "can't read"),
+])
+def test_spec_corners_refuses_rows_without_corners(tmp_path, rows, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(CORNERS + rows)
+    with pytest.raises(QuireError, match=message):
+        mc.spec_corners("senseamp", limits)
+
+
+def test_no_verdict_lists_the_corners():
+    assert mc.no_verdict("cell6t", "ss_1v62", ("tt_1v62",)) == (
+        "no verdict: the specification samples cell6t's mismatch at tt_1v62, not at ss_1v62")
+    assert mc.no_verdict("senseamp", "ss_1v62", ("tt_1v80", "tt_1v62", "ff_1v80")) == (
+        "no verdict: the specification samples senseamp's mismatch at tt_1v80, tt_1v62 and ff_1v80, not at ss_1v62")
+
+
 # The table
 
 def _sample(index, snm=None, error=None):
@@ -116,11 +166,11 @@ def _sample(index, snm=None, error=None):
     return mc.Sample(index, index, Path(f"/run/{index}"), results, error)
 
 
-def _table(capsys, samples, least):
+def _table(capsys, samples, least, process="tt"):
     values = mc.figures_mv(samples, "read")
     spread = mc.statistics(values)
-    mc.print_table("cell6t", "read", spice.corner("tt", 1.62), 0, "x.spice", samples, spread,
-                   ("cell6t_read_snm", least))
+    mc.print_table("cell6t", "read", spice.corner(process, 1.62), 0, "x.spice", samples, spread,
+                   ("cell6t_read_snm", least), ("tt_1v62",))
     return spread, capsys.readouterr().out
 
 
@@ -138,6 +188,14 @@ def test_verdict_just_either_side_of_the_row(capsys):
     assert "meets the" in out
     _, out = _table(capsys, samples, round(spread.floor, 3) + 0.001)
     assert "misses the" in out
+
+
+def test_no_verdict_at_a_corner_the_rows_do_not_name(capsys):
+    samples = [_sample(1, 0.30), _sample(2, 0.34)]
+    _, out = _table(capsys, samples, 400, process="ss")
+    assert out.splitlines()[-1] == "no verdict: the specification samples cell6t's mismatch at tt_1v62, not at ss_1v62"
+    assert "mean \u2212 4\u03c3" in out
+    assert "misses" not in out and "held against" not in out
 
 
 # Command errors
@@ -323,9 +381,10 @@ def test_offset_row_refuses_a_missing_or_garbled_row(tmp_path, text):
         mc.offset_row(limits)
 
 
-def _offsets(capsys, values, row=ROW):
+def _offsets(capsys, values, row=ROW, process="tt"):
     samples = [mc.Offset(index, index, Path(f"/run/{index}"), value) for index, value in enumerate(values, 1)]
-    mc.print_offsets(spice.corner("tt", 1.62), 0, "x.spice", samples, mc.statistics(values), row)
+    mc.print_offsets(spice.corner(process, 1.62), 0, "x.spice", samples, mc.statistics(values), row,
+                     ("tt_1v80", "tt_1v62"))
     return capsys.readouterr().out
 
 
@@ -338,6 +397,14 @@ def test_offset_table_prints_each_run_and_the_verdict(capsys):
     half = 8.01 / math.sqrt(2)
     out = _offsets(capsys, [-6.0 - half, -6.0 + half])
     assert out.splitlines()[-1] == "|mean| + 3\u03c3 = 30.03 mV misses the \u00b130 mV of row senseamp_offset"
+
+
+def test_offset_table_gives_no_verdict_at_a_corner_the_rows_do_not_name(capsys):
+    out = _offsets(capsys, [-40.0, 40.0], process="ss")
+    assert out.splitlines()[-1] == (
+        "no verdict: the specification samples senseamp's mismatch at tt_1v80 and tt_1v62, not at ss_1v62")
+    assert "|mean| + 3\u03c3" in out
+    assert "misses" not in out and "held against" not in out
 
 
 # Sense-amp offset: the command, on a stand-in for quire.senseamp
@@ -486,6 +553,104 @@ def test_offset_command_refuses_a_missing_deck(stand_in, capsys):
 def test_offset_command_refuses_any_mode(stand_in, capsys):
     assert _senseamp(["--runs", "2", "--mode", "hold"]) == 2
     assert "--mode is for the bit cells" in capsys.readouterr().err
+
+
+# A verdict only at the corners of the Monte Carlo rows
+
+@pytest.fixture
+def fake_samples(monkeypatch, tmp_path):
+    """quire mc cell6t's sample runner, with read SNMs of 320, 340, 360 mV and the failures asked for."""
+    runner = types.SimpleNamespace(corners=[], errors={})
+
+    def run_samples(cell, netlist_text, entry, seed, runs, out, jobs=0, progress=False):
+        runner.corners.append(entry.name)
+        return [_sample(index, error=runner.errors[index]) if index in runner.errors
+                else _sample(index, 0.30 + 0.02 * index) for index in range(1, runs + 1)]
+
+    monkeypatch.setattr(mc, "run_samples", run_samples)
+    monkeypatch.setattr(mc, "OUT", tmp_path / "mc")
+    return runner
+
+
+@pytest.fixture
+def labels(monkeypatch):
+    """The legend of each histogram's limit line; the histogram is still drawn."""
+    drawn, histogram = [], plots.histogram_png
+
+    def recorded(*args, **options):
+        drawn.append(args[5])
+        return histogram(*args, **options)
+
+    monkeypatch.setattr(plots, "histogram_png", recorded)
+    return drawn
+
+
+def _cell6t(argv):
+    return cli.main(["mc", "cell6t", "--runs", "3", "--netlist", str(CASES / "cell6t_schematic.spice")] + argv)
+
+
+def test_cell6t_verdict_at_a_named_corner(fake_samples, labels, tmp_path, capsys):
+    assert _cell6t(["--corner", "tt_1v62", "--plot", str(tmp_path / "h.png")]) == 0
+    out = capsys.readouterr().out
+    assert "held against row cell6t_read_snm" in out
+    assert out.splitlines()[-1].startswith("mean \u2212 4\u03c3 = 260.0 mV meets the ")
+    assert labels == ["row cell6t_read_snm"]
+
+
+def test_cell6t_no_verdict_at_another_corner(fake_samples, labels, tmp_path, capsys):
+    argv = ["--corner", "ss_1v62", "--csv", str(tmp_path / "s.csv"), "--plot", str(tmp_path / "h.png")]
+    assert _cell6t(argv) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1] == "no verdict: the specification samples cell6t's mismatch at tt_1v62, not at ss_1v62"
+    assert "260.0 mV" in out
+    assert "meets" not in out and "misses" not in out and "held against" not in out
+    assert fake_samples.corners == ["ss_1v62"]
+    assert [row["read_snm_mv"] for row in _read_csv(tmp_path / "s.csv")] == ["320.00", "340.00", "360.00"]
+    assert labels == ["no verdict at ss_1v62, row cell6t_read_snm"]
+    assert (tmp_path / "h.png").read_bytes()[:8] == PNG
+
+
+def test_cell6t_failed_sample_exits_1_without_a_verdict(fake_samples, capsys):
+    fake_samples.errors[2] = "ngspice exited 1"
+    assert _cell6t(["--corner", "ss_1v62"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1].startswith("no verdict: ")
+    assert "sample 2 (ngspice seed 2) failed" in captured.err
+
+
+@pytest.mark.parametrize("corner", ["tt_1v80", "tt_1v62"])
+def test_offset_verdict_at_a_named_corner(stand_in, labels, tmp_path, capsys, corner):
+    assert _senseamp(["--runs", "3", "--corner", corner, "--plot", str(tmp_path / "o.png")]) == 0
+    out = capsys.readouterr().out
+    assert "held against row senseamp_offset" in out
+    assert out.splitlines()[-1].endswith(" mV meets the \u00b130 mV of row senseamp_offset")
+    assert labels == ["row senseamp_offset"]
+
+
+def test_offset_no_verdict_at_another_corner(stand_in, labels, tmp_path, capsys):
+    argv = ["--runs", "3", "--corner", "ss_1v62", "--csv", str(tmp_path / "o.csv"), "--plot", str(tmp_path / "o.png")]
+    assert _senseamp(argv) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1] == (
+        "no verdict: the specification samples senseamp's mismatch at tt_1v80 and tt_1v62, not at ss_1v62")
+    assert "|mean| + 3\u03c3" in out and "-3.00 mV" in out
+    assert "meets" not in out and "misses" not in out and "held against" not in out
+    assert {call[1] for call in stand_in.calls} == {"ss_1v62"}
+    assert [row["offset_mv"] for row in _read_csv(tmp_path / "o.csv")] == ["-4.000", "-3.000", "-2.000"]
+    assert labels == ["no verdict at ss_1v62, row senseamp_offset"]
+    assert (tmp_path / "o.png").read_bytes()[:8] == PNG
+
+
+@pytest.mark.parametrize("cell", ["cell6t", "senseamp"])
+def test_mc_command_refuses_rows_without_corners(stand_in, fake_samples, monkeypatch, tmp_path, capsys, cell):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(CORNERS + f'[[spec]]\nname = "{cell}_mc"\ncell = "{cell}"\nsamples = 40\n')
+    # The command reads the locked limits file; point spec_corners at this one instead
+    monkeypatch.setattr(mc.spec_corners, "__defaults__", (limits,))
+    netlist = CASES / ("mc_senseamp_good.spice" if cell == "senseamp" else "cell6t_schematic.spice")
+    assert cli.main(["mc", cell, "--runs", "2", "--netlist", str(netlist)]) == 2
+    assert capsys.readouterr().err == f"quire: row {cell}_mc of {limits} names no corners for {cell}\n"
+    assert stand_in.calls == [] and fake_samples.corners == []
 
 
 # Sense-amp offset: a real run

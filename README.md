@@ -127,11 +127,11 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode |
 | `quire bench snm6t` | the same measurement at one corner, as a signoff command bench |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
-| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row |
+| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `designs/prim_*.toml` |
 | `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `designs/senseamp.toml` |
 | `quire benches` | netlists the three sense-amp testbenches under `benches/` into `build/benches/` |
-| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` |
+| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
 
@@ -226,8 +226,13 @@ has the seed i. Without `--runs`, the command takes the sample count of those ro
 The command prints the number of runs and of failed samples, the mean, the sample standard
 deviation (over n − 1), the least and greatest sample, and mean − 4σ. It holds mean − 4σ against
 the limit of the specification's single-cell row of the mode (`cell6t_read_snm` in read), which it
-reads from the specification, and says whether the limit is met. That comparison gates nothing,
-because a random draw is a score. A sample whose run or curves fail is listed with its folder and
+reads from the specification, and says whether the limit is met. It gives that verdict only at a
+corner listed in the `corners` of the cell's Monte Carlo rows, which for the cell is tt_1v62. At
+any other corner it prints the same figures without the row's limit and one line saying that it
+gives no verdict there, and the histogram's legend marks the limit line as no verdict at that
+corner. A limits file whose Monte Carlo rows name no corners stops the command with an error. The
+comparison gates nothing, because a random draw is a score.
+A sample whose run or curves fail is listed with its folder and
 counted as failed in the table, and it makes the command exit 1. `--plot` draws a histogram of the
 samples with the mean, mean ± 4σ and the row's limit, and `--csv` writes one row per sample with
 its ngspice seed, both lobes of both modes and its folder.
@@ -254,7 +259,8 @@ of two independent draws has a standard error of about 2 mV, and 2.8 mV lies wit
 The histogram above is the `--plot` output of the seed-0 run.
 
 `quire mc senseamp` measures the sense amplifier's offset in the same way, one `saoffset` deck
-per sample, and holds mean ± 3σ against row `senseamp_offset`. It lists every run's offset, and a
+per sample, and holds mean ± 3σ against row `senseamp_offset` at the corners of its Monte Carlo
+rows, tt_1v80 and tt_1v62. It lists every run's offset, and a
 run whose search ended at a bound or was undecided is listed as failed. With seed 0 its 40 samples
 at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted cell of commit
 2282acd. `doc/senseamp.md` gives the figures.
