@@ -1,12 +1,30 @@
 # quire: build, sign-off and tests
-PYTHON ?= python3
+
+# quire and its test extra live in a virtual environment, so that a Python which refuses
+# system-wide installs (PEP 668) serves as well as any other. PYTHON=... uses another interpreter
+# that already has quire, and then no environment is made.
+BASE_PYTHON ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
 CELLS = cell6t prim_abba prim_cross prim_mirror senseamp
 
-.PHONY: all gds netlists variants drc lvs pex snm signoff test unit clean check-structure
+# signoff's command benches call quire by name, which is on PATH only inside the environment
+SIGNOFF = PATH="$(abspath $(VENV))/bin:$$PATH" signoff
+
+.PHONY: all setup gds netlists variants drc lvs pex snm signoff test unit clean check-structure
 
 all: gds netlists
+
+setup: $(SETUP)
+
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
 
 gds: variants
 	$(QUIRE) gds $(CELLS)
@@ -16,25 +34,25 @@ netlists: variants
 	$(QUIRE) benches
 
 # A second 6T sizing, with PD 1.5 times as wide, that signoff checks for DRC and LVS
-variants:
+variants: $(SETUP)
 	$(QUIRE) cell 6t --pd-w 1.26 --pd-l 0.15 --pg-w 0.42 --pg-l 0.15 --pu-w 0.42 --pu-l 0.15 \
 		--name cell6t_pd126 --out build/cells
 
 drc: gds netlists
-	signoff run $(CONFIG) --only drc
+	$(SIGNOFF) run $(CONFIG) --only drc
 
 lvs: gds netlists
-	signoff run $(CONFIG) --only lvs
+	$(SIGNOFF) run $(CONFIG) --only lvs
 
 pex: gds netlists
-	signoff extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG)
 
 # Every SNM figure of the extracted cell at the ten corners
 snm: pex
 	$(QUIRE) snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8
 
 signoff: gds netlists
-	signoff run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 # Guard rings and row dummies that each designs file declares, confirmed on the drawn GDS
 check-structure: gds
