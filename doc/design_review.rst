@@ -7,7 +7,10 @@ S2. This page keeps our own record of each finding: the case that fails, how
 serious it is, what we changed, and the test or run that covers it. Where the
 part is not built yet, the issue or the ``signoff/pending`` row that will carry
 it is named instead. S1 and S2 were found by reading the plan and were not
-simulated, because the sense amplifier they concern is not built yet.
+simulated, because the sense amplifier they concern is not built yet. The
+review of the sense-amp range and package change added U1 to U7, and the three
+of them that concern quire as an installed package (U2, U5 and U6) are entered
+here with the tests that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +135,35 @@ simulated, because the sense amplifier they concern is not built yet.
        common source and A and B see equal drain capacitance.
      - prim_abba and senseamp are not built yet. The rule stands in their
        pending rows.
+   * - U2
+     - ``quire cell`` run from an empty folder finds no kit symbols, because
+       xschem reads only the system rc, ``~/.xschem/xschemrc`` and
+       ``./xschemrc``, and the project's ``xschemrc`` was not package data.
+       Every device then netlists as "IS MISSING".
+     - Minor
+     - The ``xschemrc``, the signed-off sizing files and the testbench sources
+       ship inside the package and are read from there, and the ``xschemrc``
+       is passed with ``--rcfile`` on every xschem call.
+     - ``tests/test_package.py``, which builds the wheel from a copy of the
+       checkout, installs it into a fresh environment and runs ``quire cell``
+       and ``quire.cell()`` from empty folders with an empty HOME. It also
+       removes each kind of data file in turn and expects a one-line error
+       that names it.
+   * - U5
+     - signoff runs samples side by side from the project root, so a command
+       bench that wrote under ``build/`` of the working folder would mix the
+       files of two samples.
+     - Minor
+     - A command bench writes only into ``$SIGNOFF_DIR`` and fails without it.
+     - ``tests/test_package.py`` runs ``quire bench snm6t`` without
+       ``$SIGNOFF_DIR`` and expects one line and an untouched folder.
+       ``tests/test_noise.py`` refuses each missing variable of the noise bench.
+   * - U6
+     - The cell-ratio patch named ``designs/cell6t.toml``, which moved into the
+       package. A patch that no longer applies makes its fault crash, which is
+       no catch.
+     - Minor
+     - Every fault patch names the file where its code now lives.
+     - ``tests/test_faults.py`` applies every patch to a copy of the files it
+       touches and fails on an offset, fuzz or rejected hunk, and checks that
+       each says in its first line that it is a deliberate test bug.

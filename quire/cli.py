@@ -33,7 +33,7 @@ def build_parser():
     cell.add_argument("--name", help="the cell's name (default: cell6t for 6t)")
     cell.add_argument("--out", metavar="DIR", help="the folder to write into (default: build/cells)")
 
-    commands.add_parser("benches", help="netlist the sense-amp testbenches under benches/ into build/benches")
+    commands.add_parser("benches", help="netlist the sense-amp testbenches that ship with quire into build/benches")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
     bench.add_argument("name", choices=["snm6t", "noise6t"])

@@ -20,7 +20,7 @@ bitlines when the word line is high. Only `sky130_fd_pr__nfet_01v8` and
 | PG | 0.42 | 0.15 | pass gate on WL, bitline to q or qb |
 | PU | 0.42 | 0.15 | pull-up, q or qb to VDD |
 
-The sizing lives in `designs/cell6t.toml`. Its cell ratio (PD W/L over PG W/L) is 2 and its
+The sizing lives in `quire/designs/cell6t.toml`. Its cell ratio (PD W/L over PG W/L) is 2 and its
 pull-up ratio (PU W/L over PG W/L) is 1. It was chosen in the ten-corner study in
 `doc/sizing_6t.md`.
 
@@ -64,7 +64,7 @@ Each is signed off on its own in a small demonstration cell with its own xschem 
 | `prim_mirror` | 1:2 nfet mirror, MO1 MREF MO2 with a dummy at each end, beside a tap strip | IREF IOUT VDD VSS |
 
 The finger sizes and the guard rings and dummy rows that each cell must hold are in
-`designs/prim_*.toml`. `quire check-structure` confirms those rings and dummies from the GDS alone.
+`quire/designs/prim_*.toml`. `quire check-structure` confirms those rings and dummies from the GDS alone.
 `doc/primitives.md` shows each cell and explains how a block calls the primitives.
 `signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit f253195, gave:
 
@@ -79,10 +79,10 @@ The finger sizes and the guard rings and dummy rows that each cell must hold are
 `senseamp` is a StrongARM latch with ports BL, BLB, SAE, OUT, OUTB, VDD and VSS. Its input pair is
 the ABBA primitive inside a p-tap guard ring, and cross-coupled nfet and pfet pairs, four reset
 pfets on SAE, a tail nfet on SAE and an output inverter on each side complete it. OUT rises when BL
-is above BLB. The sizing is in `designs/senseamp.toml`, and `doc/senseamp.md` gives the design,
+is above BLB. The sizing is in `quire/designs/senseamp.toml`, and `doc/senseamp.md` gives the design,
 the sizing study, the benches and the results.
 
-Three decks measure it. xschem netlists them from the testbench schematics under `benches/`, and
+Three decks measure it. xschem netlists them from the testbench schematics under `quire/benches/`, and
 signoff runs them on the extracted cell. Each bitline floats on 20 fF once its switch opens, and
 SAE rises 200 ps later.
 
@@ -100,12 +100,17 @@ The CI run on commit 2282acd met both binding rows on the extracted cell, with |
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
 command, which the project uses and does not contain), Magic, Netgen, xschem, ngspice 45 and
-KLayout. From a fresh clone, this installs quire, builds cell6t, extracts it and prints its hold,
+KLayout. From a fresh clone, this sets up quire, builds cell6t, extracts it and prints its hold,
 read and write figures at the ten corners:
 
 ```
-python3 -m pip install -e ".[test]" && make snm
+make snm
 ```
+
+The first make target that needs quire makes a virtual environment in `.venv` and installs quire
+into it, editable and with its test extra, so that a Python which refuses system-wide installs
+(PEP 668) serves too. Every make target and `.ci/run` use that environment. To type `quire`
+commands directly, activate it with `. .venv/bin/activate`.
 
 This runs the unit tests, builds every layout and netlist from source and runs the whole sign-off:
 
@@ -122,24 +127,46 @@ While any row of the specification is unmet or any part is not built, the run en
 | Command | What it does |
 |---|---|
 | `quire gds cell6t` | draws the layout into `build/gds/` |
-| `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: the current folder) |
+| `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
 | `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode |
 | `quire bench snm6t` | the same measurement at one corner, as a signoff command bench |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
-| `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `designs/prim_*.toml` |
-| `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `designs/senseamp.toml` |
-| `quire benches` | netlists the three sense-amp testbenches under `benches/` into `build/benches/` |
+| `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
+| `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `quire/designs/senseamp.toml` |
+| `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/` |
 | `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
+
+## quire as a library
+
+quire installs like any Python package, with `pip install .` from a clone into an environment of
+our choice, and then works from any folder. The signed-off sizing files (`quire/designs/`), the
+testbench sources (`quire/benches/`), the `xschemrc` and the specification ship inside the package
+and are read from there. The specification is a link to `signoff/quire.limits.toml` in the clone,
+and the built package carries a copy of it. Every command and `quire.cell()` write under `build/`
+of the working folder, or under `--out` where a command has one, and nothing is written into the
+package's folder. A command bench that signoff runs, such as `quire bench snm6t`, writes only into
+`$SIGNOFF_DIR` and stops without it, because signoff runs samples side by side from the project's
+root.
+
+Each block is a module of its own under `quire/blocks/`, holding its layout and its schematic
+table, and `quire.blocks` maps a block's name to its module. Adding a block takes one new module
+and one line there. `quire.layout` keeps the devices, the wiring helpers and the primitives, and
+`quire.schematic` writes any block's schematic and symbol from its table.
+
+`tests/test_package.py` builds the wheel from a copy of the clone, installs it into a fresh
+environment, and from empty folders with an empty HOME runs `quire cell 6t` and `quire.cell()`,
+each of which must write the four views. It also removes each kind of data file from the installed
+package in turn, and the command that needs it must stop with one line that names it.
 
 ## Other sizings
 
 `quire cell` draws any sizing of the 6T cell through the same two code paths as `cell6t`, and
 writes the xschem schematic and symbol, the SPICE netlist and the GDS into a folder of our choice.
-Each size that we leave out is taken from `designs/cell6t.toml`. Sizes are in um, on the 5 nm
+Each size that we leave out is taken from `quire/designs/cell6t.toml`. Sizes are in um, on the 5 nm
 grid, and at least the models' 0.42 um width and 0.15 um length. Before any tool starts, quire
 refuses a size below those limits or off the grid, an unknown key, a bad name and a cell kind that
 it doesn't build, each with a one-line message, and the command then exits non-zero. From Python,

@@ -15,22 +15,32 @@ judge it before any block depends on it.
 | P-tap or n-tap guard ring | `guard_ring` | `prim_abba`, `prim_cross` |
 | Tap strip | `tap_strip` | `prim_mirror` |
 
-The finger sizes of each cell are in `designs/prim_abba.toml`, `designs/prim_cross.toml` and
-`designs/prim_mirror.toml`. The same files declare the guard rings and dummy rows that the
+The finger sizes of each cell are in `quire/designs/prim_abba.toml`, `quire/designs/prim_cross.toml` and
+`quire/designs/prim_mirror.toml`. The same files declare the guard rings and dummy rows that the
 structure check looks for. The schematics are written by `quire.schematic` from the same sizing,
-with every dummy drawn as an ordinary transistor whose gate sits on the source rail. LVS only
-drops a dummy whose terminals are all shorted, so a dummy that is missing from the schematic would
-otherwise fail the match. A block may tie the dummy gates to another net with `abba_pair`'s
-`dummy_gate` and `Row.tie_dummies`, and the sense amplifier ties its input dummies to VSS.
+with every dummy drawn as an ordinary transistor. LVS only drops a dummy whose terminals are all
+shorted, so a dummy that is missing from the schematic would otherwise fail the match.
+
+A dummy's gate sits on a quiet rail. That is the row's source where the source is a supply, and
+otherwise VSS under an nfet row and VDD under a pfet row, because a dummy gate on a switching node
+couples unequally into the fingers beside it. `abba_pair` ties the dummy gates to the source by
+default, and a block names another rail with `dummy_gate` and `Row.tie_dummies`. The sense
+amplifier's input pair has its source on tail, which falls when SAE rises, so its dummies gate on
+VSS through the guard ring. Each `[[row]]` declares its rail, and the structure check takes the
+rail that the block declares. `prim_mirror` follows the rule with its source on VSS. `prim_abba`
+does not yet: its source TAIL is a port and no supply, and its dummies still gate on TAIL, as the
+coupling table below shows. `signoff/pending` lists this.
 
 ## Calling a primitive
 
 A block creates its `Block`, calls the primitives and then wires them together. The demonstration
-cells in `quire/cells.py` are the shortest examples. This is the whole of `prim_abba`:
+cells in `quire/blocks/prim_abba.py`, `prim_cross.py` and `prim_mirror.py` are the shortest
+examples. This is the whole layout of `prim_abba`:
 
 ```python
+finger = sizes["finger"]
 block = layout.Block(name)
-layout.abba_pair(block, "nfet", sizes["w"], sizes["l"])
+layout.abba_pair(block, "nfet", finger["w"], finger["l"], folder=devices_folder)
 layout.guard_ring(block, "ptap", ring_hole(block), "VSS")
 ```
 

@@ -22,7 +22,7 @@ when BL is above BLB.
 | OUTB | out | high when BLB was above BL, inverter of qb |
 | VDD, VSS | supply | 1.8 V nominal, and ground with the p-taps |
 
-The sizing is in `designs/senseamp.toml`. Every group gives its finger width and length and the
+The sizing is in `quire/designs/senseamp.toml`. Every group gives its finger width and length and the
 fingers of one device. The input pair is the ABBA primitive, so each side has two units of two
 fingers.
 
@@ -69,7 +69,7 @@ layouts of commits 478edab and 2282acd.
 The table is read from the coupling capacitors of the extracted netlist that
 `signoff extract signoff/quire.toml senseamp` wrote from the layout of commit 2282acd. The remaining
 differences partly cancel one another, so the small nominal offset does not mean that every pair
-is matched. `designs/senseamp.toml` declares the guard ring and the dummy row, and
+is matched. `quire/designs/senseamp.toml` declares the guard ring and the dummy row, and
 `quire check-structure` confirms both on the GDS.
 
 ## Sizing study
@@ -120,7 +120,7 @@ interval still touches −200 or +200 mV has ended at a bound. Either makes the 
 printing an offset, and signoff then counts the sample as failed and leaves the row unmeasured.
 A source `vos` in series with the amplifier's BLB input is 0 V in the signed-off deck.
 
-`benches/generate.py` types out the three testbench schematics and the amplifier symbol that they
+`quire/benches/generate.py` types out the three testbench schematics and the amplifier symbol that they
 call. The symbol carries `spice_primitive=true`, so that xschem writes only the call of
 `senseamp` and signoff or `quire.senseamp.run_deck` supplies the cell. `make netlists` netlists
 the testbenches into `build/benches/` with the checks of the other xschem netlists, and refuses a

@@ -11,7 +11,7 @@ The cell ratio (CR) is PD W/L over PG W/L, and the pull-up ratio (PR) is PU W/L 
 
 | Sizing | PD W/L (um) | PG W/L (um) | PU W/L (um) | CR | PR |
 |---|---|---|---|---|---|
-| nominal, `designs/cell6t.toml` | 0.84/0.15 | 0.42/0.15 | 0.42/0.15 | 2.0 | 1.0 |
+| nominal, `quire/designs/cell6t.toml` | 0.84/0.15 | 0.42/0.15 | 0.42/0.15 | 2.0 | 1.0 |
 | variant, CR 0.8 (PD lengthened) | 0.84/0.375 | 0.42/0.15 | 0.42/0.15 | 0.8 | 1.0 |
 
 The variant reaches CR 0.8 by making PD longer, because the kit has no nfet model below W = 0.42 um.

@@ -5,7 +5,7 @@ bench reads from the netlist, and how we checked each figure that signoff takes 
 
 ## Design
 
-The cell is the signed-off sizing of `designs/cell6t.toml`, PD 0.84/0.15 um, PG 0.42/0.15 um and
+The cell is the signed-off sizing of `quire/designs/cell6t.toml`, PD 0.84/0.15 um, PG 0.42/0.15 um and
 PU 0.42/0.15 um. A write has to pull the stored 1 down through PG against PU, so the write
 figures depend on PG against PU, where the read figures depend on PD against PG.
 
@@ -99,7 +99,7 @@ hand calculation or a second simulation.
 | Read SNM, tt_1v80 | butterfly, 416.64 mV | series noise sources (`noise6t`), 416.47 mV | 0.17 mV |
 | Write SNM | `snm.write_margin` on a step at 0.8 V against a vertical line at 0.15 V | closed form, 0.8 − 0.15 = 0.65 V | within 1 mV |
 | Write trip, tt_1v80 | DC sweep of BL, 642.64 mV | transient ramp of BL from 1.8 V to 0 in 2 us, 641.85 mV | 0.79 mV |
-| Cell and pull-up ratio | 2.000 and 1.000 from the extracted devices | 0.84/0.42 and 0.42/0.42 from `designs/cell6t.toml` | exact |
+| Cell and pull-up ratio | 2.000 and 1.000 from the extracted devices | 0.84/0.42 and 0.42/0.42 from `quire/designs/cell6t.toml` | exact |
 | Read SNM spread, tt_1v62 | signoff's Monte Carlo rows, 370.6 mV and 18.2 mV | `quire mc cell6t --seed 0`, 370.6 mV and 18.2 mV | each sample to 0.01 mV |
 
 The noise-source figures and the ratios of the extracted cell come from the signoff run on commit
