@@ -299,12 +299,7 @@ def worst_corner(rows, key, least=True):
 
 def limits_row(bench_name="snm6t", path=spice.LIMITS):
     """{figure: text} of the binding limits of the bench at every corner, from the specification."""
-    import tomllib
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise QuireError(f"can't read {path}: {error}") from None
+    rows = spice.specification(path).get("spec", [])
     found = {}
     for row in rows:
         bench, _, name = row.get("figure", "").partition(".")

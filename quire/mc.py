@@ -4,7 +4,6 @@ import csv
 import math
 import statistics as stats
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -81,18 +80,10 @@ class Sample:
     error: str | None = None
 
 
-def _limits(limits):
-    try:
-        with open(limits, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise QuireError(f"can't read {limits}: {error}") from None
-
-
 def spec_row(cell, mode, limits=spice.LIMITS):
     """(name, least value in mV) of the binding row that one cell's SNM of this mode must meet."""
     name = f"{cell}_{mode}_snm"
-    rows = [row for row in _limits(limits).get("spec", []) if row.get("name") == name]
+    rows = [row for row in spice.specification(limits).get("spec", []) if row.get("name") == name]
     if len(rows) != 1:
         raise QuireError(f"{limits} has {len(rows)} rows named {name}, expected one")
     row = rows[0]
@@ -103,7 +94,7 @@ def spec_row(cell, mode, limits=spice.LIMITS):
 
 def spec_samples(cell, limits=spice.LIMITS):
     """The sample count of the specification's Monte Carlo rows of a cell."""
-    counts = {row["samples"] for row in _limits(limits).get("spec", [])
+    counts = {row["samples"] for row in spice.specification(limits).get("spec", [])
               if row.get("cell") == cell and "samples" in row}
     if len(counts) != 1:
         raise QuireError(f"{limits} gives no single sample count for {cell}; give --runs")
@@ -113,7 +104,7 @@ def spec_samples(cell, limits=spice.LIMITS):
 def spec_corners(cell, limits=spice.LIMITS):
     """The corners at which the specification's Monte Carlo rows of a cell sample mismatch, in the
     order of its corner list."""
-    data = _limits(limits)
+    data = spice.specification(limits)
     rows = [row for row in data.get("spec", []) if row.get("cell") == cell and "samples" in row]
     if not rows:
         raise QuireError(f"{limits} has no Monte Carlo row for {cell}")
@@ -320,7 +311,7 @@ class Offset:
 
 def offset_row(limits=spice.LIMITS):
     """(name, least, greatest) of the specification's offset row, in mV."""
-    rows = [row for row in _limits(limits).get("spec", []) if row.get("name") == OFFSET_ROW]
+    rows = [row for row in spice.specification(limits).get("spec", []) if row.get("name") == OFFSET_ROW]
     if len(rows) != 1:
         raise QuireError(f"{limits} has {len(rows)} rows named {OFFSET_ROW}, expected one")
     row = rows[0]

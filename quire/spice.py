@@ -39,15 +39,19 @@ def corner(process, vdd, temp=27.0):
     return Corner(corner_name(process, vdd), process, vdd, float(temp))
 
 
-def corners(limits=LIMITS):
-    """The corners of the specification, in its order."""
+def specification(limits=LIMITS):
+    """The specification's table, refused when the file is missing or not TOML."""
     try:
         with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise QuireError(f"can't read {limits}: {error}") from None
+
+
+def corners(limits=LIMITS):
+    """The corners of the specification, in its order."""
     return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry.get("temp", 27)))
-            for entry in data.get("corner", [])]
+            for entry in specification(limits).get("corner", [])]
 
 
 def select(processes, vdds):

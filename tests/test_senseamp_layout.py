@@ -245,6 +245,13 @@ def test_missing_group_fails_before_magic(no_magic):
 
 # Planted fault
 
+def test_input_narrow_fault_changes_layout_and_schematic_of_the_block():
+    changed = [line.split()[1] for line in FAULT.read_text().splitlines() if line.startswith("+++ ")]
+    assert changed == ["b/quire/blocks/senseamp.py"]
+    hunks = FAULT.read_text().split("\n@@ ")[1:]
+    assert any("notches" in hunk for hunk in hunks) and any("width = size" in hunk for hunk in hunks)
+
+
 def test_input_narrow_fault_draws_side_a_at_four_fifths(tmp_path):
     shutil.copytree(pdk.PACKAGE, tmp_path / "quire", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True,
