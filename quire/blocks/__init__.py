@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from quire import pdk, schematic, sizing
-from quire.blocks import cell6t, prim_abba, prim_cross, prim_mirror, senseamp
+from quire.blocks import cell6t, prim_abba, prim_cross, prim_mirror, senseamp, tile6t_2x2
 from quire.pdk import QuireError
 
 # Adding a block takes its module and one line here
@@ -13,6 +13,7 @@ BLOCKS = {
     "prim_cross": prim_cross,
     "prim_mirror": prim_mirror,
     "senseamp": senseamp,
+    "tile6t_2x2": tile6t_2x2,
 }
 
 
@@ -42,5 +43,11 @@ def write_views(cell, design=None, out_dir=None, name=None):
 
 
 def write_netlist(cell, design=None, out_dir=None, name=None):
-    """The checked xschem netlist of a sizing of a block, as schematic.write_netlist writes it."""
-    return schematic.write_netlist(block(cell).SCHEMATIC, cell, design, out_dir, name)
+    """The checked netlist of a sizing of a block, as schematic.write_netlist writes it from xschem.
+
+    A block whose module has its own write_netlist, as an array of cells has, writes it that way.
+    """
+    module = block(cell)
+    if hasattr(module, "write_netlist"):
+        return module.write_netlist(cell, design, out_dir, name)
+    return schematic.write_netlist(module.SCHEMATIC, cell, design, out_dir, name)

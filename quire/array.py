@@ -1,0 +1,238 @@
+"""Arrays of one bit cell: the tiled layout and the netlist of its instances.
+
+A cell to tile carries one rectangle on the boundary layer whose box is its pitch. Copies sit on that
+pitch, every other column mirrored about the vertical edge it shares with its neighbour and every
+other row about the horizontal one, so that cuts centred on a shared edge land on each other.
+"""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from quire import layout, pdk, sizing, xschem
+from quire.pdk import QuireError
+
+CUTS = ("licon", "mcon", "via")
+COLUMN_PORTS = ("BL", "BLB")
+ROW_PORTS = ("WL",)
+GRID_PORTS = ("VDD", "VSS")
+
+
+def _count(value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise QuireError(f"an array needs a whole number of {what} from 1 up, got {value!r}")
+    return value
+
+
+def port_name(port, row, column, column_ports=COLUMN_PORTS, row_ports=ROW_PORTS):
+    """The array's name for a cell's port in one copy: BL of column 1 is BL1, WL of row 0 is WL0."""
+    if port in column_ports:
+        return f"{port}{column}"
+    if port in row_ports:
+        return f"{port}{row}"
+    return port
+
+
+def array_ports(cell_ports, rows, cols, column_ports=COLUMN_PORTS, row_ports=ROW_PORTS):
+    """The array's ports: the column ports column by column, then the row ports row by row, then the rest.
+
+    The rest keep the cell's order and names, one port for the whole array.
+    """
+    _count(rows, "rows")
+    _count(cols, "columns")
+    missing = [port for port in (*column_ports, *row_ports) if port not in cell_ports]
+    if missing:
+        raise QuireError(f"the cell has no port {missing[0]} (ports: {' '.join(cell_ports)})")
+    ports = [f"{port}{column}" for column in range(cols) for port in column_ports]
+    ports += [f"{port}{row}" for row in range(rows) for port in row_ports]
+    ports += [port for port in cell_ports if port not in column_ports and port not in row_ports]
+    return ports
+
+
+# Layout
+
+def _edges(boundary):
+    """The boundary's edges as (name, axis, position, low, high) in database units."""
+    return (("left", "x", boundary.left, boundary.bottom, boundary.top),
+            ("right", "x", boundary.right, boundary.bottom, boundary.top),
+            ("bottom", "y", boundary.bottom, boundary.left, boundary.right),
+            ("top", "y", boundary.top, boundary.left, boundary.right))
+
+
+def _check_shared_cuts(name, unit, layers, boundary):
+    """Refuse a cut that crosses or touches a boundary edge without being centred on it.
+
+    A cut centred on an edge maps onto itself in the copy mirrored about that edge.
+    """
+    for cut_layer in CUTS:
+        for shape in unit.shapes(layers[cut_layer]).each():
+            box = shape.bbox()
+            for edge, axis, position, low, high in _edges(boundary):
+                if axis == "x":
+                    across, along, centre2 = (box.left, box.right), (box.bottom, box.top), box.left + box.right
+                else:
+                    across, along, centre2 = (box.bottom, box.top), (box.left, box.right), box.bottom + box.top
+                touches = across[0] <= position <= across[1] and along[0] <= high and along[1] >= low
+                if touches and centre2 != 2 * position:
+                    offset = round((centre2 / 2 - position) * layout.DBU, 4)
+                    x, y = (round(value, 4) for value in layout.Box.of(box).center)
+                    raise QuireError(
+                        f"{name}: the {cut_layer} cut at ({x:g}, {y:g}) um crosses the boundary's {edge} edge "
+                        f"{axis} = {position * layout.DBU:g} um with its centre {offset:+g} um off it; "
+                        f"a shared cut must sit centred on the edge")
+
+
+def _copy_trans(row, column, pitch_x, pitch_y, origin):
+    """The transformation that puts a copy's boundary on its place, mirrored in odd columns and rows."""
+    flip_x, flip_y = column % 2 == 1, row % 2 == 1
+    if flip_x:
+        dx = (column + 1) * pitch_x + origin.x
+    else:
+        dx = column * pitch_x - origin.x
+    if flip_y:
+        dy = (row + 1) * pitch_y + origin.y
+    else:
+        dy = row * pitch_y - origin.y
+    rotation = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                (False, True): db.Trans.M0, (True, True): db.Trans.R180}[flip_x, flip_y]
+    return db.Trans(rotation, dx, dy)
+
+
+def tile(cell, rows, cols, name=None, column_ports=COLUMN_PORTS, row_ports=ROW_PORTS, grid_ports=GRID_PORTS):
+    """A new flat layout.Block of rows x cols copies of cell, named name (default CELL_ROWSxCOLS).
+
+    The pitch is the box of the one rectangle on the boundary layer in cell's top cell; column c spans
+    [c * px, (c + 1) * px] and row r [r * py, (r + 1) * py], odd columns and rows mirrored about the edge
+    they share with the one before. Every cut (licon, mcon, via) that crosses or touches a boundary edge
+    must be centred on it; cuts that land on each other are kept once.
+
+    The cell's port labels give way to the array's: a column port gets its column's index (BL0, BLB1),
+    a row port its row's (WL0) and a grid port keeps its name (VDD, VSS), each at the cell's label as it
+    lies in one copy of the column or row. Every other text gets the copy's instance name in front
+    (xr0c1_q), so that no two nets of the array share a name. The boundary of each copy gives way to one
+    for the whole array.
+    """
+    rows = _count(rows, "rows")
+    cols = _count(cols, "columns")
+    name = sizing.check_name(name if name is not None else f"{cell.name}_{rows}x{cols}")
+    block = layout.Block(name)
+    layers = {key: block.layer(key) for key in pdk.LAYERS}
+
+    # The pitch, from the cell's own boundary
+    boundaries = [shape for shape in cell.top.shapes(cell.layer("boundary")).each() if not shape.is_text()]
+    if len(boundaries) != 1:
+        found = "no" if not boundaries else f"{len(boundaries)}"
+        raise QuireError(f"{cell.name} has {found} boundary rectangles on {pdk.LAYERS['boundary'][0]}/"
+                         f"{pdk.LAYERS['boundary'][1]}; the tiler takes the pitch from exactly one")
+    if not (boundaries[0].is_box() or (boundaries[0].is_polygon() and boundaries[0].polygon.is_box())):
+        raise QuireError(f"{cell.name}: its boundary is not a rectangle")
+    boundary = boundaries[0].bbox()
+    pitch_x, pitch_y = boundary.width(), boundary.height()
+
+    # The cell, flat, in the new layout
+    unit = block.layout.create_cell(f"{name}__unit")
+    unit.copy_tree(cell.top)
+    unit.flatten(True)
+    unit.shapes(layers["boundary"]).clear()
+    _check_shared_cuts(cell.name, unit, layers, boundary)
+
+    # Port labels apart from the rest
+    port_names = (*column_ports, *row_ports, *grid_ports)
+    labels = {port: [] for port in port_names}
+    for index in block.layout.layer_indexes():
+        shapes = unit.shapes(index)
+        found = [shape for shape in shapes.each() if shape.is_text() and shape.text.string in labels]
+        for shape in found:
+            labels[shape.text.string].append((index, db.Text(shape.text)))
+        for shape in found:
+            shapes.erase(shape)
+    missing = [port for port, found in labels.items() if not found]
+    if missing:
+        raise QuireError(f"{cell.name} has no label for its port {missing[0]}")
+
+    # The copies, each shape once
+    for row in range(rows):
+        for column in range(cols):
+            trans = _copy_trans(row, column, pitch_x, pitch_y, boundary.p1)
+            for index in block.layout.layer_indexes():
+                target = block.top.shapes(index)
+                for shape in unit.shapes(index).each():
+                    if shape.is_text():
+                        text = shape.text.transformed(trans)
+                        text.string = f"xr{row}c{column}_{text.string}"
+                        target.insert(text)
+                    else:
+                        target.insert(shape, trans)
+    unit.delete()
+    _drop_repeats(block)
+
+    # The array's ports, at the cell's labels in one copy of their column or row
+    for port in port_names:
+        for index, text in labels[port]:
+            if port in column_ports:
+                places = [(0, column) for column in range(cols)]
+            elif port in row_ports:
+                places = [(row, 0) for row in range(rows)]
+            else:
+                places = [(0, 0)]
+            for row, column in places:
+                at = text.transformed(_copy_trans(row, column, pitch_x, pitch_y, boundary.p1)).trans.disp
+                label = db.Text(port_name(port, row, column, column_ports, row_ports), db.Trans(at))
+                label.size = text.size
+                block.top.shapes(index).insert(label)
+
+    block.top.shapes(layers["boundary"]).insert(db.Box(0, 0, cols * pitch_x, rows * pitch_y))
+    return block
+
+
+def _drop_repeats(block):
+    """Erase every shape that repeats another on its layer, as shared cuts and taps of neighbours do."""
+    for index in block.layout.layer_indexes():
+        shapes = block.top.shapes(index)
+        seen = set()
+        repeats = []
+        for shape in shapes.each():
+            key = str(shape)
+            if key in seen:
+                repeats.append(shape)
+            seen.add(key)
+        for shape in repeats:
+            shapes.erase(shape)
+
+
+# Netlist
+
+def netlist(cell, cell_ports, rows, cols, name=None, column_ports=COLUMN_PORTS, row_ports=ROW_PORTS, source=None):
+    """SPICE text of .subckt NAME with one X line per copy of the subcircuit cell, which it does not hold.
+
+    cell_ports is the cell's port order; copy (r, c) is xr{r}c{c} with each port on its array net,
+    as port_name names it. The ports are array_ports'. source says where the cell's sizing came from.
+    """
+    name = sizing.check_name(name if name is not None else f"{cell}_{rows}x{cols}")
+    ports = array_ports(cell_ports, rows, cols, column_ports, row_ports)
+    origin = f"{rows} x {cols} copies of {cell}" + (f" ({source})" if source else "")
+    lines = [f"* Generated by quire.array from {origin}; the subcircuit {cell} comes from its own netlist.",
+             f".subckt {name} {' '.join(ports)}"]
+    for row in range(rows):
+        for column in range(cols):
+            pins = " ".join(port_name(port, row, column, column_ports, row_ports) for port in cell_ports)
+            lines.append(f"xr{row}c{column} {pins} {cell}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(path, cell, cell_ports, rows, cols, name=None, column_ports=COLUMN_PORTS, row_ports=ROW_PORTS,
+                  source=None):
+    """Write netlist()'s text to path, check it as quire checks xschem's netlists, and return the full path."""
+    path = Path(path).resolve()
+    name = name if name is not None else path.stem
+
+    # A stale netlist must not pass for a new one
+    if path.exists():
+        path.unlink()
+    text = netlist(cell, cell_ports, rows, cols, name, column_ports, row_ports, source)
+    xschem.check_netlist(text, name, array_ports(cell_ports, rows, cols, column_ports, row_ports), rows * cols,
+                         name=path.name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
