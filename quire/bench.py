@@ -245,6 +245,11 @@ def netlist_path(choice, cell):
     return path
 
 
+def is_extracted(path, cell):
+    """True for build/extracted/CELL.spice, the netlist that quire snm reads by default."""
+    return Path(path).resolve() == (pdk.BUILD / "extracted" / f"{cell}.spice").resolve()
+
+
 def _run_corner(entry, netlist_text, cell, folder):
     """One corner in a worker: (corner, Figures or None, error or None)."""
     try:
@@ -423,6 +428,9 @@ def snm_command(args):
         raise QuireError("no corners chosen")
     source = netlist_path(args.netlist, args.cell)
     text = source.read_text()
+    if getattr(args, "balance", False):
+        from quire import balance
+        return balance.report(text, cell=args.cell)
     opened_cell(text, args.cell)  # fail here, once, before any run
     cell_roles(text, args.cell)
     out = pdk.BUILD / "snm"
@@ -434,6 +442,14 @@ def snm_command(args):
         written = write_plots(out, rows, modes, args.plot)
         print(f"{len(written)} butterfly plots in {args.plot}")
     errors = [error for _, _, error in rows if error]
+    failed = bool(errors)
+    if is_extracted(source, args.cell):
+        from quire import balance
+        try:
+            failed = balance.report(text, cell=args.cell) != 0 or failed
+        except QuireError as error:
+            errors.append(f"balance: {error}")
+            failed = True
     for error in errors:
         print(f"quire: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return 1 if failed else 0

@@ -48,6 +48,9 @@ def build_parser():
     snm.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     snm.add_argument("--csv", help="also write the table to this CSV file")
     snm.add_argument("--plot", metavar="DIR", help="write a butterfly PNG per corner and mode into DIR")
+    snm.add_argument("--balance", action="store_true",
+                     help="only the storage-node capacitance C(q), C(qb) of the netlist at tt 1.8 V, "
+                          "which follows the corner table of the extracted netlist anyway")
 
     mc = commands.add_parser("mc", help="SNM spread of a bit cell, or offset spread of the sense amplifier, under the kit's mismatch")
     mc.add_argument("cell", help="cell6t or senseamp")

@@ -277,3 +277,15 @@ def rename_subckt(text, old, new):
                                    flags=re.IGNORECASE) + "\n"
             break
     return "".join(lines)
+
+
+def number(text):
+    """A plain SPICE number with its suffix (0.123f, 840000u), or None for anything else."""
+    return _value(text)
+
+
+def body_words(text, subckt=None):
+    """The words of each logical line in the body of the first (or the named) .subckt, '+'
+    continuations joined and comments left out."""
+    _, body = _subckt(_logical_lines(text.splitlines()), subckt)
+    return [[token[3] for token in line.tokens] for line in body]

@@ -129,7 +129,8 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire gds cell6t` | draws the layout into `build/gds/` |
 | `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
-| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode |
+| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode; for the extracted netlist also the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), exit 1 when either is off by more than a factor of 1.5 |
+| `quire snm cell6t --balance [--netlist extracted\|schematic\|PATH]` | that storage-node table alone |
 | `quire bench snm6t` | the same measurement at one corner, as a signoff command bench |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
