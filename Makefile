@@ -33,8 +33,11 @@ netlists: variants
 	$(QUIRE) netlist $(CELLS)
 	$(QUIRE) benches
 
-# A second 6T sizing, with PD 1.5 times as wide, that signoff checks for DRC and LVS
+# Other 6T sizings that signoff checks for DRC and LVS: the first compact attempt, with PD twice
+# as wide as PG, and one with PD three times as wide
 variants: $(SETUP)
+	$(QUIRE) cell 6t --pd-w 0.84 --pd-l 0.15 --pg-w 0.42 --pg-l 0.15 --pu-w 0.42 --pu-l 0.15 \
+		--name cell6t_pd084 --out build/cells
 	$(QUIRE) cell 6t --pd-w 1.26 --pd-l 0.15 --pg-w 0.42 --pg-l 0.15 --pu-w 0.42 --pu-l 0.15 \
 		--name cell6t_pd126 --out build/cells
 

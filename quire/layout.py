@@ -223,10 +223,29 @@ class Block:
         """The device's shapes as if placed at the origin."""
         return Placed(device, self._device_shapes[device.name], 0.0, 0.0)
 
-    def place(self, device, dx, dy, mirror=False):
+    def reshape(self, device, layer, old, new=None):
+        """Replace one box of a device cell by another, or remove it, for every placement of the device."""
+        if new is None:
+            cell = self.layout.cell(device.name)
+            shapes = cell.shapes(self.layer(layer))
+            target = db.Box(to_dbu(old.left), to_dbu(old.bottom), to_dbu(old.right), to_dbu(old.top))
+            found = [shape for shape in shapes.each() if shape.is_box() and shape.box == target]
+            if len(found) != 1:
+                raise pdk.QuireError(f"{device.name}: expected one {layer} box at {old}, found {len(found)}")
+            shapes.erase(found[0])
+            self._device_shapes[device.name][layer].remove(old)
+        else:
+            self._replace(device, layer, old, new)
+
+    def place(self, device, dx, dy, mirror=False, turned=False):
+        """Place a device by translation, mirrored about its vertical axis, or turned by 180 degrees."""
         cell = self.layout.cell(device.name)
         shapes = self._device_shapes[device.name]
-        if mirror:
+        if turned:
+            trans = db.Trans(db.Trans.R180, to_dbu(dx), to_dbu(dy))
+            shapes = {layer: [Box(-box.right, -box.top, -box.left, -box.bottom) for box in boxes]
+                      for layer, boxes in shapes.items()}
+        elif mirror:
             trans = db.Trans(db.Trans.M90, to_dbu(dx), to_dbu(dy))
             shapes = {layer: [box.mirrored(0.0) for box in boxes] for layer, boxes in shapes.items()}
         else:
@@ -275,6 +294,10 @@ class Block:
         end = half + RULES["met1_enclose_via_end"]
         self._pad("met1", x, y, side, end, horizontal)
         return self._pad("met2", x, y, side, end, horizontal)
+
+    def turn(self, height):
+        """Turn everything drawn so far by 270 degrees, so that (x, y) goes to (y, height - x)."""
+        self.top.transform(db.Trans(db.Trans.R270, 0, to_dbu(height)))
 
     def write(self, path):
         path.parent.mkdir(parents=True, exist_ok=True)

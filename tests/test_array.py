@@ -231,8 +231,7 @@ def test_tile6t_2x2_layout_goes_through_the_tiler(tmp_path, monkeypatch):
 
     monkeypatch.setattr(tile6t_2x2.cell6t, "draw", draw)
     path = blocks.write_gds("tile6t_2x2", out=tmp_path / "tile6t_2x2.gds")
-    assert drawn == [({"pd": {"w": 0.84, "l": 0.15}, "pg": {"w": 0.42, "l": 0.15}, "pu": {"w": 0.42, "l": 0.15}},
-                      "cell6t")]
+    assert drawn == [(tile6t_2x2.cell6t.SCHEMATIC.read("cell6t", None)[0], "cell6t")]
     read = db.Layout()
     read.read(str(path))
     assert [cell.name for cell in read.each_cell()] == ["tile6t_2x2"]

@@ -37,7 +37,11 @@ def gate_sizes(path):
     sizes = []
     for gate in (diff & poly).merged().each():
         box = gate.bbox()
-        sizes.append((round(box.height() * gds.dbu, 3), round(box.width() * gds.dbu, 3)))
+        # W runs along the poly line, which leaves the gate on both ends across the diffusion
+        beyond = db.Region(db.Box(box.center().x - 1, box.top, box.center().x + 1, box.top + 10))
+        upright = not (beyond & poly).is_empty()
+        w, l = (box.height(), box.width()) if upright else (box.width(), box.height())
+        sizes.append((round(w * gds.dbu, 3), round(l * gds.dbu, 3)))
     return sorted(sizes)
 
 
@@ -53,14 +57,14 @@ def test_cell_writes_four_views_of_a_sizing(tmp_path):
     assert ".subckt cell6t_odd BL BLB WL VDD VSS" in text
     assert element_sizes(views.netlist) == {
         "XPD_L": (1.265, 0.155), "XPD_R": (1.265, 0.155),
-        "XPG_L": (0.42, 0.15), "XPG_R": (0.42, 0.15),
+        "XPG_L": (0.42, 0.36), "XPG_R": (0.42, 0.36),
         "XPU_L": (0.42, 0.175), "XPU_R": (0.42, 0.175),
     }
 
     gds = db.Layout()
     gds.read(str(views.layout))
     assert gds.top_cell().name == "cell6t_odd"
-    assert gate_sizes(views.layout) == sorted([(1.265, 0.155)] * 2 + [(0.42, 0.15)] * 2 + [(0.42, 0.175)] * 2)
+    assert gate_sizes(views.layout) == sorted([(1.265, 0.155)] * 2 + [(0.42, 0.36)] * 2 + [(0.42, 0.175)] * 2)
 
 
 def test_sizes_left_out_come_from_the_signed_off_file():

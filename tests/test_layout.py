@@ -66,14 +66,16 @@ def test_cell6t_ports_are_labelled_on_metal(tmp_path):
 
 
 def test_cell6t_taps_are_whole_and_centred_on_the_edges(tmp_path):
+    # The p-tap sits on a corner and the n-tap on an edge, each centred there so that mirrored neighbours share it
     path = blocks.write_gds("cell6t", out=tmp_path / "cell6t.gds")
     layout, top, _ = labels(path)
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["boundary"]))).bbox()
     tap = layout.layer(*pdk.LAYERS["tap"])
     boxes = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(tap)).each()]
-    centres = sorted(round((box.bottom + box.top) / 2 * layout.dbu, 3) for box in boxes)
-    height = max(centres)
-    assert len(boxes) == 4
-    assert centres == [0.0, 0.0, height, height]
+    assert len(boxes) == 2
+    on_x = [box.center().x in (boundary.left, boundary.right) for box in boxes]
+    on_y = [box.center().y in (boundary.bottom, boundary.top) for box in boxes]
+    assert sorted(zip(on_x, on_y)) == [(False, True), (True, True)]
 
 
 def test_unknown_cell_fails():

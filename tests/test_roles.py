@@ -39,7 +39,8 @@ def test_ratios_of_our_cell_match_the_sizing_file(path):
     result = found(path.read_text())
     assert set(result.nodes) == {"q", "qb"}
     assert result.cell_ratio == pytest.approx(cell_ratio) and result.pullup_ratio == pytest.approx(pullup_ratio)
-    assert result.cell_ratio == pytest.approx(2.0) and result.pullup_ratio == pytest.approx(1.0)
+    # (0.42 / 0.15) / (0.42 / 0.36) for both ratios
+    assert result.cell_ratio == pytest.approx(2.4) and result.pullup_ratio == pytest.approx(2.4)
 
 
 def test_source_and_drain_either_way_round():

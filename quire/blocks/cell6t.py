@@ -1,172 +1,223 @@
 """The 6T bit cell: two cross-coupled inverters and two pass gates on WL."""
 
 from quire import layout, pdk, schematic, sizing
-from quire.layout import snap_up
 from quire.magic import Device
 from quire.pdk import QuireError
 from quire.schematic import NFET, PFET, Port
 
-RAIL = 0.33
-WIRE_M2 = 0.32
+# Thin-cell spacings in um, each from the rules named
+WELL_GAP = 0.52       # ndiff to nwell 0.34 (diff/tap.9) and nwell over pdiff 0.18 (diff/tap.8)
+END_CONTACT = 0.275   # poly contact to diffusion 0.19 (licon.14) and half a contact
+END_TAP = 0.36        # tap to diffusion 0.27 (diff/tap.3) and half of the 0.18 um p-tap
+LATCH_GAP = 1.24      # rows B and C apart, for the two cross-coupling pads and the n-tap
+LATCH_PAD = 0.32      # a pad's contact centre from p-diffusion, 0.235 um (licon.9) and half a contact
+PAD_SIDE = 0.135      # poly pad half-width, 0.05 um around its contact (licon.8)
+PAD_END = 0.165       # poly pad half-height, 0.08 um around its contact (licon.8a)
+WORD_PAD = 0.25       # word-line contact from the edge: its li1, 0.08 um past the cut, clears the next row's by 0.17 um
+POLY_DIFF = 0.075     # poly on field to diffusion (poly.4)
+CUT = 0.085           # half a licon or mcon
+LI_END = 0.08         # li1 past a contact at its ends (li.5)
+TAP_WIDE = 0.41       # p-tap across, 0.12 um of tap each side of its contact (licon.7)
+TAP_HIGH = 0.18
+NTAP_WIDE = 0.17      # n-tap, 0.055 um clear of the inverter's poly (poly.5)
+NTAP_HIGH = 0.42      # tall enough for the 0.0701 um2 tap area (nsd.10b)
+TAP_DIFF = 0.27
+RAIL = 0.26           # met2 rails and met1 lines under vias
+LINE_END = 0.145      # a met1 line past the edge contact's centre, 0.06 um past the cut (met1 enclosure of mcon)
 
 
 # Layout
 
 def draw(sizes, name="cell6t", devices_folder=None):
-    """The 6T cell: mirror-symmetric about its vertical centre line, nfets below, pfets above."""
-    rules = pdk.RULES
+    """The thin 6T cell, drawn on its side and turned so that bitlines run up and word lines across.
+
+    It is drawn with x along the bitline and y along the word line. Row A holds PD and PG of the q
+    side, rows B and C the two pull-ups in one nwell, and row D PG and PD of the qb side. Rows C and
+    D are rows A and B turned by 180 degrees about the cell's centre, so that q and qb carry the same
+    wiring. VSS, VDD and bitline contacts sit centred on the edges along x, and the word-line
+    contacts and the p-tap on the edges along y, so that mirrored neighbours share them.
+    """
     block = layout.Block(name)
+    Box = layout.Box
 
-    pd = Device("nfet", sizes["pd"]["w"], sizes["pd"]["l"], topc=True, botc=False)
-    pg = Device("nfet", sizes["pg"]["w"], sizes["pg"]["l"], topc=False, botc=True)
-    pu = Device("pfet", sizes["pu"]["w"], sizes["pu"]["l"], topc=False, botc=True)
-    ptap, ntap = Device("ptap"), Device("ntap")
-    block.load_devices([pd, pg, pu, ptap, ntap], devices_folder)
+    pd = Device("nfet", sizes["pd"]["w"], sizes["pd"]["l"], topc=False, botc=False)
+    pg = Device("nfet", sizes["pg"]["w"], sizes["pg"]["l"], topc=False, botc=False)
+    pu = Device("pfet", sizes["pu"]["w"], sizes["pu"]["l"], topc=False, botc=False)
+    if pg.w > pd.w + 1e-9:
+        raise QuireError("cell6t: the thin cell needs PG no wider than PD")
+    if pd == pg:
+        raise QuireError("cell6t: PD and PG of one size give a cell ratio of 1")
+    block.load_devices([pd, pg, pu], devices_folder)
 
-    # One nwell over both pull-ups and the n-tap, since each generated pfet well would reach the pull-downs
-    block.drop(pu, "nwell")
+    # Implants and the well are drawn whole over each row
+    for device, layer in ((pd, "nsdm"), (pg, "nsdm"), (pu, "psdm"), (pu, "nwell")):
+        block.drop(device, layer)
 
-    # Columns of the left half
-    bitline = layout.Box(0.07, 0.0, 0.33, 0.0)
-    ground_x = 0.60
-    landing_x = 0.63
+    # Where PG is narrower than PD, the diffusion steps between their gates. PD's drain then ends
+    # 0.04 um past its contacts (licon.5a) so that PG's gate can keep 0.075 um from it (poly.4), and
+    # PG's own contacts on that side, which would land half on PD's, are removed.
+    step = pg.w < pd.w - 1e-9
+    if step:
+        probe = block.probe(pd)
+        drain_edge = max(box.right for box in probe.boxes("licon")) + layout.DIFF_ENCLOSE_LICON
+        block.reshape(pd, "diff", probe.diff, Box(probe.diff.left, probe.diff.bottom, drain_edge, probe.diff.top))
+        probe = block.probe(pg)
+        strip = probe.left
+        for cut in [box for box in probe.boxes("licon") if box.right <= strip.right + 1e-6]:
+            block.reshape(pg, "licon", cut)
+        block.reshape(pg, "li1", strip)
 
-    # Gates sit 1.25 um in, further where a long device would bring its outer strip inside 0.945 um
-    reach = max(-block.probe(device).left.left for device in (pd, pg, pu))
-    gate_x = max(1.25, snap_up(0.945 + reach))
+    # Columns: VSS and VDD contacts at x = 0, the storage-node contacts, the bitline contact at the pitch
+    pd_probe, pg_probe, pu_probe = block.probe(pd), block.probe(pg), block.probe(pu)
+    pd_dx = -pd_probe.left.center[0]
+    if step:
+        pg_dx = pd_dx + pd_probe.diff.right + POLY_DIFF - pg_probe.gates[0].left
+    else:
+        pg_dx = pd_dx + pd_probe.right.center[0] - pg_probe.left.center[0]
+    pitch = layout.snap(pg_dx + pg_probe.right.center[0])
+    pu_dx = -pu_probe.left.center[0]
 
-    # Rows: ground rail on the lower edge, word line, pass gate, pull-down, shared gate pad, pull-up
-    word_y = RAIL / 2 + rules["met2_space"] + WIRE_M2 / 2
-    pg_dy = word_y - block.probe(pg).gate.center[1]
-    pg_top = block.probe(pg).diff.top + pg_dy
-    # Two poly end caps of 0.13 um and the 0.21 um poly space between pass gate and pull-down
-    pd_dy = pg_top + 0.47 - block.probe(pd).diff.bottom
-    pu_dy = (block.probe(pd).gate_contact.bottom + pd_dy) - block.probe(pu).gate_contact.bottom
+    # Rows along y
+    a_bottom = END_TAP
+    a_top = a_bottom + pd.w
+    b_bottom = a_top + WELL_GAP
+    b_top = b_bottom + pu.w
+    centre = b_top + LATCH_GAP / 2
+    height = layout.snap(2 * centre - a_bottom + END_CONTACT)
 
-    left = {
-        "pg": block.place(pg, gate_x, pg_dy),
-        "pd": block.place(pd, gate_x, pd_dy),
-        "pu": block.place(pu, gate_x, pu_dy),
-    }
-    well_bottom = left["pd"].diff.top + rules["nwell_space_ndiff"]
-    if left["pu"].diff.bottom - well_bottom < rules["nwell_enclose_pdiff"] - 1e-9:
-        raise QuireError("cell6t: pull-up too close to the pull-down for the nwell edge")
-    height = snap_up(left["pu"].diff.top + 0.6)
+    def turned(x, y):
+        return pitch - x, 2 * centre - y
 
-    # Storage node q rises on li1 just clear of the gate pads
-    pad = left["pd"].gate
-    riser_left = max(pad.right, left["pu"].gate.right) + rules["li1_space"]
-    riser = layout.Box(riser_left, 0.0, riser_left + rules["li1_width"], 0.0)
-
-    # Centre line from the diffusion space and from q's riser against the mirrored storage strips
-    inner_right = max(left[role].right.right for role in left)
-    diff_right = max(left[role].diff.right for role in left)
-    centre = snap_up(max(diff_right + rules["diff_space"] / 2,
-                         (riser.right + inner_right + rules["li1_space"]) / 2))
-    width = 2 * centre
-
-    right = {
-        role: block.place(placed.device, 2 * centre - gate_x, placed.dy, mirror=True)
-        for role, placed in left.items()
-    }
+    def image(box):
+        x0, y0 = turned(box.right, box.top)
+        x1, y1 = turned(box.left, box.bottom)
+        return Box(x0, y0, x1, y1)
 
     def both(layer, box):
         block.box(layer, box)
-        block.box(layer, box.mirrored(centre))
+        block.box(layer, image(box))
 
-    # Bitlines
-    block.rect("met1", bitline.left, 0.0, bitline.right, height)
-    block.box("met1", layout.Box(bitline.left, 0.0, bitline.right, height).mirrored(centre))
-    for side, placed in (("left", left), ("right", right)):
-        strip = placed["pg"].left if side == "left" else placed["pg"].right
-        y = strip.center[1]
-        x = bitline.center[0] if side == "left" else 2 * centre - bitline.center[0]
-        block.rect("li1", min(x - 0.085, strip.left), y - 0.085, max(x + 0.085, strip.right), y + 0.085)
-        block.cut("mcon", x, y)
+    def both_cut(layer, x, y):
+        block.cut(layer, x, y)
+        block.cut(layer, *turned(x, y))
 
-    # Pass gate to pull-down on each storage node
-    for placed in (left, right):
-        upper = placed["pd"].right if placed is left else placed["pd"].left
-        lower = placed["pg"].right if placed is left else placed["pg"].left
-        block.rect("li1", min(upper.left, lower.left), lower.top - 0.05,
-                   max(upper.right, lower.right), upper.bottom + 0.05)
+    rows = {
+        "PD_L": block.place(pd, pd_dx, a_bottom - pd_probe.diff.bottom),
+        "PG_L": block.place(pg, pg_dx, a_bottom - pg_probe.diff.bottom),
+        "PU_L": block.place(pu, pu_dx, b_bottom - pu_probe.diff.bottom),
+    }
+    for role in ("PD", "PG", "PU"):
+        placed = rows[role + "_L"]
+        rows[role + "_R"] = block.place(placed.device, *turned(placed.dx, placed.dy), turned=True)
+    for role, placed in rows.items():
+        block.label("text", role, *placed.gates[0].center)
 
-    # Ground: pull-down source to the ground column, p-tap centred on the lower edge
-    ground_y = left["pd"].diff.bottom + 0.085
-    for placed, x in ((left, ground_x), (right, 2 * centre - ground_x)):
-        strip = placed["pd"].left if placed is left else placed["pd"].right
-        block.rect("li1", min(x - 0.085, strip.left), ground_y - 0.085, max(x + 0.085, strip.right), ground_y + 0.085)
-        block.cut("mcon", x, ground_y)
-        block.rect("met1", x - 0.13, -RAIL / 2, x + 0.13, ground_y + 0.145)
-        cx, cy = block.probe(ptap).one("licon").center
-        block.place(ptap, x - cx, -cy)
-        block.cut("mcon", x, 0.0)
-        block.via(x, 0.0, horizontal=False)
-    block.rect("met2", 0.0, -RAIL / 2, width, RAIL / 2)
+    pd_gate, pu_gate = rows["PD_L"].gates[0], rows["PU_L"].gates[0]
+    drain_x = rows["PD_L"].right.center[0]
+    pu_drain_x = rows["PU_L"].right.center[0]
 
-    # Supply: pull-up source up to the n-tap centred on the upper edge
-    for placed in (left, right):
-        strip = placed["pu"].left if placed is left else placed["pu"].right
-        x = strip.center[0]
-        block.rect("li1", strip.left, strip.top - 0.1, strip.right, height)
-        cx, cy = block.probe(ntap).one("licon").center
-        block.place(ntap, x - cx, height - cy)
-        block.mcon(x, height)
-        block.via(x, height)
-    block.rect("met2", 0.0, height - RAIL / 2, width, height + RAIL / 2)
+    # Inverter gates: PD up to PU, then on to the high pad, which takes the other side's node. PD and
+    # PU of unequal length have their gates and drains in different columns, so the joins span both.
+    pad_x = layout.snap(pu_gate.center[0] + 0.075)
+    pad_y = 2 * centre - (b_top + LATCH_PAD)
+    both("poly", Box(min(pd_gate.left, pu_gate.left), pd_gate.top, max(pd_gate.right, pu_gate.right), pu_gate.bottom))
+    both("poly", Box(pu_gate.left, pu_gate.top, pu_gate.right, pad_y))
+    both("poly", Box(pad_x - PAD_SIDE, pad_y - PAD_END, pad_x + PAD_SIDE, pad_y + PAD_END))
+    both_cut("licon", pad_x, pad_y)
 
-    # Word line
-    for placed in (left, right):
-        x, y = placed["pg"].gate.center
+    # Storage node: A and B drains joined on li1, then over to the low pad on the other inverter's gate
+    low_x, low_y = turned(pad_x, pad_y)
+    both("li1", Box(min(drain_x, pu_drain_x) - CUT, rows["PD_L"].right.top, max(drain_x, pu_drain_x) + CUT,
+                    rows["PU_L"].right.bottom))
+    both("li1", Box(pu_drain_x - CUT, b_top - 0.15, low_x + CUT + LI_END, low_y + CUT))
+    block.label("li1_label", "q", drain_x, (a_top + b_bottom) / 2)
+    block.label("li1_label", "qb", *turned(drain_x, (a_top + b_bottom) / 2))
+
+    # Nitride cut over both pads, run to the edges where the neighbours' pads come close
+    low = Box(low_x - CUT - 0.1, low_y - CUT - 0.1, pitch, pad_y + CUT + 0.1)
+    block.box("npc", low)
+    block.rect("npc", 0.0, pad_y - CUT - 0.1, low.left, pad_y + CUT + 0.1)
+
+    # Word line: each PG's poly runs out to a pad on the edge along y, then met1 to the met2 line
+    word_x = layout.snap_down(pitch / 2)
+    pad_edge_x = pitch - WORD_PAD
+    pg_gate = rows["PG_L"].gates[0]
+    for x, y, poly in ((pad_edge_x, 0.0, Box(pg_gate.left, 0.0, pg_gate.right, pg_gate.bottom)),
+                       (pitch - pad_edge_x, height, None)):
+        if poly is None:
+            top_gate = rows["PG_R"].gates[0]
+            poly = Box(top_gate.left, top_gate.top, top_gate.right, height)
+        block.box("poly", poly)
+        block.rect("poly", x - PAD_SIDE, y - PAD_END, x + PAD_SIDE, y + PAD_END)
+        block.cut("licon", x, y)
+        block.rect("li1", x - CUT - LI_END, y - CUT, x + CUT + LI_END, y + CUT)
+        if x > word_x:
+            block.rect("npc", x - CUT - 0.1, y - CUT - 0.1, pitch, y + CUT + 0.1)
+        else:
+            block.rect("npc", 0.0, y - CUT - 0.1, x + CUT + 0.1, y + CUT + 0.1)
         block.mcon(x, y)
-        block.via(x, y)
-    block.rect("met2", 0.0, word_y - WIRE_M2 / 2, width, word_y + WIRE_M2 / 2)
+        block.via(word_x, y)
+        block.rect("met1", min(x, word_x), y - RAIL / 2, max(x, word_x), y + RAIL / 2)
+    block.rect("met2", word_x - RAIL / 2, 0.0, word_x + RAIL / 2, height)
+    block.label("met2_label", "WL", word_x, height / 2)
 
-    # q: li1 riser between the drains, then across to the right inverter's gate
-    pad_bottom, pad_top = pad.bottom, pad.top
-    pd_strip, pu_strip = left["pd"].right, left["pu"].right
-    block.rect("li1", pd_strip.left, pd_strip.top - 0.17, riser.right, pd_strip.top)
-    block.rect("li1", riser.left, pd_strip.top - 0.17, riser.right, pu_strip.bottom + 0.17)
-    block.rect("li1", pu_strip.left, pu_strip.bottom, riser.right, pu_strip.bottom + 0.17)
-    block.rect("li1", riser.left, pad_bottom, right["pd"].gate.right, pad_top)
-    block.label("li1_label", "q", riser.center[0], (pd_strip.top + pu_strip.bottom) / 2)
+    # Bitlines: PG's outer contact on the edge, met1 along x
+    bit_y = rows["PG_L"].right.center[1]
+    both_cut("mcon", pitch, bit_y)
+    both("met1", Box(-LINE_END, bit_y - 0.145, pitch + LINE_END, bit_y + 0.145))
+    block.label("met1_label", "BL", pitch / 2, bit_y)
+    block.label("met1_label", "BLB", *turned(pitch / 2, bit_y))
 
-    # qb: met1 riser between the right drains, met2 across to the left inverter's gate
-    pad_y = (pad_bottom + pad_top) / 2
-    pd_strip, pu_strip = right["pd"].left, right["pu"].left
-    x, pu_x = pd_strip.center[0], pu_strip.center[0]
-    low_y = pd_strip.top - 0.2
-    high_y = pu_strip.bottom + 0.2
-    block.mcon(x, low_y, horizontal=False)
-    block.mcon(pu_x, high_y, horizontal=False)
-    block.rect("met1", x - 0.13, low_y, x + 0.13, high_y)
+    # VSS: PD source strip up past row A to a met1 line, via to the met2 rail on x = 0
+    ground_y = a_top + 0.21
+    both("li1", Box(-CUT, rows["PD_L"].left.top, CUT, ground_y + CUT))
+    both_cut("mcon", 0.0, ground_y)
+    both("met1", Box(-LINE_END, ground_y - RAIL / 2, pitch + LINE_END, ground_y + RAIL / 2))
+    for y in (ground_y, 2 * centre - ground_y):
+        block.via(0.0, y)
+    block.rect("met2", -RAIL / 2, 0.0, RAIL / 2, height)
+    block.label("met2_label", "VSS", 0.0, height / 2)
 
-    # Devices of unequal length have their drains in different columns, so jog over
-    if abs(pu_x - x) > 1e-6:
-        block.rect("met1", min(x, pu_x) - 0.13, high_y - 0.145, max(x, pu_x) + 0.13, high_y + 0.145)
+    # P-tap on the corner, joined on li1 to the PD source strip
+    block.rect("tap", -TAP_WIDE / 2, -TAP_HIGH / 2, TAP_WIDE / 2, TAP_HIGH / 2)
+    block.rect("psdm", -TAP_WIDE / 2 - 0.125, -TAP_HIGH / 2 - 0.125, TAP_WIDE / 2 + 0.125, TAP_HIGH / 2 + 0.125)
+    block.cut("licon", 0.0, 0.0)
+    block.rect("li1", -CUT, -CUT - LI_END, CUT, CUT + LI_END)
+    block.rect("li1", -CUT, 0.0, CUT, rows["PD_L"].left.bottom + 0.01)
 
-    # Across to the left gate pad
-    block.via(x, pad_y)
-    block.rect("li1", landing_x - 0.085, pad_bottom, pad.left + 0.01, pad_top)
-    block.mcon(landing_x, pad_y)
-    block.via(landing_x, pad_y)
-    block.rect("met2", landing_x, pad_y - 0.13, x, pad_y + 0.13)
-    block.label("met1_label", "qb", x, (low_y + high_y) / 2)
+    # VDD: pull-up source contacts to met1 lines, vias to the met2 rail on x = pitch
+    supply_y = rows["PU_L"].left.center[1]
+    both_cut("mcon", 0.0, supply_y)
+    both("met1", Box(-LINE_END, supply_y - RAIL / 2, pitch + LINE_END, supply_y + RAIL / 2))
+    for y in (supply_y, 2 * centre - supply_y):
+        block.via(pitch, y)
+    block.rect("met2", pitch - RAIL / 2, 0.0, pitch + RAIL / 2, height)
+    block.label("met2_label", "VDD", pitch, height / 2)
 
-    # Implants and well, each drawn whole over its devices
-    for layer, role_list in (("nsdm", ("pg", "pd")), ("psdm", ("pu",))):
-        boxes = [box for role in role_list for box in left[role].boxes(layer)]
-        block.rect(layer, min(b.left for b in boxes), min(b.bottom for b in boxes),
-                   2 * centre - min(b.left for b in boxes), max(b.top for b in boxes))
-    tap_half = block.probe(ntap).diff.height / 2
-    block.rect("nwell", 0.0, well_bottom, width, height + tap_half + rules["nwell_enclose_ntap"])
+    # N-tap on the x = 0 edge above row B, joined on li1 to the pull-up's source strip
+    ntap_bottom = b_top + TAP_DIFF
+    ntap_y = ntap_bottom + NTAP_HIGH / 2
+    block.rect("tap", -NTAP_WIDE / 2, ntap_bottom, NTAP_WIDE / 2, ntap_bottom + NTAP_HIGH)
+    block.rect("nsdm", -NTAP_WIDE / 2 - 0.125, ntap_bottom - 0.125, NTAP_WIDE / 2 + 0.125, ntap_bottom + NTAP_HIGH + 0.125)
+    block.cut("licon", 0.0, ntap_y)
+    block.rect("li1", -CUT, rows["PU_L"].left.top - 0.01, CUT, ntap_y + CUT + LI_END)
 
-    # Ports
-    block.label("met1_label", "BL", bitline.center[0], height / 2)
-    block.label("met1_label", "BLB", 2 * centre - bitline.center[0], height / 2)
-    block.label("met2_label", "WL", centre, word_y)
-    block.label("met2_label", "VDD", centre, height)
-    block.label("met2_label", "VSS", centre, 0.0)
+    # Implants and well, whole over the rows
+    nfets = [box for role in ("PD_L", "PG_L") for box in rows[role].boxes("diff")]
+    rows_a = Box(min(b.left for b in nfets), a_bottom, max(b.right for b in nfets), a_top)
+    both("nsdm", layout.grown(rows_a, 0.125))
+
+    # The next column's row D implant comes within 0.38 um across a short upper end (nsdm.1), so both run to the edge
+    if height - image(rows_a).top - 0.125 < 0.19:
+        block.rect("nsdm", image(rows_a).left - 0.125, image(rows_a).top, image(rows_a).right + 0.125, height)
+    pfet = rows["PU_L"].diff
+    both("psdm", layout.grown(pfet, 0.125))
+    block.rect("nwell", min(pfet.left, image(pfet).left) - 0.18, pfet.bottom - 0.18,
+               max(pfet.right, image(pfet).right) + 0.18, image(pfet).top + 0.18)
+
+    # Cell boundary, then turned so that the bitlines run along y
+    block.rect("boundary", 0.0, 0.0, pitch, height)
+    block.turn(pitch)
     return block
 
 
