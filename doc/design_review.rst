@@ -10,7 +10,9 @@ it is named instead. S1 and S2 were found by reading the plan and were not
 simulated, because the sense amplifier they concern is not built yet. The
 review of the sense-amp range and package change added U1 to U7, and the three
 of them that concern quire as an installed package (U2, U5 and U6) are entered
-here with the tests that cover them.
+here with the tests that cover them. The review of the array-cell change added
+T1 to T7. T1 and T6 concern the compact 6T cell and are entered here, and the
+others will come with the 8T cell and the array.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +169,29 @@ here with the tests that cover them.
      - ``tests/test_faults.py`` applies every patch to a copy of the files it
        touches and fails on an offset, fuzz or rejected hunk, and checks that
        each says in its first line that it is a deliberate test bug.
+   * - T1
+     - signoff's area figure is the bounding box of every layer. A thin cell
+       whose shared contacts and taps sit whole on its edges carries their
+       implant and nwell overhang outside its pitch, so its box stays near
+       6 um2 even before the cross-coupling and word-line contacts, against a
+       stretch row of 5 um2.
+     - Serious
+     - The floor was worked out from the kit's rules before drawing, three
+       attempts were drawn and signed off (shared edge contacts, contacts
+       inside, a narrower pull-down with a longer pass gate), the pitch area
+       is printed beside signoff's figure, and the stretch row stays open
+       with the best figure. The limit is unchanged.
+     - The floor and the three attempts in ``doc/layout_6t.md``, each with
+       the run that measured it, and the ``unmet:spec:cell6t_area`` row of
+       ``signoff/pending``.
+   * - T6
+     - An array cell without taps would leave the lone cell's nwell without
+       an n-tap (nwell.4) and its diffusion out of the latch-up tap distance,
+       which reopens R2.
+     - Minor
+     - The lone cell keeps a p-tap on a corner and an n-tap on an edge, each
+       whole and centred there, so that the array shares them.
+     - signoff's drc check of ``cell6t`` and ``tile6t_2x2`` under Magic's
+       full rules and the kit's KLayout deck, and
+       ``tests/test_layout.py``, which finds both taps centred on the
+       boundary.

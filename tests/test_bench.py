@@ -26,12 +26,12 @@ def test_bench_snm6t_at_tt_1v80(monkeypatch, tmp_path, capsys):
     assert cli.main(["bench", "snm6t"]) == 0
     figures = dict(re.findall(r"^(\w+) = ([-\d.]+)$", capsys.readouterr().out, re.MULTILINE))
     assert set(figures) == {"hold_snm", "read_snm", "write_snm", "write_trip", "cell_ratio", "pullup_ratio"}
-    # schematic level, PD 0.84/0.15, PG 0.42/0.15, PU 0.42/0.15: about 703, 413, 671 and 643 mV
-    assert 690 < float(figures["hold_snm"]) < 720
-    assert 400 < float(figures["read_snm"]) < 430
-    assert 650 < float(figures["write_snm"]) < 690
-    assert 620 < float(figures["write_trip"]) < 660
-    assert float(figures["cell_ratio"]) == 2.0 and float(figures["pullup_ratio"]) == 1.0
+    # schematic level, PD 0.42/0.15, PG 0.42/0.36, PU 0.42/0.15: about 722, 384, 625 and 606 mV
+    assert 705 < float(figures["hold_snm"]) < 735
+    assert 370 < float(figures["read_snm"]) < 400
+    assert 610 < float(figures["write_snm"]) < 640
+    assert 590 < float(figures["write_trip"]) < 620
+    assert float(figures["cell_ratio"]) == 2.4 and float(figures["pullup_ratio"]) == 2.4
     for name in bench.DATA:
         assert (tmp_path / f"{name}.txt").is_file()
 

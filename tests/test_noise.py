@@ -194,8 +194,8 @@ def test_bench_prints_the_smaller_lobe_in_mv(typical):
     for mode in noise.MODES:
         assert float(figures[f"{mode}_snm"]) == pytest.approx(typical["noise"][mode].snm * 1e3, abs=0.01)
         assert f"{mode}: lobes q0" in typical["lobes"]
-    # schematic level at tt 1.8 V: about 702 and 412 mV
-    assert 690 < float(figures["hold_snm"]) < 720 and 400 < float(figures["read_snm"]) < 430
+    # schematic level at tt 1.8 V: about 721 and 384 mV
+    assert 705 < float(figures["hold_snm"]) < 735 and 370 < float(figures["read_snm"]) < 400
 
 
 def patched(deck, bug, lines):

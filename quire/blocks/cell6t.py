@@ -1,5 +1,7 @@
 """The 6T bit cell: two cross-coupled inverters and two pass gates on WL."""
 
+import math
+
 from quire import layout, pdk, schematic, sizing
 from quire.magic import Device
 from quire.pdk import QuireError
@@ -9,13 +11,16 @@ from quire.schematic import NFET, PFET, Port
 WELL_GAP = 0.52       # ndiff to nwell 0.34 (diff/tap.9) and nwell over pdiff 0.18 (diff/tap.8)
 END_CONTACT = 0.275   # poly contact to diffusion 0.19 (licon.14) and half a contact
 END_TAP = 0.36        # tap to diffusion 0.27 (diff/tap.3) and half of the 0.18 um p-tap
-LATCH_GAP = 1.24      # rows B and C apart, for the two cross-coupling pads and the n-tap
-LATCH_PAD = 0.32      # a pad's contact centre from p-diffusion, 0.235 um (licon.9) and half a contact
+LATCH_TAP_GAP = 1.24  # rows B and C apart with the n-tap between them, clear of the high pad (licon.14, li.3)
+PAD_PDIFF = 0.235     # poly contact to p-diffusion (licon.9)
 PAD_SIDE = 0.135      # poly pad half-width, 0.05 um around its contact (licon.8)
 PAD_END = 0.165       # poly pad half-height, 0.08 um around its contact (licon.8a)
 WORD_PAD = 0.25       # word-line contact from the edge: its li1, 0.08 um past the cut, clears the next row's by 0.17 um
 POLY_DIFF = 0.075     # poly on field to diffusion (poly.4)
 CUT = 0.085           # half a licon or mcon
+LI_SPACE = 0.17       # li1 to li1 (li.3)
+POLY_SPACE = 0.21     # poly to poly (poly.2)
+STRIP_END = 0.02      # a generated contact strip's li1 past its diffusion
 LI_END = 0.08         # li1 past a contact at its ends (li.5)
 TAP_WIDE = 0.41       # p-tap across, 0.12 um of tap each side of its contact (licon.7)
 TAP_HIGH = 0.18
@@ -77,12 +82,30 @@ def draw(sizes, name="cell6t", devices_folder=None):
     pitch = layout.snap(pg_dx + pg_probe.right.center[0])
     pu_dx = -pu_probe.left.center[0]
 
+    # Cross-coupling pads: each sits just beside its own inverter's gate line. Where the two pads come
+    # within 0.21 um across x (poly.2) they must also be that far apart along y.
+    pad_x = layout.snap(pu_dx + pu_probe.gates[0].center[0] + 0.075)
+    across = (pitch - pad_x - PAD_SIDE) - (pad_x + PAD_SIDE)
+    along = math.sqrt(max(POLY_SPACE ** 2 - across ** 2, 0.0))
+
+    # The low pad keeps 0.235 um from row B's diffusion, less along y where it lies beside it across x
+    pu_right = pu_dx + pu_probe.diff.right
+    beside = max((pitch - pad_x - CUT) - pu_right, 0.0)
+    latch_pad = layout.snap_up(math.sqrt(max(PAD_PDIFF ** 2 - beside ** 2, 0.0)) + CUT)
+    latch_gap = layout.snap_up(2 * latch_pad + max(2 * PAD_END + along, 2 * CUT + LI_SPACE))
+
+    # The n-tap goes into row C's span on the x = 0 edge where that row's diffusion leaves it room,
+    # otherwise between rows B and C, which then need more space
+    tap_in_row = pitch - (pu_dx + pu_probe.diff.right) >= TAP_WIDE / 2 + TAP_DIFF
+    if not tap_in_row:
+        latch_gap = max(latch_gap, LATCH_TAP_GAP)
+
     # Rows along y
     a_bottom = END_TAP
     a_top = a_bottom + pd.w
     b_bottom = a_top + WELL_GAP
     b_top = b_bottom + pu.w
-    centre = b_top + LATCH_GAP / 2
+    centre = b_top + latch_gap / 2
     height = layout.snap(2 * centre - a_bottom + END_CONTACT)
 
     def turned(x, y):
@@ -118,8 +141,7 @@ def draw(sizes, name="cell6t", devices_folder=None):
 
     # Inverter gates: PD up to PU, then on to the high pad, which takes the other side's node. PD and
     # PU of unequal length have their gates and drains in different columns, so the joins span both.
-    pad_x = layout.snap(pu_gate.center[0] + 0.075)
-    pad_y = 2 * centre - (b_top + LATCH_PAD)
+    pad_y = 2 * centre - (b_top + latch_pad)
     both("poly", Box(min(pd_gate.left, pu_gate.left), pd_gate.top, max(pd_gate.right, pu_gate.right), pu_gate.bottom))
     both("poly", Box(pu_gate.left, pu_gate.top, pu_gate.right, pad_y))
     both("poly", Box(pad_x - PAD_SIDE, pad_y - PAD_END, pad_x + PAD_SIDE, pad_y + PAD_END))
@@ -129,7 +151,7 @@ def draw(sizes, name="cell6t", devices_folder=None):
     low_x, low_y = turned(pad_x, pad_y)
     both("li1", Box(min(drain_x, pu_drain_x) - CUT, rows["PD_L"].right.top, max(drain_x, pu_drain_x) + CUT,
                     rows["PU_L"].right.bottom))
-    both("li1", Box(pu_drain_x - CUT, b_top - 0.15, low_x + CUT + LI_END, low_y + CUT))
+    both("li1", Box(pu_drain_x - CUT, b_top - STRIP_END, low_x + CUT + LI_END, low_y + CUT))
     block.label("li1_label", "q", drain_x, (a_top + b_bottom) / 2)
     block.label("li1_label", "qb", *turned(drain_x, (a_top + b_bottom) / 2))
 
@@ -194,13 +216,27 @@ def draw(sizes, name="cell6t", devices_folder=None):
     block.rect("met2", pitch - RAIL / 2, 0.0, pitch + RAIL / 2, height)
     block.label("met2_label", "VDD", pitch, height / 2)
 
-    # N-tap on the x = 0 edge above row B, joined on li1 to the pull-up's source strip
-    ntap_bottom = b_top + TAP_DIFF
-    ntap_y = ntap_bottom + NTAP_HIGH / 2
-    block.rect("tap", -NTAP_WIDE / 2, ntap_bottom, NTAP_WIDE / 2, ntap_bottom + NTAP_HIGH)
-    block.rect("nsdm", -NTAP_WIDE / 2 - 0.125, ntap_bottom - 0.125, NTAP_WIDE / 2 + 0.125, ntap_bottom + NTAP_HIGH + 0.125)
+    # N-tap on the x = 0 edge
+    if tap_in_row:
+        # In row C's span, 0.17 um above the qb li1 that comes down from row C's drain (li.3), and
+        # joined to row C's VDD line by its own mcon
+        c_bottom = 2 * centre - b_top
+        ntap_y = c_bottom + STRIP_END + LI_SPACE + CUT
+        ntap = Box(-TAP_WIDE / 2, ntap_y - TAP_HIGH / 2, TAP_WIDE / 2, ntap_y + TAP_HIGH / 2)
+        block.rect("li1", -CUT - LI_END, ntap_y - CUT, CUT + LI_END, ntap_y + CUT)
+        block.mcon(0.0, ntap_y)
+    else:
+        # Above row B, 0.27 um clear of its diffusion, joined on li1 to the pull-up's source strip
+        ntap = Box(-NTAP_WIDE / 2, b_top + TAP_DIFF, NTAP_WIDE / 2, b_top + TAP_DIFF + NTAP_HIGH)
+        ntap_y = ntap.center[1]
+        block.rect("li1", -CUT, rows["PU_L"].left.top - 0.01, CUT, ntap_y + CUT + LI_END)
+    block.box("tap", ntap)
+    implant = layout.grown(ntap, 0.125)
+    if tap_in_row:
+        # Run up into row D's implant, which would otherwise sit under 0.38 um away (nsdm.1)
+        implant = Box(implant.left, implant.bottom, implant.right, 2 * centre - a_top)
+    block.box("nsdm", implant)
     block.cut("licon", 0.0, ntap_y)
-    block.rect("li1", -CUT, rows["PU_L"].left.top - 0.01, CUT, ntap_y + CUT + LI_END)
 
     # Implants and well, whole over the rows
     nfets = [box for role in ("PD_L", "PG_L") for box in rows[role].boxes("diff")]
@@ -212,7 +248,7 @@ def draw(sizes, name="cell6t", devices_folder=None):
         block.rect("nsdm", image(rows_a).left - 0.125, image(rows_a).top, image(rows_a).right + 0.125, height)
     pfet = rows["PU_L"].diff
     both("psdm", layout.grown(pfet, 0.125))
-    block.rect("nwell", min(pfet.left, image(pfet).left) - 0.18, pfet.bottom - 0.18,
+    block.rect("nwell", min(pfet.left, image(pfet).left, ntap.left) - 0.18, pfet.bottom - 0.18,
                max(pfet.right, image(pfet).right) + 0.18, image(pfet).top + 0.18)
 
     # Cell boundary, then turned so that the bitlines run along y
