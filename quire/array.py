@@ -1,9 +1,4 @@
-"""Arrays of one bit cell: the tiled layout and the netlist of its instances.
-
-A cell to tile carries one rectangle on the boundary layer whose box is its pitch. Copies sit on that
-pitch, every other column mirrored about the vertical edge it shares with its neighbour and every
-other row about the horizontal one, so that cuts centred on a shared edge land on each other.
-"""
+"""Arrays of one bit cell: the tiled layout and the netlist of its instances."""
 
 from pathlib import Path
 

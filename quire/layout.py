@@ -766,3 +766,69 @@ def tap_bar(block, kind, left, right, y, net):
     if kind == "ntap":
         block.box("nwell", grown(tap, RULES["nwell_enclose_ntap"]))
     return implant
+
+
+# Array-cell primitives
+
+CELL_PAD_SIDE = 0.135   # poly pad half-width, 0.05 um around its contact (licon.8)
+CELL_PAD_END = 0.165    # poly pad half-height, 0.08 um around its contact (licon.8a)
+CELL_LI_END = 0.08      # li1 past a contact at its ends (li.5)
+CELL_STRIP_END = 0.02   # a generated contact strip's li1 past its diffusion
+
+
+def cell_tap(block, kind, tap):
+    """A small contacted tap of an array cell: the tap, its implant and one licon at its centre.
+
+    The cell draws it whole about the point or edge where its mirrored neighbours share it. Returns
+    the implant box.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise pdk.QuireError(f"a tap is of ptap or ntap, not {kind!r}")
+    block.box("tap", tap)
+    implant = block.box("psdm" if kind == "ptap" else "nsdm", grown(tap, RULES["implant_enclose"]))
+    block.cut("licon", *tap.center)
+    return implant
+
+
+def cross_inverters(block, pull_down, pull_up, pad, turned, nodes=("q", "qb")):
+    """The cross-coupled pair in its inverter-pair form, as a thin bit cell draws it.
+
+    pull_down and pull_up are one side's devices, in rows that share a poly line, with their drains
+    on the right, and turned maps a point to the other side's, turned by 180 degrees about the
+    cell's centre. The poly line runs from the pull-down's gate through the pull-up's to a contacted
+    pad at pad, above the pull-up. The two drains are joined on li1 and taken over to the image of
+    that pad, which sits on the other side's poly line. Everything is drawn again turned, so that
+    both storage nodes carry the same wiring. Returns the image of the pad.
+    """
+    def image(box):
+        x0, y0 = turned(box.right, box.top)
+        x1, y1 = turned(box.left, box.bottom)
+        return Box(x0, y0, x1, y1)
+
+    def both(layer, box):
+        block.box(layer, box)
+        block.box(layer, image(box))
+
+    down_gate, up_gate = pull_down.gates[0], pull_up.gates[0]
+    pad_x, pad_y = pad
+    half = RULES["licon_size"] / 2
+
+    # Gates: pull-down to pull-up, spanning both where their lengths differ, then on to the pad
+    both("poly", Box(min(down_gate.left, up_gate.left), down_gate.top, max(down_gate.right, up_gate.right),
+                     up_gate.bottom))
+    both("poly", Box(up_gate.left, up_gate.top, up_gate.right, pad_y))
+    both("poly", Box(pad_x - CELL_PAD_SIDE, pad_y - CELL_PAD_END, pad_x + CELL_PAD_SIDE, pad_y + CELL_PAD_END))
+    block.cut("licon", pad_x, pad_y)
+    block.cut("licon", *turned(pad_x, pad_y))
+
+    # Drains joined, then over to the other side's pad
+    low_x, low_y = turned(pad_x, pad_y)
+    down_drain, up_drain = pull_down.right, pull_up.right
+    both("li1", Box(min(down_drain.left, up_drain.left), down_drain.top, max(down_drain.right, up_drain.right),
+                    up_drain.bottom))
+    both("li1", Box(up_drain.left, pull_up.diff.top - CELL_STRIP_END, low_x + half + CELL_LI_END, low_y + half))
+    middle = (down_drain.center[0], (down_drain.top + up_drain.bottom) / 2)
+    block.label("li1_label", nodes[0], *middle)
+    block.label("li1_label", nodes[1], *turned(*middle))
+    return low_x, low_y
+

@@ -172,3 +172,9 @@ def test_too_many_tracks_for_the_finger_fail(tmp_path):
 def test_bad_primitive_sizing_fails(no_magic, finger, words):
     with pytest.raises(QuireError, match=words):
         blocks.write_gds("prim_abba", design={"finger": finger})
+
+
+def test_cell_tap_refuses_a_kind_that_is_no_tap():
+    block = layout.Block("taps")
+    with pytest.raises(QuireError, match="ptap or ntap"):
+        layout.cell_tap(block, "psub", layout.Box(0.0, 0.0, 0.41, 0.18))

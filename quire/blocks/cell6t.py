@@ -135,25 +135,9 @@ def draw(sizes, name="cell6t", devices_folder=None):
     for role, placed in rows.items():
         block.label("text", role, *placed.gates[0].center)
 
-    pd_gate, pu_gate = rows["PD_L"].gates[0], rows["PU_L"].gates[0]
-    drain_x = rows["PD_L"].right.center[0]
-    pu_drain_x = rows["PU_L"].right.center[0]
-
-    # Inverter gates: PD up to PU, then on to the high pad, which takes the other side's node. PD and
-    # PU of unequal length have their gates and drains in different columns, so the joins span both.
+    # Latch: the cross-coupled pair in its inverter-pair form, with the high pad between rows B and C
     pad_y = 2 * centre - (b_top + latch_pad)
-    both("poly", Box(min(pd_gate.left, pu_gate.left), pd_gate.top, max(pd_gate.right, pu_gate.right), pu_gate.bottom))
-    both("poly", Box(pu_gate.left, pu_gate.top, pu_gate.right, pad_y))
-    both("poly", Box(pad_x - PAD_SIDE, pad_y - PAD_END, pad_x + PAD_SIDE, pad_y + PAD_END))
-    both_cut("licon", pad_x, pad_y)
-
-    # Storage node: A and B drains joined on li1, then over to the low pad on the other inverter's gate
-    low_x, low_y = turned(pad_x, pad_y)
-    both("li1", Box(min(drain_x, pu_drain_x) - CUT, rows["PD_L"].right.top, max(drain_x, pu_drain_x) + CUT,
-                    rows["PU_L"].right.bottom))
-    both("li1", Box(pu_drain_x - CUT, b_top - STRIP_END, low_x + CUT + LI_END, low_y + CUT))
-    block.label("li1_label", "q", drain_x, (a_top + b_bottom) / 2)
-    block.label("li1_label", "qb", *turned(drain_x, (a_top + b_bottom) / 2))
+    low_x, low_y = layout.cross_inverters(block, rows["PD_L"], rows["PU_L"], (pad_x, pad_y), turned)
 
     # Nitride cut over both pads, run to the edges where the neighbours' pads come close
     low = Box(low_x - CUT - 0.1, low_y - CUT - 0.1, pitch, pad_y + CUT + 0.1)
@@ -201,9 +185,7 @@ def draw(sizes, name="cell6t", devices_folder=None):
     block.label("met2_label", "VSS", 0.0, height / 2)
 
     # P-tap on the corner, joined on li1 to the PD source strip
-    block.rect("tap", -TAP_WIDE / 2, -TAP_HIGH / 2, TAP_WIDE / 2, TAP_HIGH / 2)
-    block.rect("psdm", -TAP_WIDE / 2 - 0.125, -TAP_HIGH / 2 - 0.125, TAP_WIDE / 2 + 0.125, TAP_HIGH / 2 + 0.125)
-    block.cut("licon", 0.0, 0.0)
+    layout.cell_tap(block, "ptap", Box(-TAP_WIDE / 2, -TAP_HIGH / 2, TAP_WIDE / 2, TAP_HIGH / 2))
     block.rect("li1", -CUT, -CUT - LI_END, CUT, CUT + LI_END)
     block.rect("li1", -CUT, 0.0, CUT, rows["PD_L"].left.bottom + 0.01)
 
@@ -230,13 +212,10 @@ def draw(sizes, name="cell6t", devices_folder=None):
         ntap = Box(-NTAP_WIDE / 2, b_top + TAP_DIFF, NTAP_WIDE / 2, b_top + TAP_DIFF + NTAP_HIGH)
         ntap_y = ntap.center[1]
         block.rect("li1", -CUT, rows["PU_L"].left.top - 0.01, CUT, ntap_y + CUT + LI_END)
-    block.box("tap", ntap)
-    implant = layout.grown(ntap, 0.125)
+    implant = layout.cell_tap(block, "ntap", ntap)
     if tap_in_row:
         # Run up into row D's implant, which would otherwise sit under 0.38 um away (nsdm.1)
-        implant = Box(implant.left, implant.bottom, implant.right, 2 * centre - a_top)
-    block.box("nsdm", implant)
-    block.cut("licon", 0.0, ntap_y)
+        block.box("nsdm", Box(implant.left, implant.top, implant.right, 2 * centre - a_top))
 
     # Implants and well, whole over the rows
     nfets = [box for role in ("PD_L", "PG_L") for box in rows[role].boxes("diff")]

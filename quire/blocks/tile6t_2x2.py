@@ -1,8 +1,4 @@
-"""Two rows by two columns of the 6T bit cell, tiled by quire.array.
-
-The layout draws cell6t with its signed-off sizing and tiles it; the netlist is quire.array's, four
-instances of cell6t whose subcircuit comes from cell6t's own netlist. There are no xschem views.
-"""
+"""Two rows by two columns of the 6T bit cell, tiled by quire.array."""
 
 from pathlib import Path
 

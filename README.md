@@ -16,39 +16,44 @@ bitlines when the word line is high. Only `sky130_fd_pr__nfet_01v8` and
 
 | Device | W (um) | L (um) | Role |
 |---|---|---|---|
-| PD | 0.84 | 0.15 | pull-down, q or qb to VSS |
-| PG | 0.42 | 0.15 | pass gate on WL, bitline to q or qb |
+| PD | 0.42 | 0.15 | pull-down, q or qb to VSS |
+| PG | 0.42 | 0.36 | pass gate on WL, bitline to q or qb |
 | PU | 0.42 | 0.15 | pull-up, q or qb to VDD |
 
-The sizing lives in `quire/designs/cell6t.toml`. Its cell ratio (PD W/L over PG W/L) is 2 and its
-pull-up ratio (PU W/L over PG W/L) is 1. It was chosen in the ten-corner study in
-`doc/sizing_6t.md`.
+The sizing lives in `quire/designs/cell6t.toml`. Its cell ratio (PD W/L over PG W/L) and its
+pull-up ratio (PU W/L over PG W/L) are both 2.4. The first sizing came from the ten-corner study in
+`doc/sizing_6t.md`, and the compact layout took this narrower one, as `doc/layout_6t.md` explains.
 
 | Port | Layer | Use |
 |---|---|---|
 | BL, BLB | met1, vertical | bitlines |
 | WL | met2, horizontal | word line |
-| VDD | met2, upper edge | supply, with the n-tap |
-| VSS | met2, lower edge | ground, with the p-tap |
+| VDD | met1 vertical, met2 horizontal on one edge | supply, with the n-tap |
+| VSS | met1 vertical, met2 horizontal on the other edge | ground, with the p-tap |
 
-The layout is mirror-symmetric about its vertical centre line, with the nfets in the lower half
-and the pfets under one nwell in the upper half. Each pull-down shares its gate pad with the
-pull-up above it. The cell holds whole taps centred on its upper and lower edges, so that a
-mirrored neighbour in an array overlaps them exactly.
+The layout is a thin cell, 1.09 um high and 4.265 um wide on its pitch. Its four diffusion rows run
+along the bitlines, nfets at both sides and the two pull-ups in one nwell in the middle, and its two
+halves are the same drawing turned by 180 degrees, so that q and qb carry the same wiring. The
+bitline, supply and ground contacts, the word-line contacts and the taps sit whole and centred on the
+cell's edges, where a mirrored neighbour in an array shares them. `quire.array.tile` tiles it, and
+`tile6t_2x2` is four copies from the tiler. `doc/layout_6t.md` gives the floor plan, the rules that
+set each dimension, the three attempts that led to it and the storage-node balance.
 
 After extraction the cell meets the specification's 6T rows at all ten corners.
-`signoff run signoff/quire.toml` on commit 6cace3c gave these worst figures.
+`signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit 958bab5, gave these
+worst figures.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
-| Hold SNM | 596.5 mV | sf_1v62 | at least 400 mV |
-| Read SNM | 323.8 mV | sf_1v62 | at least 150 mV, target 280 mV |
-| Write SNM | 606.6 mV | fs_1v62 | at least 0 mV |
-| Write trip | 391.6 mV | fs_1v62 | at least 300 mV |
-| Cell ratio, pull-up ratio | 2.000, 1.000 | every corner | none |
+| Hold SNM | 597.26 mV | sf_1v62 | at least 400 mV |
+| Read SNM | 310.46 mV | sf_1v62 | at least 150 mV, target 280 mV |
+| Write SNM | 543.62 mV | fs_1v62 | at least 0 mV |
+| Write trip | 419.63 mV | fs_1v62 | at least 300 mV |
+| Cell ratio, pull-up ratio | 2.400, 2.400 | every corner | none |
 
-The cell's area of 17.08 um2 misses the 5 um2 stretch row, because each device is drawn by the
-generator with its own contacts and the cell is not yet compacted.
+signoff's area figure, the bounding box of every layer, is 8.40 um2 and misses the 5 um2 stretch
+row. The pitch area, our own figure, is 4.65 um2. The shared shapes on the edges stick out past
+the pitch, and the cross-coupling pads need room that the specification's floor leaves out.
 
 ## Layout primitives
 
@@ -139,7 +144,7 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/` |
 | `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
-| `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd126` sizing in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
+| `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
 
 ## quire as a library
 
@@ -174,36 +179,42 @@ it doesn't build, each with a one-line message, and the command then exits non-z
 `quire.cell("6t", out="build/try", pd_w=1.26)` does the same and returns the four paths.
 
 ```
-quire cell 6t --pd-w 1.26 --name cell6t_pd126 --out build/cells
+quire cell 6t --pd-w 0.84 --pg-l 0.15 --name cell6t_pd084 --out build/cells
 ```
 
 Magic's generator centres each device, so it draws a width or length of an odd number of 5 nm
 steps 5 nm too large. The layout code trims that step off again, and refuses a device whose drawn W
 and L still differ from the sizing.
 
-The Makefile builds one such sizing, `cell6t_pd126`, with PD at 1.26/0.15 um and PG and PU as
-signed off, and signoff checks its layout beside `cell6t`. No bench measures it. `signoff run
-signoff/quire.toml` on commit 197bc03 gave:
+The Makefile builds two such sizings, each with PG at 0.42/0.15 um and PU at 0.42/0.15 um:
+`cell6t_pd084`, the first compact attempt of `doc/layout_6t.md` with PD at 0.84/0.15 um, and
+`cell6t_pd126` with PD at 1.26/0.15 um. signoff checks their layouts beside `cell6t` and
+`tile6t_2x2`. No bench measures them. `signoff run signoff/quire.toml`, run by `.ci/run` on a
+fresh clone of commit 958bab5, gave:
 
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
-| `cell6t` | no violation | 6 devices and 5 ports match | 17.08 | 4.93 |
-| `cell6t_pd126` | no violation | 6 devices and 5 ports match | 18.55 | 5.09 |
+| `cell6t` | no violation | 6 devices and 5 ports match | 8.40 | 4.61 |
+| `tile6t_2x2` | no violation | 24 devices and 8 ports match | 25.36 | 16.34 |
+| `cell6t_pd084` | no violation | 6 devices and 5 ports match | 9.28 | 4.95 |
+| `cell6t_pd126` | no violation | 6 devices and 5 ports match | 10.61 | 5.26 |
 
 ## Planted faults
 
 Each fault that the specification names is a patch under `tests/faults/`. signoff's faults check
 applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
-The run on commit 197bc03 caught the two 6T faults, and the CI run on commit f253195 caught the
-four faults built by then. The two `prim_abba` rows below come from that second run, and the two
-sense-amp rows from the CI run on commit 2282acd. The input-narrow fault is not caught, because on
+The CI run on commit 958bab5 caught the two 6T faults on the compact cell, and the CI run on
+commit f253195 caught the four faults built by then. The two `prim_abba` rows below come from that
+second run, and the two sense-amp rows from the CI run on commit 2282acd. The cross-couple patch
+has since moved with the latch into `quire.layout.cross_inverters`, and `signoff run --only lvs`
+on the patched copy gave the same 9 nets against 7 before it was committed. The input-narrow fault is not caught, because on
 floating bitlines the narrow side's smaller gate capacitance cancels most of its weaker drive.
 `doc/senseamp.md` gives the runs, and `signoff/pending` lists the miss.
 
 | Fault | Patch | Rebuild | Caught by | Result |
 |---|---|---|---|---|
-| `cell6t_cell_ratio` | PD lengthened to 0.375 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 236.91 mV at sf_1v62, against at least 280 mV |
-| `cell6t_cross_couple_open` | the met2 link from qb to the left gate pad left out | `make gds` | `lvs` | 8 nets in the layout against 7 in the schematic |
+| `cell6t_cell_ratio` | PD lengthened to 0.45 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 211.3 mV at sf_1v62, against at least 280 mV |
+| `cell6t_cross_couple_open` | the poly from each pull-up's gate to its cross-coupling pad left out | `make gds` | `lvs` | 9 nets in the layout against 7 in the schematic |
 | `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
 | `prim_abba_guard_ring_removed` | the p-tap ring left out of `prim_abba` | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
 | `senseamp_guard_ring_removed` | the p-tap ring around the sense amp's input pair left out | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
@@ -233,13 +244,13 @@ signs swapped for a stored 0. Starting from a `.nodeset` of the state, Vn rises 
 1 mV steps, and the Vn at which q − qb changes sign is the SNM of that lobe. Hold and read, each
 with both stored states, are four copies of the cell with a sweep each, in one ngspice run.
 signoff runs the bench at tt_1v80 only, where the cross-check goals compare the smaller lobes
-with the butterfly. `signoff run signoff/quire.toml` on commit 677cf7b gave these figures for
-the extracted cell.
+with the butterfly. `signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit
+958bab5, gave these figures for the extracted cell.
 
 | tt 1.8 V | Butterfly (`snm6t`) | Noise sources (`noise6t`) | Difference |
 |---|---|---|---|
-| Hold SNM | 704.95 mV | 704.48 mV | 0.47 mV |
-| Read SNM | 416.64 mV | 416.47 mV | 0.17 mV |
+| Hold SNM | 723.80 mV | 723.48 mV | 0.32 mV |
+| Read SNM | 391.12 mV | 391.46 mV | 0.34 mV |
 
 ## Mismatch
 
@@ -269,18 +280,21 @@ We compared the command with signoff's Monte Carlo rows on the extracted cell at
 
 | Run | ngspice seeds | Mean (mV) | Sigma (mV) | Mean − 4σ (mV) |
 |---|---|---|---|---|
-| signoff, rows `cell6t_read_snm_mc_mean` and `_sigma` | 1 to 100 | 370.6 | 18.2 | 298.0 |
-| `quire mc`, seed 0 | 1 to 100 | 370.6 | 18.2 | 298.0 |
-| `quire mc`, seed 1 | 100001 to 100100 | 371.0 | 21.0 | 287.2 |
+| signoff, rows `cell6t_read_snm_mc_mean` and `_sigma` | 1 to 100 | 335.9 | 23.2 | 243.1 |
+| `quire mc`, seed 0 | 1 to 100 | 335.9 | 23.2 | 243.1 |
+| `quire mc`, seed 1 | 100001 to 100100 | 334.8 | 27.8 | 223.6 |
 
-Signoff's figures come from `signoff run signoff/quire.toml` on commit 69e6634, where the goal
-`cell6t_read_snm_4sigma` printed 297.99 mV. The two quire rows come from
-`quire mc cell6t --mode read --runs 100 --seed S --corner tt_1v62 --netlist extracted --jobs 2`
-on commit 92c5e77, with the netlist that `signoff extract signoff/quire.toml` wrote from the same
-layout. With seed 0, each of the 100 samples agreed with signoff's sample of the same number to the
-0.01 mV that signoff prints, so the two headers draw the same mismatch. The second draw's sigma is
-2.8 mV larger. A sigma from 100 samples has a standard error of about 1.4 mV, so the difference
-of two independent draws has a standard error of about 2 mV, and 2.8 mV lies within that spread.
+Signoff's figures come from `signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of
+commit 958bab5, where the goal `cell6t_read_snm_4sigma` printed 243.12 mV. The two quire rows come
+from `quire mc cell6t --mode read --runs 100 --seed S --corner tt_1v62 --netlist extracted --jobs 5`,
+with the netlist that `signoff extract signoff/quire.toml` wrote from a layout whose every layer is
+the same as that commit's. With seed 0, each of the 100 samples gave the same read SNM as signoff's
+sample of the same number, to the 0.01 mV that both print, so the two headers draw the same
+mismatch. The second draw's sigma is 4.6 mV larger. A sigma of about 25 mV from 100 samples has a
+standard error of about 1.8 mV, so the difference of two independent draws has a standard error of
+about 2.5 mV, and 4.6 mV lies within two of those. The compact cell's pull-down is half as wide as
+the first sizing's, so its threshold mismatch is larger, and mean − 4σ fell from 298.0 mV on the
+first sizing (commit 69e6634) to 243.1 mV. It still clears the 150 mV read row.
 
 ![Read SNM histogram of the seed-0 run](doc/cell6t_read_mc_tt_1v62_seed0_100runs.png)
 
@@ -295,8 +309,10 @@ at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted ce
 
 ## Documents
 
-- `doc/sizing_6t.md`, the sizing study of the 6T cell and its cell-ratio-0.8 variant.
+- `doc/sizing_6t.md`, the sizing study of the first 6T sizing and its cell-ratio-0.8 variant.
 - `doc/write_margins_6t.md`, the write figures and ratios of the 6T cell, and the cross-check of each figure kind.
+- `doc/layout_6t.md`, the compact 6T cell's floor plan, its floor arithmetic, the three attempts at its area, and the tile.
+- `doc/storage_node_balance.md`, how C(q) and C(qb) are measured and estimated.
 - `doc/primitives.md`, the layout primitives, their demonstration cells and the structure check.
 - `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.

@@ -14,6 +14,8 @@ judge it before any block depends on it.
 | Current mirror, interdigitated, with end dummies | `current_mirror` | `prim_mirror` |
 | P-tap or n-tap guard ring | `guard_ring` | `prim_abba`, `prim_cross` |
 | Tap strip | `tap_strip` | `prim_mirror` |
+| Cross-coupled pair in its inverter-pair form, point-symmetric | `cross_inverters` | `cell6t` |
+| Small contacted tap of an array cell | `cell_tap` | `cell6t` |
 
 The finger sizes of each cell are in `quire/designs/prim_abba.toml`, `quire/designs/prim_cross.toml` and
 `quire/designs/prim_mirror.toml`. The same files declare the guard rings and dummy rows that the
@@ -30,6 +32,10 @@ VSS through the guard ring. Each `[[row]]` declares its rail, and the structure 
 rail that the block declares. `prim_mirror` follows the rule with its source on VSS. `prim_abba`
 does not yet: its source TAIL is a port and no supply, and its dummies still gate on TAIL, as the
 coupling table below shows. `signoff/pending` lists this.
+
+The last two serve array cells, whose pitch of about 1 um leaves no room for a ring-width tap or for
+the met1 and met2 crossings of `cross_pair`. They are signed off inside `cell6t` and `tile6t_2x2`
+rather than in cells of their own, and `doc/layout_6t.md` shows how the bit cell uses them.
 
 ## Calling a primitive
 

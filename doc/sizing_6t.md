@@ -1,7 +1,9 @@
 # 6T sizing study: hold and read SNM at the ten corners
 
-We checked the signed-off sizing at schematic level at all ten corners of the specification, with
-the cell-ratio 0.8 variant, which is the planted fault, run beside it.
+We checked the first signed-off sizing at schematic level at all ten corners of the specification,
+with the cell-ratio 0.8 variant, which was then the planted fault, run beside it. The compact layout
+later took a narrower sizing, PD 0.42/0.15 um with PG 0.42/0.36 um, whose margins are in
+`doc/layout_6t.md`.
 
 ## Design
 
@@ -11,7 +13,7 @@ The cell ratio (CR) is PD W/L over PG W/L, and the pull-up ratio (PR) is PU W/L 
 
 | Sizing | PD W/L (um) | PG W/L (um) | PU W/L (um) | CR | PR |
 |---|---|---|---|---|---|
-| nominal, `quire/designs/cell6t.toml` | 0.84/0.15 | 0.42/0.15 | 0.42/0.15 | 2.0 | 1.0 |
+| nominal, the first sizing | 0.84/0.15 | 0.42/0.15 | 0.42/0.15 | 2.0 | 1.0 |
 | variant, CR 0.8 (PD lengthened) | 0.84/0.375 | 0.42/0.15 | 0.42/0.15 | 0.8 | 1.0 |
 
 The variant reaches CR 0.8 by making PD longer, because the kit has no nfet model below W = 0.42 um.

@@ -5,8 +5,9 @@ bench reads from the netlist, and how we checked each figure that signoff takes 
 
 ## Design
 
-The cell is the signed-off sizing of `quire/designs/cell6t.toml`, PD 0.84/0.15 um, PG 0.42/0.15 um and
-PU 0.42/0.15 um. A write has to pull the stored 1 down through PG against PU, so the write
+The cell is the first signed-off sizing, PD 0.84/0.15 um, PG 0.42/0.15 um and PU 0.42/0.15 um,
+as drawn before the compact layout. The compact cell of `doc/layout_6t.md` took PD 0.42/0.15 um and
+PG 0.42/0.36 um, and the figures below are those of the first sizing at the runs they name. A write has to pull the stored 1 down through PG against PU, so the write
 figures depend on PG against PU, where the read figures depend on PD against PG.
 
 ## Write butterflies and write SNM
