@@ -73,8 +73,7 @@ class Cell:
 
 def on(net, node):
     """True for node itself or one of its extracted pieces (node__1, ...), any case."""
-    lower = net.lower()
-    return lower == node or lower.startswith(node + "__")
+    return netlists.is_piece(net, node)
 
 
 def _merged(net):

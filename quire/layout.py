@@ -202,14 +202,18 @@ class Block:
         if any(min(cut.bottom - diff.bottom, diff.top - cut.top) < DIFF_ENCLOSE_LICON - 1e-6 for cut in cuts):
             raise pdk.QuireError(f"{device.kind} W = {device.w} um: its contacts sit too close to the diffusion's edge")
 
-    def _replace(self, device, layer, old, new):
-        cell = self.layout.cell(device.name)
-        shapes = cell.shapes(self.layer(layer))
+    def _find(self, device, layer, old):
+        """The device cell's shapes of a layer, and its one box at old."""
+        shapes = self.layout.cell(device.name).shapes(self.layer(layer))
         target = db.Box(to_dbu(old.left), to_dbu(old.bottom), to_dbu(old.right), to_dbu(old.top))
         found = [shape for shape in shapes.each() if shape.is_box() and shape.box == target]
         if len(found) != 1:
             raise pdk.QuireError(f"{device.name}: expected one {layer} box at {old}, found {len(found)}")
-        shapes.replace(found[0], db.Box(to_dbu(new.left), to_dbu(new.bottom), to_dbu(new.right), to_dbu(new.top)))
+        return shapes, found[0]
+
+    def _replace(self, device, layer, old, new):
+        shapes, shape = self._find(device, layer, old)
+        shapes.replace(shape, db.Box(to_dbu(new.left), to_dbu(new.bottom), to_dbu(new.right), to_dbu(new.top)))
         boxes = self._device_shapes[device.name][layer]
         boxes[boxes.index(old)] = new
 
@@ -226,13 +230,8 @@ class Block:
     def reshape(self, device, layer, old, new=None):
         """Replace one box of a device cell by another, or remove it, for every placement of the device."""
         if new is None:
-            cell = self.layout.cell(device.name)
-            shapes = cell.shapes(self.layer(layer))
-            target = db.Box(to_dbu(old.left), to_dbu(old.bottom), to_dbu(old.right), to_dbu(old.top))
-            found = [shape for shape in shapes.each() if shape.is_box() and shape.box == target]
-            if len(found) != 1:
-                raise pdk.QuireError(f"{device.name}: expected one {layer} box at {old}, found {len(found)}")
-            shapes.erase(found[0])
+            shapes, shape = self._find(device, layer, old)
+            shapes.erase(shape)
             self._device_shapes[device.name][layer].remove(old)
         else:
             self._replace(device, layer, old, new)
@@ -790,6 +789,19 @@ def cell_tap(block, kind, tap):
     return implant
 
 
+def turned_box(box, turned):
+    """The image of a box under turned, a map of points that turns the cell by 180 degrees."""
+    x0, y0 = turned(box.right, box.top)
+    x1, y1 = turned(box.left, box.bottom)
+    return Box(x0, y0, x1, y1)
+
+
+def box_and_image(block, layer, box, turned):
+    """A box and its image under turned, for the two halves of a point-symmetric cell."""
+    block.box(layer, box)
+    block.box(layer, turned_box(box, turned))
+
+
 def cross_inverters(block, pull_down, pull_up, pad, turned, nodes=("q", "qb")):
     """The cross-coupled pair in its inverter-pair form, as a thin bit cell draws it.
 
@@ -800,14 +812,8 @@ def cross_inverters(block, pull_down, pull_up, pad, turned, nodes=("q", "qb")):
     that pad, which sits on the other side's poly line. Everything is drawn again turned, so that
     both storage nodes carry the same wiring. Returns the image of the pad.
     """
-    def image(box):
-        x0, y0 = turned(box.right, box.top)
-        x1, y1 = turned(box.left, box.bottom)
-        return Box(x0, y0, x1, y1)
-
     def both(layer, box):
-        block.box(layer, box)
-        block.box(layer, image(box))
+        box_and_image(block, layer, box, turned)
 
     down_gate, up_gate = pull_down.gates[0], pull_up.gates[0]
     pad_x, pad_y = pad

@@ -189,7 +189,7 @@ def devices(text, subckt=None):
     return found
 
 
-def _is_piece(name, net):
+def is_piece(name, net):
     """True for net itself or one of its extracted pieces (NET__1, ...), any case."""
     lower, target = name.lower(), net.lower()
     return lower == target or lower.startswith(target + "__")
@@ -221,7 +221,7 @@ def open_loop(text, net, subckt=None):
             if token[3].lower() == f"{net}_gate".lower():
                 gate_name = token[3]
         mos = _mos(line)
-        if mos is not None and _is_piece(mos[1][1][3], net):
+        if mos is not None and is_piece(mos[1][1][3], net):
             gates.append(mos[1][1])
     if any(token[3].lower() == f"{net}_gate".lower() for token in ports):
         gate_name = f"{net}_gate"

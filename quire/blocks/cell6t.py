@@ -13,15 +13,14 @@ END_CONTACT = 0.275   # poly contact to diffusion 0.19 (licon.14) and half a con
 END_TAP = 0.36        # tap to diffusion 0.27 (diff/tap.3) and half of the 0.18 um p-tap
 LATCH_TAP_GAP = 1.24  # rows B and C apart with the n-tap between them, clear of the high pad (licon.14, li.3)
 PAD_PDIFF = 0.235     # poly contact to p-diffusion (licon.9)
-PAD_SIDE = 0.135      # poly pad half-width, 0.05 um around its contact (licon.8)
-PAD_END = 0.165       # poly pad half-height, 0.08 um around its contact (licon.8a)
+PAD_SIDE = layout.CELL_PAD_SIDE
+PAD_END = layout.CELL_PAD_END
 WORD_PAD = 0.25       # word-line contact from the edge: its li1, 0.08 um past the cut, clears the next row's by 0.17 um
 POLY_DIFF = 0.075     # poly on field to diffusion (poly.4)
 CUT = 0.085           # half a licon or mcon
 LI_SPACE = 0.17       # li1 to li1 (li.3)
 POLY_SPACE = 0.21     # poly to poly (poly.2)
-STRIP_END = 0.02      # a generated contact strip's li1 past its diffusion
-LI_END = 0.08         # li1 past a contact at its ends (li.5)
+LI_END = layout.CELL_LI_END
 TAP_WIDE = 0.41       # p-tap across, 0.12 um of tap each side of its contact (licon.7)
 TAP_HIGH = 0.18
 NTAP_WIDE = 0.17      # n-tap, 0.055 um clear of the inverter's poly (poly.5)
@@ -112,13 +111,10 @@ def draw(sizes, name="cell6t", devices_folder=None):
         return pitch - x, 2 * centre - y
 
     def image(box):
-        x0, y0 = turned(box.right, box.top)
-        x1, y1 = turned(box.left, box.bottom)
-        return Box(x0, y0, x1, y1)
+        return layout.turned_box(box, turned)
 
     def both(layer, box):
-        block.box(layer, box)
-        block.box(layer, image(box))
+        layout.box_and_image(block, layer, box, turned)
 
     def both_cut(layer, x, y):
         block.cut(layer, x, y)
@@ -203,7 +199,7 @@ def draw(sizes, name="cell6t", devices_folder=None):
         # In row C's span, 0.17 um above the qb li1 that comes down from row C's drain (li.3), and
         # joined to row C's VDD line by its own mcon
         c_bottom = 2 * centre - b_top
-        ntap_y = c_bottom + STRIP_END + LI_SPACE + CUT
+        ntap_y = c_bottom + layout.CELL_STRIP_END + LI_SPACE + CUT
         ntap = Box(-TAP_WIDE / 2, ntap_y - TAP_HIGH / 2, TAP_WIDE / 2, ntap_y + TAP_HIGH / 2)
         block.rect("li1", -CUT - LI_END, ntap_y - CUT, CUT + LI_END, ntap_y + CUT)
         block.mcon(0.0, ntap_y)
