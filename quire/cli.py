@@ -26,11 +26,12 @@ def build_parser():
 
     cell = commands.add_parser("cell", help="write the schematic, symbol, netlist and layout of one sizing into a folder")
     cell.add_argument("kind", help="the cell kind: " + ", ".join(sizing.KINDS))
-    for role in sizing.ROLES:
+    for role in sizing.ROLES + sizing.READ_ROLES:
         for dimension, word in (("w", "width"), ("l", "length")):
+            owner = " of the 8T read port" if role in sizing.READ_ROLES else ""
             cell.add_argument(f"--{role}-{dimension}", type=float, metavar="UM",
-                              help=f"{role.upper()} {word} (default: the signed-off sizing's)")
-    cell.add_argument("--name", help="the cell's name (default: cell6t for 6t)")
+                              help=f"{role.upper()} {word}{owner} (default: the signed-off sizing's)")
+    cell.add_argument("--name", help="the cell's name (default: cell6t for 6t, cell8t for 8t)")
     cell.add_argument("--out", metavar="DIR", help="the folder to write into (default: build/cells)")
 
     commands.add_parser("benches", help="netlist the sense-amp testbenches that ship with quire into build/benches")
@@ -92,7 +93,7 @@ def main(argv=None):
             return noise.run()
         elif args.command == "cell":
             sizes = {f"{role}_{dimension}": getattr(args, f"{role}_{dimension}")
-                     for role in sizing.ROLES for dimension in sizing.DIMENSIONS}
+                     for role in sizing.ROLES + sizing.READ_ROLES for dimension in sizing.DIMENSIONS}
             import quire
             for path in quire.cell(args.kind, args.out, args.name, **sizes):
                 print(path)

@@ -9,10 +9,13 @@ from quire import pdk
 from quire.pdk import QuireError
 
 # Cell kinds, with the generator and default name of each
-KINDS = {"6t": "cell6t"}
-PLANNED = ("8t",)
+KINDS = {"6t": "cell6t", "8t": "cell8t"}
+PLANNED = ("9t",)
 
+# Sized roles of each cell: the 6T core, and the 8T's read driver and read access device
 ROLES = ("pd", "pg", "pu")
+READ_ROLES = ("driver", "access")
+CELL_ROLES = {"cell6t": ROLES, "cell8t": ROLES + READ_ROLES}
 DIMENSIONS = ("w", "l")
 GRID = 0.005
 LARGEST = 100.0
@@ -38,14 +41,21 @@ def on_grid(value):
     return abs(value - round(value / GRID) * GRID) < 1e-9
 
 
-def check(design):
-    """Return the pd, pg and pu sizes of a sizing table as floats, refusing one the kit can't take."""
+def check(design, roles=ROLES):
+    """Return the sizes of a sizing table's roles (pd, pg and pu unless told) as floats, refusing
+    one the kit can't take."""
     if not isinstance(design, dict):
-        raise QuireError(f"a sizing must be a table of pd, pg and pu, not {type(design).__name__}")
-    unknown = sorted(set(design) - set(ROLES))
+        raise QuireError(f"a sizing must be a table of {', '.join(roles)}, not {type(design).__name__}")
+    unknown = sorted(set(design) - set(roles))
     if unknown:
-        raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(ROLES)})")
-    return {role: check_size(design, role) for role in ROLES}
+        raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(roles)})")
+    sizes = {role: check_size(design, role) for role in roles}
+
+    # The 8T's read stack is one diffusion
+    if set(READ_ROLES) <= set(sizes) and sizes["driver"]["w"] != sizes["access"]["w"]:
+        raise QuireError(f"sizing driver.w = {sizes['driver']['w']:g} um and access.w = {sizes['access']['w']:g} um "
+                         "differ; the read stack shares one diffusion, so they need one width")
+    return sizes
 
 
 def check_size(design, role):
@@ -100,7 +110,7 @@ def load(path):
     if cell not in KINDS.values():
         raise QuireError(f"{path.name}: cell = {cell!r} names no generator (have {', '.join(KINDS.values())})")
     try:
-        return cell, check(design)
+        return cell, check(design, CELL_ROLES[cell])
     except QuireError as error:
         raise QuireError(f"{path.name}: {error}") from None
 
@@ -126,21 +136,22 @@ def resolve(cell, design=None):
         if drawn != cell:
             raise QuireError(f"{Path(design).name} sizes {drawn}, not {cell}")
         return sizes, source_of(design)
-    return check(design), "a sizing passed by the caller"
+    return check(design, CELL_ROLES[cell]), "a sizing passed by the caller"
 
 
 def from_arguments(cell, sizes):
     """Sizes given as pd_w=0.84 and so on, the rest from the signed-off file."""
-    keys = [f"{role}_{dimension}" for role in ROLES for dimension in DIMENSIONS]
-    unknown = [key for key in sizes if key not in keys]
+    roles = CELL_ROLES[cell]
+    keys = [f"{role}_{dimension}" for role in roles for dimension in DIMENSIONS]
+    unknown = [key for key, value in sizes.items() if key not in keys and value is not None]
     if unknown:
-        raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(keys)})")
+        raise QuireError(f"unknown sizing key '{unknown[0]}' for {cell} (keys: {', '.join(keys)})")
     _, design = load(signed_off(cell))
     for key, value in sizes.items():
         if value is not None:
             role, dimension = key.split("_")
             design[role][dimension] = value
-    return check(design)
+    return check(design, roles)
 
 
 # Primitive cells

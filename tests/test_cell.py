@@ -67,6 +67,21 @@ def test_cell_writes_four_views_of_a_sizing(tmp_path):
     assert gate_sizes(views.layout) == sorted([(1.265, 0.155)] * 2 + [(0.42, 0.36)] * 2 + [(0.42, 0.175)] * 2)
 
 
+def test_cell_writes_the_views_of_an_8t_sizing(tmp_path):
+    views = quire.cell("8t", out=tmp_path, name="cell8t_wide", driver_w=1.26, access_w=1.26, access_l=0.2)
+    text = views.netlist.read_text()
+    assert ".subckt cell8t_wide WBL WBLB WWL RWL RBL VDD VSS" in text
+    sizes = element_sizes(views.netlist)
+    assert sizes["XRD"] == (1.26, 0.15) and sizes["XRA"] == (1.26, 0.2)
+    assert gate_sizes(views.layout) == sorted([(0.42, 0.15)] * 4 + [(0.42, 0.36)] * 2 + [(1.26, 0.15), (1.26, 0.2)])
+
+
+def test_8t_core_keeps_the_6t_sizing():
+    core = sizing.load(sizing.design_path("cell8t"))[1]
+    assert {role: core[role] for role in sizing.ROLES} == sizing.load(sizing.design_path("cell6t"))[1]
+    assert all(core[role]["w"] >= 0.84 for role in sizing.READ_ROLES)
+
+
 def test_sizes_left_out_come_from_the_signed_off_file():
     signed_off = sizing.load(sizing.design_path("cell6t"))[1]
     assert sizing.from_arguments("cell6t", {}) == signed_off
@@ -91,8 +106,12 @@ def test_sizes_at_the_model_limits_pass():
     ("6t", {"pd_x": 0.84}, "unknown sizing key 'pd_x'"),
     ("6t", {"pg_w": "wide"}, "pg.w must be a number in um, got 'wide'"),
     ("6t", {"name": "cell 6t"}, "cell name 'cell 6t' must be a letter"),
-    ("8t", {}, "cell kind '8t' is not built yet"),
-    ("9t", {}, "unknown cell kind '9t'"),
+    ("6t", {"driver_w": 0.84}, "unknown sizing key 'driver_w' for cell6t"),
+    ("8t", {"driver_w": 0.415}, "driver.w = 0.415 um is below the model limit of 0.42 um"),
+    ("8t", {"access_l": 0.1525}, "access.l = 0.1525 um is off the 5 nm grid"),
+    ("8t", {"driver_w": 1.26}, "driver.w = 1.26 um and access.w = 0.84 um differ"),
+    ("9t", {}, "cell kind '9t' is not built yet"),
+    ("10t", {}, "unknown cell kind '10t'"),
     ("cell6t", {}, "unknown cell kind 'cell6t'"),
 ])
 def test_refused_before_any_tool_starts(no_tools, tmp_path, kind, arguments, message):
@@ -120,9 +139,9 @@ def test_command_refuses_a_bad_size_in_one_line(tmp_path):
 
 
 def test_command_refuses_a_planned_kind(tmp_path):
-    run = run_quire("cell", "8t", "--out", str(tmp_path), cwd=tmp_path)
+    run = run_quire("cell", "9t", "--out", str(tmp_path), cwd=tmp_path)
     assert run.returncode != 0
-    assert run.stderr.splitlines() == ["quire: cell kind '8t' is not built yet (quire builds 6t)"]
+    assert run.stderr.splitlines() == ["quire: cell kind '9t' is not built yet (quire builds 6t, 8t)"]
 
 
 # sizing files

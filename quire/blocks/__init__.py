@@ -3,17 +3,19 @@
 from pathlib import Path
 
 from quire import pdk, schematic, sizing
-from quire.blocks import cell6t, prim_abba, prim_cross, prim_mirror, senseamp, tile6t_2x2
+from quire.blocks import cell6t, cell8t, prim_abba, prim_cross, prim_mirror, senseamp, tile6t_2x2, tile8t_2x2
 from quire.pdk import QuireError
 
 # Adding a block takes its module and one line here
 BLOCKS = {
     "cell6t": cell6t,
+    "cell8t": cell8t,
     "prim_abba": prim_abba,
     "prim_cross": prim_cross,
     "prim_mirror": prim_mirror,
     "senseamp": senseamp,
     "tile6t_2x2": tile6t_2x2,
+    "tile8t_2x2": tile8t_2x2,
 }
 
 

@@ -1,6 +1,7 @@
 """The 6T bit cell: two cross-coupled inverters and two pass gates on WL."""
 
 import math
+from typing import Callable, NamedTuple
 
 from quire import layout, pdk, schematic, sizing
 from quire.magic import Device
@@ -32,25 +33,38 @@ LINE_END = 0.145      # a met1 line past the edge contact's centre, 0.06 um past
 
 # Layout
 
-def draw(sizes, name="cell6t", devices_folder=None):
-    """The thin 6T cell, drawn on its side and turned so that bitlines run up and word lines across.
+class Core(NamedTuple):
+    """Where the core of the thin cell landed, for the edges that each cell draws its own way."""
+
+    pitch: float
+    top: float                # the upper word-line pad's y
+    centre: float             # the point of symmetry's y
+    rows: dict                # placed devices by name
+    turned: Callable          # a point to its image on the other side
+    word_pads: tuple          # (x, y) of the lower and the upper word-line pad, each with its mcon
+    ground_lines: tuple       # y of the two VSS met1 lines
+    supply_lines: tuple       # y of the two VDD met1 lines
+
+
+def core(block, sizes, base=0.0, bitlines=("BL", "BLB"), devices_folder=None):
+    """Rows A to D of the thin cell with their latch, bitlines, supply lines and n-tap, drawn on
+    their side above y = base.
 
     It is drawn with x along the bitline and y along the word line. Row A holds PD and PG of the q
     side, rows B and C the two pull-ups in one nwell, and row D PG and PD of the qb side. Rows C and
     D are rows A and B turned by 180 degrees about the cell's centre, so that q and qb carry the same
-    wiring. VSS, VDD and bitline contacts sit centred on the edges along x, and the word-line
-    contacts and the p-tap on the edges along y, so that mirrored neighbours share them.
+    wiring. VSS, VDD and bitline contacts sit centred on the edges along x. The word-line pads sit at
+    y = base and at the top, each taken up to met1. The cell adds its taps, rails and word lines.
     """
-    block = layout.Block(name)
     Box = layout.Box
 
     pd = Device("nfet", sizes["pd"]["w"], sizes["pd"]["l"], topc=False, botc=False)
     pg = Device("nfet", sizes["pg"]["w"], sizes["pg"]["l"], topc=False, botc=False)
     pu = Device("pfet", sizes["pu"]["w"], sizes["pu"]["l"], topc=False, botc=False)
     if pg.w > pd.w + 1e-9:
-        raise QuireError("cell6t: the thin cell needs PG no wider than PD")
+        raise QuireError(f"{block.name}: the thin cell needs PG no wider than PD")
     if pd == pg:
-        raise QuireError("cell6t: PD and PG of one size give a cell ratio of 1")
+        raise QuireError(f"{block.name}: PD and PG of one size give a cell ratio of 1")
     block.load_devices([pd, pg, pu], devices_folder)
 
     # Implants and the well are drawn whole over each row
@@ -100,12 +114,12 @@ def draw(sizes, name="cell6t", devices_folder=None):
         latch_gap = max(latch_gap, LATCH_TAP_GAP)
 
     # Rows along y
-    a_bottom = END_TAP
+    a_bottom = base + END_TAP
     a_top = a_bottom + pd.w
     b_bottom = a_top + WELL_GAP
     b_top = b_bottom + pu.w
     centre = b_top + latch_gap / 2
-    height = layout.snap(2 * centre - a_bottom + END_CONTACT)
+    top = base + layout.snap(2 * centre - a_bottom + END_CONTACT - base)
 
     def turned(x, y):
         return pitch - x, 2 * centre - y
@@ -140,59 +154,40 @@ def draw(sizes, name="cell6t", devices_folder=None):
     block.box("npc", low)
     block.rect("npc", 0.0, pad_y - CUT - 0.1, low.left, pad_y + CUT + 0.1)
 
-    # Word line: each PG's poly runs out to a pad on the edge along y, then met1 to the met2 line
-    word_x = layout.snap_down(pitch / 2)
+    # Word-line pads: each PG's poly runs out to a pad on an edge along y, with its li1 and mcon
     pad_edge_x = pitch - WORD_PAD
     pg_gate = rows["PG_L"].gates[0]
-    for x, y, poly in ((pad_edge_x, 0.0, Box(pg_gate.left, 0.0, pg_gate.right, pg_gate.bottom)),
-                       (pitch - pad_edge_x, height, None)):
-        if poly is None:
-            top_gate = rows["PG_R"].gates[0]
-            poly = Box(top_gate.left, top_gate.top, top_gate.right, height)
+    top_gate = rows["PG_R"].gates[0]
+    word_pads = ((pad_edge_x, base), (pitch - pad_edge_x, top))
+    for (x, y), poly in zip(word_pads, (Box(pg_gate.left, base, pg_gate.right, pg_gate.bottom),
+                                         Box(top_gate.left, top_gate.top, top_gate.right, top))):
         block.box("poly", poly)
         block.rect("poly", x - PAD_SIDE, y - PAD_END, x + PAD_SIDE, y + PAD_END)
         block.cut("licon", x, y)
         block.rect("li1", x - CUT - LI_END, y - CUT, x + CUT + LI_END, y + CUT)
-        if x > word_x:
+        if x > pitch / 2:
             block.rect("npc", x - CUT - 0.1, y - CUT - 0.1, pitch, y + CUT + 0.1)
         else:
             block.rect("npc", 0.0, y - CUT - 0.1, x + CUT + 0.1, y + CUT + 0.1)
         block.mcon(x, y)
-        block.via(word_x, y)
-        block.rect("met1", min(x, word_x), y - RAIL / 2, max(x, word_x), y + RAIL / 2)
-    block.rect("met2", word_x - RAIL / 2, 0.0, word_x + RAIL / 2, height)
-    block.label("met2_label", "WL", word_x, height / 2)
 
     # Bitlines: PG's outer contact on the edge, met1 along x
     bit_y = rows["PG_L"].right.center[1]
     both_cut("mcon", pitch, bit_y)
     both("met1", Box(-LINE_END, bit_y - 0.145, pitch + LINE_END, bit_y + 0.145))
-    block.label("met1_label", "BL", pitch / 2, bit_y)
-    block.label("met1_label", "BLB", *turned(pitch / 2, bit_y))
+    block.label("met1_label", bitlines[0], pitch / 2, bit_y)
+    block.label("met1_label", bitlines[1], *turned(pitch / 2, bit_y))
 
-    # VSS: PD source strip up past row A to a met1 line, via to the met2 rail on x = 0
+    # VSS: PD source strip up past row A to a met1 line
     ground_y = a_top + 0.21
     both("li1", Box(-CUT, rows["PD_L"].left.top, CUT, ground_y + CUT))
     both_cut("mcon", 0.0, ground_y)
     both("met1", Box(-LINE_END, ground_y - RAIL / 2, pitch + LINE_END, ground_y + RAIL / 2))
-    for y in (ground_y, 2 * centre - ground_y):
-        block.via(0.0, y)
-    block.rect("met2", -RAIL / 2, 0.0, RAIL / 2, height)
-    block.label("met2_label", "VSS", 0.0, height / 2)
 
-    # P-tap on the corner, joined on li1 to the PD source strip
-    layout.cell_tap(block, "ptap", Box(-TAP_WIDE / 2, -TAP_HIGH / 2, TAP_WIDE / 2, TAP_HIGH / 2))
-    block.rect("li1", -CUT, -CUT - LI_END, CUT, CUT + LI_END)
-    block.rect("li1", -CUT, 0.0, CUT, rows["PD_L"].left.bottom + 0.01)
-
-    # VDD: pull-up source contacts to met1 lines, vias to the met2 rail on x = pitch
+    # VDD: pull-up source contacts to met1 lines
     supply_y = rows["PU_L"].left.center[1]
     both_cut("mcon", 0.0, supply_y)
     both("met1", Box(-LINE_END, supply_y - RAIL / 2, pitch + LINE_END, supply_y + RAIL / 2))
-    for y in (supply_y, 2 * centre - supply_y):
-        block.via(pitch, y)
-    block.rect("met2", pitch - RAIL / 2, 0.0, pitch + RAIL / 2, height)
-    block.label("met2_label", "VDD", pitch, height / 2)
 
     # N-tap on the x = 0 edge
     if tap_in_row:
@@ -219,12 +214,52 @@ def draw(sizes, name="cell6t", devices_folder=None):
     both("nsdm", layout.grown(rows_a, 0.125))
 
     # The next column's row D implant comes within 0.38 um across a short upper end (nsdm.1), so both run to the edge
-    if height - image(rows_a).top - 0.125 < 0.19:
-        block.rect("nsdm", image(rows_a).left - 0.125, image(rows_a).top, image(rows_a).right + 0.125, height)
+    if top - image(rows_a).top - 0.125 < 0.19:
+        block.rect("nsdm", image(rows_a).left - 0.125, image(rows_a).top, image(rows_a).right + 0.125, top)
     pfet = rows["PU_L"].diff
     both("psdm", layout.grown(pfet, 0.125))
     block.rect("nwell", min(pfet.left, image(pfet).left, ntap.left) - 0.18, pfet.bottom - 0.18,
                max(pfet.right, image(pfet).right) + 0.18, image(pfet).top + 0.18)
+
+    return Core(pitch, top, centre, rows, turned, word_pads,
+                (ground_y, 2 * centre - ground_y), (supply_y, 2 * centre - supply_y))
+
+
+def draw(sizes, name="cell6t", devices_folder=None):
+    """The thin 6T cell, drawn on its side and turned so that bitlines run up and word lines across.
+
+    The word-line contacts and the p-tap sit on the edges along y, so that mirrored neighbours share
+    them. The rails and the word line run on met2 across the bitlines.
+    """
+    block = layout.Block(name)
+    cell = core(block, sizes, devices_folder=devices_folder)
+    pitch, height = cell.pitch, cell.top
+    Box = layout.Box
+
+    # Word line on met2 at the middle, met1 over from both pads
+    word_x = layout.snap_down(pitch / 2)
+    for x, y in cell.word_pads:
+        block.via(word_x, y)
+        block.rect("met1", min(x, word_x), y - RAIL / 2, max(x, word_x), y + RAIL / 2)
+    block.rect("met2", word_x - RAIL / 2, 0.0, word_x + RAIL / 2, height)
+    block.label("met2_label", "WL", word_x, height / 2)
+
+    # VSS rail on x = 0
+    for y in cell.ground_lines:
+        block.via(0.0, y)
+    block.rect("met2", -RAIL / 2, 0.0, RAIL / 2, height)
+    block.label("met2_label", "VSS", 0.0, height / 2)
+
+    # P-tap on the corner, joined on li1 to the PD source strip
+    layout.cell_tap(block, "ptap", Box(-TAP_WIDE / 2, -TAP_HIGH / 2, TAP_WIDE / 2, TAP_HIGH / 2))
+    block.rect("li1", -CUT, -CUT - LI_END, CUT, CUT + LI_END)
+    block.rect("li1", -CUT, 0.0, CUT, cell.rows["PD_L"].left.bottom + 0.01)
+
+    # VDD rail on x = pitch
+    for y in cell.supply_lines:
+        block.via(pitch, y)
+    block.rect("met2", pitch - RAIL / 2, 0.0, pitch + RAIL / 2, height)
+    block.label("met2_label", "VDD", pitch, height / 2)
 
     # Cell boundary, then turned so that the bitlines run along y
     block.rect("boundary", 0.0, 0.0, pitch, height)
