@@ -64,6 +64,12 @@ def build_parser():
     mc.add_argument("--plot", metavar="FILE.png", help="also draw the histogram into this PNG file")
     mc.add_argument("--csv", help="also write one row per sample to this CSV file")
 
+    read = commands.add_parser("read-current", help="the 8T read current from single-device sweeps of its read port")
+    read.add_argument("--corners", help="processes or corner names (default: tt,ss,ff,sf,fs)")
+    read.add_argument("--vdd", help="supplies in V for each process (default: 1.62,1.8)")
+    read.add_argument("--corner", help="one corner of the specification, in place of --corners and --vdd")
+    read.add_argument("--sizing", metavar="TOML", help="a file with [driver] and [access] tables (default: designs/cell8t.toml)")
+
     structure = commands.add_parser("check-structure",
                                     help="confirm from a block's GDS the guard rings and dummies that its sizing file declares")
     structure.add_argument("cells", nargs="*",
@@ -105,6 +111,9 @@ def main(argv=None):
         elif args.command == "mc":
             from quire import mc
             return mc.mc_command(args)
+        elif args.command == "read-current":
+            from quire import readcurrent
+            return readcurrent.command(args)
         elif args.command == "check-structure":
             from quire import structure
             return structure.command(args)
