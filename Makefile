@@ -9,7 +9,7 @@ PYTHON ?= $(VENV)/bin/python
 SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
-CELLS = cell6t prim_abba prim_cross prim_mirror senseamp tile6t_2x2
+CELLS = cell6t cell8t prim_abba prim_cross prim_mirror senseamp tile6t_2x2 tile8t_2x2
 
 # signoff's command benches call quire by name, which is on PATH only inside the environment
 SIGNOFF = PATH="$(abspath $(VENV))/bin:$$PATH" signoff

@@ -22,8 +22,9 @@ class Views(NamedTuple):
 def cell(kind, out=None, name=None, **sizes):
     """Write the schematic, symbol, netlist and layout of one sizing into the folder out.
 
-    Sizes are given as pd_w, pd_l, pg_w, pg_l, pu_w and pu_l in um; those left out come from the
-    signed-off sizing file that ships with the package. The views go to out, by default build/cells
+    Sizes are given as pd_w, pd_l, pg_w, pg_l, pu_w and pu_l in um, and for the 8T also driver_w,
+    driver_l, access_w and access_l of its read port; those left out come from the signed-off sizing
+    file that ships with the package. The views go to out, by default build/cells
     of the working folder, and the generated devices to its devices folder. The cell is named name,
     by default after its generator.
     """

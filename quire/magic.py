@@ -27,6 +27,8 @@ class Device:
     nf: int = 1
     topc: bool = True
     botc: bool = False
+    # A cell of its own for the same device, which a block may then reshape apart from the others
+    variant: str = ""
 
     def check(self):
         if self.kind in TAP_KINDS:
@@ -43,8 +45,9 @@ class Device:
     @property
     def name(self):
         recipe = asdict(self) | ({"tap_height": TAP_HEIGHT} if self.kind in TAP_KINDS else {})
+        variant = recipe.pop("variant")
         text = json.dumps(recipe, sort_keys=True)
-        return f"{self.kind}_{hashlib.sha1(text.encode()).hexdigest()[:10]}"
+        return f"{self.kind}_{hashlib.sha1(text.encode()).hexdigest()[:10]}" + (f"_{variant}" if variant else "")
 
 
 def device_tcl(device):

@@ -49,13 +49,7 @@ def check(design, roles=ROLES):
     unknown = sorted(set(design) - set(roles))
     if unknown:
         raise QuireError(f"unknown sizing key '{unknown[0]}' (keys: {', '.join(roles)})")
-    sizes = {role: check_size(design, role) for role in roles}
-
-    # The 8T's read stack is one diffusion
-    if set(READ_ROLES) <= set(sizes) and sizes["driver"]["w"] != sizes["access"]["w"]:
-        raise QuireError(f"sizing driver.w = {sizes['driver']['w']:g} um and access.w = {sizes['access']['w']:g} um "
-                         "differ; the read stack shares one diffusion, so they need one width")
-    return sizes
+    return {role: check_size(design, role) for role in roles}
 
 
 def check_size(design, role):

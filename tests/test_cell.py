@@ -109,7 +109,6 @@ def test_sizes_at_the_model_limits_pass():
     ("6t", {"driver_w": 0.84}, "unknown sizing key 'driver_w' for cell6t"),
     ("8t", {"driver_w": 0.415}, "driver.w = 0.415 um is below the model limit of 0.42 um"),
     ("8t", {"access_l": 0.1525}, "access.l = 0.1525 um is off the 5 nm grid"),
-    ("8t", {"driver_w": 1.26}, "driver.w = 1.26 um and access.w = 0.84 um differ"),
     ("9t", {}, "cell kind '9t' is not built yet"),
     ("10t", {}, "unknown cell kind '10t'"),
     ("cell6t", {}, "unknown cell kind 'cell6t'"),

@@ -14,6 +14,7 @@ WORD_PAD = cell6t.WORD_PAD
 TAP_WIDE = cell6t.TAP_WIDE
 TAP_HIGH = cell6t.TAP_HIGH
 POLY_SPACE = cell6t.POLY_SPACE
+POLY_DIFF = cell6t.POLY_DIFF
 MET2_SPACE = 0.14     # met2 to met2 (m2.2)
 WORD_LINE = 0.14      # met2 word lines at their least width (m2.1), widened to a via pad where they land
 VIA_PAD = 0.13        # via pad half-width, 0.055 um past the cut (m2.4)
@@ -23,7 +24,8 @@ VIA_PAD_END = 0.16    # via pad half-length, 0.085 um past the cut (m2.5)
 # Layout
 
 def read_device(size):
-    return Device("nfet", size["w"], size["l"], topc=False, botc=False)
+    """A read device in a cell of its own, since the block trims its contacts."""
+    return Device("nfet", size["w"], size["l"], topc=False, botc=False, variant="read")
 
 
 def draw(sizes, name="cell8t", devices_folder=None):
@@ -38,23 +40,19 @@ def draw(sizes, name="cell8t", devices_folder=None):
     Box = layout.Box
 
     driver, access = read_device(sizes["driver"]), read_device(sizes["access"])
-    if abs(driver.w - access.w) > 1e-9:
-        raise QuireError(f"{name}: the read stack shares one diffusion, so driver and access need one width")
-    core_devices = {cell6t_device(sizes, role) for role in ("pd", "pg", "pu")}
-    if driver in core_devices or access in core_devices:
-        raise QuireError(f"{name}: a read device of the same size as a core device can't be drawn apart from it")
     block.load_devices([driver, access], devices_folder)
 
-    # The read devices keep only their outer contacts. The middle contact is drawn between the gates.
-    middle_cuts, middle_strip = None, None
-    for device in {driver, access}:
+    # The read devices keep only their outer contacts. The middle contact, the narrower device's, is
+    # drawn between the gates.
+    narrow = min(driver, access, key=lambda device: device.w)
+    for device in sorted({driver, access}, key=lambda device: device != narrow):
         block.drop(device, "nsdm")
         probe = block.probe(device)
         strip = probe.right
         cuts = [box for box in probe.boxes("licon") if box.left >= strip.left - 1e-6]
-        if middle_cuts is None:
-            middle_cuts = [box.moved(-strip.center[0], 0.0) for box in cuts]
-            middle_strip = strip.moved(-strip.center[0], 0.0)
+        if device == narrow:
+            middle_cuts = [box.moved(-strip.center[0], -probe.diff.bottom) for box in cuts]
+            middle_strip = strip.moved(-strip.center[0], -probe.diff.bottom)
         for cut in cuts:
             block.reshape(device, "licon", cut)
         block.reshape(device, "li1", strip)
@@ -62,36 +60,39 @@ def draw(sizes, name="cell8t", devices_folder=None):
     # The core above row E, its lower word-line pad clear of the access gate's end (poly.2)
     driver_probe, access_probe = block.probe(driver), block.probe(access)
     access_end = END_TAP + access_probe.gates[0].top - access_probe.diff.bottom
-    base = layout.snap_up(access_end + POLY_SPACE + cell6t.PAD_END)
+    e_bottom, e_top = END_TAP, END_TAP + max(driver.w, access.w)
+    base = layout.snap_up(max(access_end + POLY_SPACE + cell6t.PAD_END, e_top + cell6t.END_CONTACT))
     cell = cell6t.core(block, sizes, base=base, bitlines=("WBL", "WBLB"), devices_folder=devices_folder)
     pitch, height = cell.pitch, cell.top
 
     # Row E: the driver's source on x = 0, the access device's drain on the pitch (placed mirrored)
-    dy = END_TAP - driver_probe.diff.bottom
     rows = {
-        "RD": block.place(driver, -driver_probe.left.center[0], dy),
+        "RD": block.place(driver, -driver_probe.left.center[0], END_TAP - driver_probe.diff.bottom),
         "RA": block.place(access, pitch + access_probe.left.center[0], END_TAP - access_probe.diff.bottom,
                           mirror=True),
     }
     driver_gate, access_gate = rows["RD"].gates[0], rows["RA"].gates[0]
-    e_bottom, e_top = END_TAP, END_TAP + driver.w
     for role, placed in rows.items():
         block.label("text", role, *placed.gates[0].center)
 
-    # Middle node: the diffusion between the gates, with its own contacts
+    # Middle node: the diffusion between the gates, with its own contacts. Where the two widths
+    # differ, the wider part keeps 0.075 um from the narrower device's gate (poly.4).
     if access_gate.left - driver_gate.right < 2 * 0.055 + 2 * CUT - 1e-9:
         raise QuireError(f"{name}: the read gates sit too close for the middle contact")
     middle_x = layout.snap((driver_gate.right + access_gate.left) / 2)
-    block.rect("diff", driver_gate.right, e_bottom, access_gate.left, e_top)
+    block.rect("diff", driver_gate.right, e_bottom, access_gate.left, e_bottom + narrow.w)
+    if driver.w > access.w + 1e-9:
+        block.rect("diff", driver_gate.right, e_bottom, access_gate.left - POLY_DIFF, e_top)
+    elif access.w > driver.w + 1e-9:
+        block.rect("diff", driver_gate.right + POLY_DIFF, e_bottom, access_gate.left, e_top)
     for cut in middle_cuts:
-        block.box("licon", cut.moved(middle_x, dy))
-    block.box("li1", middle_strip.moved(middle_x, dy))
+        block.box("licon", cut.moved(middle_x, e_bottom))
+    block.box("li1", middle_strip.moved(middle_x, e_bottom))
     block.label("li1_label", "rmid", middle_x, (e_bottom + e_top) / 2)
 
-    # Driver gate: PD_L's poly line carried down from row A
+    # Driver gate: PD_L's poly line carried down from row A at its own length, clear of PG_L's
     down_gate = cell.rows["PD_L"].gates[0]
-    block.rect("poly", min(driver_gate.left, down_gate.left), driver_gate.top,
-               max(driver_gate.right, down_gate.right), down_gate.bottom)
+    block.rect("poly", down_gate.left, driver_gate.top, down_gate.right, down_gate.bottom)
 
     # RWL: the access gate's poly out to a pad on the lower edge
     pad_x = pitch - WORD_PAD
@@ -151,11 +152,6 @@ def draw(sizes, name="cell8t", devices_folder=None):
     block.rect("boundary", 0.0, 0.0, pitch, height)
     block.turn(pitch)
     return block
-
-
-def cell6t_device(sizes, role):
-    kind = "pfet" if role == "pu" else "nfet"
-    return Device(kind, sizes[role]["w"], sizes[role]["l"], topc=False, botc=False)
 
 
 # Schematic
