@@ -22,8 +22,10 @@ HELD = 0.1                # fraction of VDD: a node that holds 1 is within this 
 TIMEOUT = 120             # s for the ngspice run
 # The copy of the cell in which each node holds 1
 COPIES = {"q": "xq", "qb": "xqb"}
-# Deck node of each port; substrate and well ports that an extraction may add go to the rails
+# Deck node of each port, the 8T's read port held as in hold; substrate and well ports that an
+# extraction may add go to the rails
 PORT_NODES = {"bl": "bl", "blb": "blb", "wl": "wl", "vdd": "vdd", "vss": "vss",
+              "wbl": "bl", "wblb": "blb", "wwl": "wl", "rwl": "wl", "rbl": "bl",
               "vsubs": "vss", "vnb": "vss", "vpb": "vdd"}
 QUANTITIES = ("vds", "cgg", "cdd", "css", "capbd", "capbs", "cgdo", "cgso", "cgbo")
 GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")

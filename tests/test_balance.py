@@ -183,3 +183,15 @@ def test_the_table_follows_only_the_extracted_netlist():
     assert bench.is_extracted(Path("build/extracted/cell6t.spice"), "cell6t")
     assert not bench.is_extracted(CELL, "cell6t")
     assert balance.corner() == next(entry for entry in spice.corners() if entry.name == "tt_1v80")
+
+
+def test_the_8t_read_driver_loads_qb(tmp_path):
+    # One ngspice run of the extracted 8T cell at tt 1.8 V. The read driver's gate and the poly that
+    # carries it down from row A hang on qb alone, so C(qb) exceeds C(q): 4.057 against 2.623 fF when
+    # this test was written.
+    text = (Path(__file__).parent / "fixtures" / "balance_cell8t_extracted.spice").read_text()
+    result = balance.measure(text, tmp_path, cell="cell8t")
+    assert 1.0 < (result.qb.extracted - result.q.extracted) * 1e15 < 2.0
+    assert result.ratio < 0.75
+    deck = (tmp_path / "balance.sp").read_text()
+    assert "xq bl blb wl wl bl vdd vss cell8t" in deck
