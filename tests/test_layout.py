@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from quire import blocks, layout, magic, pdk, sizing
+from quire.layout import to_dbu
 from quire.pdk import QuireError
 
 
@@ -39,6 +40,7 @@ def test_magic_without_marker_fails(monkeypatch, tmp_path):
 
 def test_device_names_follow_parameters():
     assert magic.Device("nfet", 0.84).name == magic.Device("nfet", 0.84).name
+    assert magic.Device("nfet", 0.84, variant="read").name == magic.Device("nfet", 0.84).name + "_read"
     assert magic.Device("nfet", 0.84).name != magic.Device("nfet", 0.84, 0.375).name
     assert magic.Device("nfet", topc=True).name != magic.Device("nfet", topc=False, botc=True).name
 
@@ -76,6 +78,39 @@ def test_cell6t_taps_are_whole_and_centred_on_the_edges(tmp_path):
     on_x = [box.center().x in (boundary.left, boundary.right) for box in boxes]
     on_y = [box.center().y in (boundary.bottom, boundary.top) for box in boxes]
     assert sorted(zip(on_x, on_y)) == [(False, True), (True, True)]
+
+
+def test_cell8t_ports_are_labelled_on_metal(tmp_path):
+    path = blocks.write_gds("cell8t", out=tmp_path / "cell8t.gds")
+    _, _, found = labels(path)
+    assert {port: found[port] for port in ("WBL", "WBLB", "RBL")} == dict.fromkeys(("WBL", "WBLB", "RBL"),
+                                                                               pdk.LAYERS["met1_label"])
+    assert {port: found[port] for port in ("WWL", "RWL", "VDD", "VSS")} == dict.fromkeys(
+        ("WWL", "RWL", "VDD", "VSS"), pdk.LAYERS["met2_label"])
+    assert {"q", "qb", "rmid"} <= set(found)
+
+
+def test_cell8t_word_lines_run_between_the_rails(tmp_path):
+    # Four met2 lines cross the cell along the word line: the rails on the edges, and WWL and RWL
+    # between them, each at least 0.14 um from the next, its via pads included
+    path = blocks.write_gds("cell8t", out=tmp_path / "cell8t.gds")
+    layout, top, _ = labels(path)
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["boundary"]))).bbox()
+    met2 = db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["met2"]))).merged()
+    lines = sorted(met2.each(), key=lambda polygon: polygon.bbox().bottom)
+    assert len(lines) == 4
+    assert all(line.bbox().left <= boundary.left and line.bbox().right >= boundary.right for line in lines)
+    assert lines[0].bbox().center().y == boundary.bottom and lines[-1].bbox().center().y == boundary.top
+    assert met2.space_check(to_dbu(0.14)).is_empty()
+
+
+def test_cell8t_taps_are_whole_and_centred_on_the_edges(tmp_path):
+    path = blocks.write_gds("cell8t", out=tmp_path / "cell8t.gds")
+    layout, top, _ = labels(path)
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["boundary"]))).bbox()
+    boxes = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["tap"]))).each()]
+    assert len(boxes) == 2
+    assert all(box.center().y in (boundary.bottom, boundary.top) for box in boxes)
 
 
 def test_unknown_cell_fails():
