@@ -1,4 +1,4 @@
-"""Bit-cell benches: `quire bench snm6t` for signoff and `quire snm` for design work."""
+"""Bit-cell benches: `quire bench snm6t` and `snm8t` for signoff, and `quire snm` for design work."""
 
 import csv
 import math
@@ -12,26 +12,49 @@ from quire import netlist as netlists
 from quire import pdk, roles, snm, spice
 from quire.pdk import QuireError
 
-CELLS = ("cell6t",)
+# Cells that quire draws, by the kind their bench measures them as
+KINDS = {"cell6t": "6t", "cell8t": "8t"}
+CELLS = tuple(KINDS)
+BENCHES = {"snm6t": "cell6t", "snm8t": "cell8t"}
 MODES = ("hold", "read", "write")
 BUTTERFLIES = ("hold", "read")
 WRITES = (0, 1)
-# Deck node of each port of the opened cell; substrate and well ports that an extraction may
-# add go to the rails.
-PORT_NODES = {"bl": "bl", "blb": "blb", "wl": "wl", "vdd": "vdd", "vss": "vss",
-              "q": "q", "q_gate": "sw", "qb": "qb", "qb_gate": "sw",
-              "vsubs": "vss", "vnb": "vss", "vpb": "vdd"}
-# The closed cell of the write trip has bitlines and word line of its own.
-TRIP_NODES = {"bl": "trip_bl", "blb": "trip_blb", "wl": "trip_wl", "vdd": "vdd", "vss": "vss",
-              "vsubs": "vss", "vnb": "vss", "vpb": "vdd"}
-REQUIRED = ("bl", "blb", "wl", "vdd", "vss", "q", "q_gate", "qb", "qb_gate")
+STEPS = ("hold", "read", "write0", "write1")
 DATA = ("hold", "read", "write0", "write1", "trip")
+READ_CURRENT_DATA = "readcurrent"
 TIMEOUT = 120  # s for one ngspice run
+HELD = 0.1     # fraction of VDD: the read copy's storage nodes must sit this close to their rails
+
+# Deck node of each port role (quire.roles); the storage nets and their opened gates follow
+ROLE_NODES = {"supply": "vdd", "ground": "vss", "pbody": "vdd", "nbody": "vss",
+              "word_line": "wl", "bitline": "bl", "bitline_bar": "blb",
+              "read_word_line": "rwl", "read_bitline": "rbl",
+              "parked_word_line": "parked_wl", "parked_bitline": "parked_bl"}
+# Nodes that each closed copy drives with sources of its own, under its prefix
+OWN = ("wl", "bl", "blb", "rwl", "rbl", "q", "qb")
+OBSERVED = ("q", "qb")
+# Bias of each step on the opened cell, in units of VDD. The 8T never reads through its write
+# port: its read raises RWL with WWL held low.
+BIASES = {
+    "6t": {"hold": {"wl": 0, "bl": 1, "blb": 1},
+           "read": {"wl": 1, "bl": 1, "blb": 1},
+           "write0": {"wl": 1, "bl": 0, "blb": 1},
+           "write1": {"wl": 1, "bl": 1, "blb": 0}},
+    "8t": {"hold": {"wl": 0, "bl": 1, "blb": 1, "rwl": 0, "rbl": 1},
+           "read": {"wl": 0, "bl": 1, "blb": 1, "rwl": 1, "rbl": 1},
+           "write0": {"wl": 1, "bl": 0, "blb": 1, "rwl": 0, "rbl": 1},
+           "write1": {"wl": 1, "bl": 1, "blb": 0, "rwl": 0, "rbl": 1}},
+}
+PARKED = {"parked_wl": 0, "parked_bl": 1}
+# The closed copies: the write trip sweeps its bl down from VDD, and the read copy carries
+# the read current into rbl
+TRIP = {"wl": 1, "bl": 1, "blb": 1, "rwl": 0, "rbl": 1}
+READ = {"wl": 0, "bl": 1, "blb": 1, "rwl": 1, "rbl": 1}
 
 
 @dataclass(frozen=True)
 class Figures:
-    """Everything one corner measures, in V (ratios bare)."""
+    """Everything one corner measures, in V and A (ratios bare)."""
 
     hold: snm.Butterfly
     read: snm.Butterfly
@@ -40,6 +63,8 @@ class Figures:
     write_trip: float
     cell_ratio: float
     pullup_ratio: float
+    read_hold_ratio: float = None   # 8T only
+    read_current: float = None      # 8T only, A
 
     def __getitem__(self, mode):
         return getattr(self, mode)
@@ -49,86 +74,148 @@ class Figures:
         return min(self.write0.margin, self.write1.margin)
 
     def printed(self):
-        """The figures as the bench prints them: mV, ratios bare."""
-        return {"hold_snm": self.hold.snm * 1e3, "read_snm": self.read.snm * 1e3,
-                "write_snm": self.write_snm * 1e3, "write_trip": self.write_trip * 1e3,
-                "cell_ratio": self.cell_ratio, "pullup_ratio": self.pullup_ratio}
+        """The figures as the bench prints them: mV and uA, ratios bare."""
+        figures = {"hold_snm": self.hold.snm * 1e3, "read_snm": self.read.snm * 1e3,
+                   "write_snm": self.write_snm * 1e3, "write_trip": self.write_trip * 1e3,
+                   "cell_ratio": self.cell_ratio, "pullup_ratio": self.pullup_ratio}
+        if self.read_current is not None:
+            figures.update(read_hold_ratio=self.read_hold_ratio, read_current=self.read_current * 1e6)
+        return figures
 
 
-def opened_cell(text, cell="cell6t"):
-    """(netlist text with the loop opened at q and qb, subckt name, its ports)."""
+@dataclass(frozen=True)
+class Cell:
+    """A bit cell made ready for a deck: its roles, its closed and opened netlists, and the
+    logical node (vdd, wl, bl, rwl, q, q_gate ...) of each of their ports."""
+
+    name: str
+    kind: str             # 6t or 8t
+    roles: roles.Roles
+    closed: str           # the storage nets added to its ports
+    opened: str           # loop opened at both storage nets
+    ports: tuple          # of the closed cell
+    open_ports: tuple
+    nodes: dict           # lower-case port -> logical node
+
+    def node(self, port):
+        return self.nodes[port.lower()]
+
+    @property
+    def driver_gate(self):
+        """The logical storage node on the read driver's gate."""
+        return self.nodes[self.roles.read.driver.gate]
+
+
+def _body(text):
+    return "".join(line for line in text.splitlines(keepends=True) if line.strip().lower() != ".end")
+
+
+def prepare(text, cell="cell6t", port=None):
+    """Find the roles of the .subckt cell (or of the netlist's only .subckt), open its loop at
+    the storage nets found, and give every port its deck node. A cell of our own is measured
+    as its kind; any other as a 6T, or as an 8T when it has a read port."""
     name = netlists.subckt_name(text, cell)
-    text = netlists.open_loop(netlists.open_loop(text, "q", subckt=name), "qb", subckt=name)
-    text = "".join(line for line in text.splitlines(keepends=True) if line.strip().lower() != ".end")
     ports = netlists.subckt_ports(text, subckt=name)
-    lower = [port.lower() for port in ports]
-    unknown = [port for port in ports if port.lower() not in PORT_NODES]
-    if unknown:
-        raise QuireError(f".subckt {name} has ports that the bench can't drive: {' '.join(unknown)}")
-    missing = [port for port in REQUIRED if port not in lower]
-    if missing:
-        raise QuireError(f".subckt {name} lacks the ports {' '.join(missing)}")
-    return text, name, ports
+    kind = KINDS.get(cell.lower())
+    joined = netlists.joined_nets(text, subckt=name)
+    found = roles.find(netlists.devices(text, subckt=name), ports=ports, word_line=port,
+                       read_port=None if kind is None else kind == "8t", joined=joined)
+    kind = kind or ("8t" if found.read else "6t")
+    q, qb = found.nodes
+    text = _body(text)
+    opened = text
+    for net in (q, qb):
+        pieces = [piece for piece, group in joined.items() if group == net]
+        opened = netlists.open_loop(opened, net, subckt=name, pieces=pieces)
+    closed = netlists.expose(text, [q, qb], subckt=name)
+    nodes = {port.lower(): ROLE_NODES[role] for port, role in found.ports if role != "storage"}
+    for net, node in ((q, "q"), (qb, "qb")):
+        nodes[net] = node
+        nodes[f"{net}_gate"] = f"{node}_gate"
+    return Cell(name, kind, found, closed, opened, tuple(netlists.subckt_ports(closed, subckt=name)),
+                tuple(netlists.subckt_ports(opened, subckt=name)), nodes)
 
 
-def cell_roles(text, cell="cell6t"):
+def opened_cell(text, cell="cell6t", port=None):
+    """(netlist text with the loop opened at the storage nets, subckt name, its ports)."""
+    prepared = prepare(text, cell, port)
+    return prepared.opened, prepared.name, list(prepared.open_ports)
+
+
+def cell_roles(text, cell="cell6t", port=None):
     """Roles of the cell's devices, by connection."""
-    name = netlists.subckt_name(text, cell)
-    return roles.find(netlists.devices(text, subckt=name))
+    return prepare(text, cell, port).roles
 
 
-def write_deck(folder, header_path, netlist_text, vdd, cell="cell6t"):
+def _copy(node, prefix):
+    return f"{prefix}_{node}" if node in OWN else node
+
+
+def _source(node, value, vdd):
+    return f"V{node} {node} 0 {value * vdd:g}"
+
+
+def write_deck(folder, header_path, netlist_text, vdd, cell="cell6t", port=None):
     """Write the opened cell, the closed cell and the deck into folder; return the deck's path.
 
     One ngspice run measures the four butterflies on the opened cell, one sweep source driving
-    both q_gate and qb_gate, and then the write trip on the closed cell.
+    both opened gates, then the write trip on a closed copy, and for an 8T first the read
+    current on a second closed copy.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    opened, name, ports = opened_cell(netlist_text, cell)
+    prepared = prepare(netlist_text, cell, port)
+    name, biases = prepared.name, BIASES[prepared.kind]
     open_name = f"{name}_open"
-    (folder / f"{open_name}.spice").write_text(netlists.rename_subckt(opened, name, open_name))
-    closed = "".join(line for line in netlist_text.splitlines(keepends=True) if line.strip().lower() != ".end")
-    (folder / f"{name}.spice").write_text(closed)
-    closed_ports = netlists.subckt_ports(closed, subckt=name)
-    unknown = [port for port in closed_ports if port.lower() not in TRIP_NODES]
-    if unknown:
-        raise QuireError(f".subckt {name} has ports that the trip bench can't drive: {' '.join(unknown)}")
-    nodes = " ".join(PORT_NODES[port.lower()] for port in ports)
-    trip_nodes = " ".join(TRIP_NODES[port.lower()] for port in closed_ports)
-    deck = f"""* hold, read and write margins of {name}, loop opened at q and qb, and its write trip
+    (folder / f"{open_name}.spice").write_text(netlists.rename_subckt(prepared.opened, name, open_name))
+    (folder / f"{name}.spice").write_text(prepared.closed)
+
+    # opened cell and closed copies
+    opened = ["sw" if node.endswith("_gate") else node for node in map(prepared.node, prepared.open_ports)]
+    copies = {"trip": TRIP} | ({"read": READ} if prepared.kind == "8t" else {})
+    instances = [f"Xcell {' '.join(opened)} {open_name}"]
+    instances += [f"X{copy} {' '.join(_copy(prepared.node(port), copy) for port in prepared.ports)} {name}"
+                  for copy in copies]
+
+    # sources
+    sources = [_source("vdd", 1, vdd), _source("vss", 0, vdd), _source("sw", 0, vdd)]
+    used = set(opened)
+    for node in sorted(used & set(PARKED)):
+        sources.append(_source(node, PARKED[node], vdd))
+    for node in [node for node in biases["hold"] if node in used]:
+        sources.append(_source(node, biases["hold"][node], vdd))
+    for copy, bias in copies.items():
+        sources += [_source(f"{copy}_{node}", value, vdd) for node, value in bias.items() if node in used]
+    gate = prepared.driver_gate if prepared.kind == "8t" else None
+    nodeset = [f"v(trip_q)={vdd:g}", "v(trip_qb)=0"]
+    if gate:
+        nodeset += [f"v(read_{gate})={vdd:g}", f"v(read_{'qb' if gate == 'q' else 'q'})=0"]
+
+    # analyses
+    control = []
+    if gate:
+        control += ["op", f"wrdata {READ_CURRENT_DATA}.txt i(vread_rbl) v(read_q) v(read_qb)"]
+    previous = {}
+    for step in STEPS:
+        for node, value in biases[step].items():
+            if node in used and previous and previous[node] != value:
+                control.append(f"alter v{node} dc={value * vdd:g}")
+        previous = biases[step]
+        control += [f"dc vsw 0 {vdd:g} 0.001", f"wrdata {step}.txt v(sw) v(q) v(qb)"]
+    control += [f"dc vtrip_bl {vdd:g} 0 -0.001", "wrdata trip.txt v(trip_bl) v(trip_q) v(trip_qb)"]
+
+    newline = "\n"
+    deck = f"""* hold, read and write margins of {name}, loop opened at {' and '.join(prepared.roles.nodes)}, and its write trip
 .include {Path(header_path).resolve()}
 .include {(folder / f'{open_name}.spice').resolve()}
 .include {(folder / f'{name}.spice').resolve()}
-Xcell {nodes} {open_name}
-Xtrip {trip_nodes} {name}
-Vvdd vdd 0 {vdd:g}
-Vvss vss 0 0
-Vwl wl 0 0
-Vbl bl 0 {vdd:g}
-Vblb blb 0 {vdd:g}
-Vsw sw 0 0
-Vtrip_wl trip_wl 0 {vdd:g}
-Vtrip_blb trip_blb 0 {vdd:g}
-Vtrip_bl trip_bl 0 {vdd:g}
-.nodeset v(xtrip.q)={vdd:g} v(xtrip.qb)=0
+{newline.join(instances)}
+{newline.join(sources)}
+.nodeset {' '.join(nodeset)}
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsw 0 {vdd:g} 0.001
-wrdata hold.txt v(sw) v(q) v(qb)
-alter vwl dc={vdd:g}
-dc vsw 0 {vdd:g} 0.001
-wrdata read.txt v(sw) v(q) v(qb)
-alter vbl dc=0
-dc vsw 0 {vdd:g} 0.001
-wrdata write0.txt v(sw) v(q) v(qb)
-alter vbl dc={vdd:g}
-alter vblb dc=0
-dc vsw 0 {vdd:g} 0.001
-wrdata write1.txt v(sw) v(q) v(qb)
-dc vtrip_bl {vdd:g} 0 -0.001
-wrdata trip.txt v(trip_bl) v(xtrip.q) v(xtrip.qb)
+{newline.join(control)}
 quit
 .endc
 .end
@@ -136,6 +223,22 @@ quit
     path = folder / "snm.sp"
     path.write_text(deck)
     return path
+
+
+def check_driven(deck, prepared):
+    """Every port of every cell in the deck must sit on a source, apart from the storage nets
+    that a closed copy exposes for its .nodeset."""
+    deck = Path(deck)
+    lines = [line.split() for line in deck.read_text().splitlines() if line.strip()]
+    driven = {words[1].lower() for words in lines if words[0][0] in "Vv"} | {"0"}
+    observed = {f"{copy}_{node}" for copy in ("trip", "read") for node in OBSERVED}
+    for words in lines:
+        if words[0][0] not in "Xx":
+            continue
+        ports = prepared.open_ports if words[-1].lower().endswith("_open") else prepared.ports
+        for port, node in zip(ports, words[1:-1]):
+            if node.lower() not in driven | observed | set(OBSERVED):
+                raise QuireError(f"port {port} of {words[0]} (node {node}) is left undriven in {deck}")
 
 
 def _vectors(path, names):
@@ -146,18 +249,33 @@ def _vectors(path, names):
     return [data[vector] for vector in names]
 
 
-def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEOUT):
+def read_current(path, gate, vdd):
+    """The RBL current of the read copy in A, with the copy checked to hold the driver on."""
+    current, q, qb = (float(values[0]) for values in _vectors(path, ("i(vread_rbl)", "v(read_q)", "v(read_qb)")))
+    high, low = (q, qb) if gate == "q" else (qb, q)
+    if high < (1 - HELD) * vdd or low > HELD * vdd:
+        raise QuireError(f"read current: the read copy does not hold the driver on ({gate} = {high:.3f} V, "
+                         f"the other node {low:.3f} V)")
+    current = -current  # into the cell from the RBL source
+    if not current > 0:
+        raise QuireError(f"read current: {current * 1e6:.3f} uA, no current into RBL")
+    return current
+
+
+def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEOUT, port=None):
     """Run the deck in folder and return its Figures.  A failed run, curve or role search
     raises QuireError naming the folder."""
     folder = Path(folder)
-    for stale in DATA:
+    for stale in DATA + (READ_CURRENT_DATA,):
         (folder / f"{stale}.txt").unlink(missing_ok=True)
-    deck = write_deck(folder, header_path, netlist_text, vdd, cell)
     try:
-        found = cell_roles(netlist_text, cell)
+        prepared = prepare(netlist_text, cell, port)
     except QuireError as error:
         raise QuireError(f"roles: {error} in {folder}") from None
+    deck = write_deck(folder, header_path, netlist_text, vdd, cell, port)
+    check_driven(deck, prepared)
     spice.run_ngspice(deck, folder, timeout)
+    found = prepared.roles
     try:
         results = {}
         for mode in BUTTERFLIES:
@@ -166,8 +284,11 @@ def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEO
         for written in WRITES:
             sweep, q, qb = _vectors(folder / f"write{written}.txt", ("v(sw)", "v(q)", "v(qb)"))
             results[f"write{written}"] = snm.checked_write(sweep, qb, q, vdd, written)
-        bl, q, qb = _vectors(folder / "trip.txt", ("v(trip_bl)", "v(xtrip.q)", "v(xtrip.qb)"))
+        bl, q, qb = _vectors(folder / "trip.txt", ("v(trip_bl)", "v(trip_q)", "v(trip_qb)"))
         trip = snm.write_trip(bl, q, qb, vdd)
+        if prepared.kind == "8t":
+            results["read_hold_ratio"] = snm.read_hold_ratio(results["hold"].snm, results["read"].snm)
+            results["read_current"] = read_current(folder / f"{READ_CURRENT_DATA}.txt", prepared.driver_gate, vdd)
     except QuireError as error:
         raise QuireError(f"{error} in {folder}") from None
     return Figures(**results, write_trip=trip, cell_ratio=found.cell_ratio, pullup_ratio=found.pullup_ratio)
@@ -207,12 +328,12 @@ def signoff_inputs():
 
 
 def run(name):
-    """The signoff command bench: print hold_snm and read_snm in mV."""
-    if name != "snm6t":
+    """The signoff command bench: print every figure, in mV and uA, ratios bare."""
+    if name not in BENCHES:
         raise QuireError(f"unknown bench {name}")
     header, source, folder, corner, vdd = signoff_inputs()
     try:
-        results = measure(folder, header, source.read_text(), vdd)
+        results = measure(folder, header, source.read_text(), vdd, BENCHES[name])
     except QuireError as error:
         raise QuireError(f"corner {corner}: {error}") from None
     figures = results.printed()
@@ -226,6 +347,8 @@ def run(name):
               f"{results[mode].states} stable points", file=sys.stderr)
     print(f"write: writing 0 {results.write0.margin * 1e3:.2f} mV, writing 1 {results.write1.margin * 1e3:.2f} mV",
           file=sys.stderr)
+    if results.read_current is not None:
+        print(f"read: {results.read_current * 1e6:.2f} uA into RBL with RWL and RBL at {vdd:g} V", file=sys.stderr)
     return 0
 
 
@@ -250,26 +373,28 @@ def is_extracted(path, cell):
     return Path(path).resolve() == (pdk.BUILD / "extracted" / f"{cell}.spice").resolve()
 
 
-def _run_corner(entry, netlist_text, cell, folder):
+def _run_corner(entry, netlist_text, cell, folder, port=None):
     """One corner in a worker: (corner, Figures or None, error or None)."""
     try:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(spice.model_header(entry))
-        return entry, measure(folder, header, netlist_text, entry.vdd, cell), None
+        return entry, measure(folder, header, netlist_text, entry.vdd, cell, port=port), None
     except QuireError as error:
         return entry, None, f"{entry.name}: {error}"
 
 
-def sweep_corners(cell, netlist_text, entries, jobs=0, out=None, progress=True):
+def sweep_corners(cell, netlist_text, entries, jobs=0, out=None, progress=True, port=None):
     """Measure every corner in a process pool; return [(corner, results, error)] in order."""
     out = Path(out) if out else pdk.BUILD / "snm"
-    calls = [(entry, netlist_text, cell, out / entry.name) for entry in entries]
+    calls = [(entry, netlist_text, cell, out / entry.name, port) for entry in entries]
     return spice.run_pool(_run_corner, calls, jobs, "ngspice", progress)
 
 
-# Reference paper, section 5, table 1: SNM of 130 nm cells in mV, printed as context only.
+# The reference paper's table 1 (section 5): SNM of 130 nm cells in mV, printed as context only
+PAPER = ('Gadhe and Shirode, "Read stability and Write ability analysis of different SRAM cell structures", '
+         "section 5, table 1")
 PAPER_TABLE = {"6T": {"hold": 440, "read": 223, "write": 473.5},
                "8T": {"hold": 440, "read": 440, "write": 473.5},
                "9T": {"hold": 440, "read": 440, "write": 495}}
@@ -283,6 +408,9 @@ COLUMNS = (("hold SNM", "hold", "hold_snm", True),
            ("write trip", "write", "write_trip", True),
            ("CR", None, "cell_ratio", True),
            ("PR", None, "pullup_ratio", False))
+# 8T only: read over hold, and the read current in uA
+READ_COLUMNS = (("R/H", "read", "read_hold_ratio", True),
+                ("Iread", "read", "read_current", True))
 
 
 def figure(results, key):
@@ -324,19 +452,22 @@ def _text(key, value):
     return f"{value:.3f}" if key.endswith("ratio") else f"{value:.1f}"
 
 
-def print_table(cell, source, rows, modes=MODES):
+def print_table(cell, source, rows, modes=MODES, kind="6t"):
     """A rich table of every figure per corner; the worst corner of each column is starred."""
     from rich.console import Console
     from rich.table import Table
 
-    columns = [column for column in COLUMNS if column[1] is None or column[1] in modes]
+    columns = [column for column in COLUMNS + (READ_COLUMNS if kind == "8t" else ())
+               if column[1] is None or column[1] in modes]
     worst = {key: worst_corner(rows, key, least) for _, _, key, least in columns}
-    table = Table(title=f"{cell} at {len(rows)} corners, {source}",
-                  caption="mV, ratios bare; * worst corner (least, greatest for PR)")
+    caption = "mV, ratios bare; * worst corner (least, greatest for PR)"
+    if kind == "8t":
+        caption = "mV, ratios bare, Iread in uA; R/H read over hold SNM; * worst corner (least, greatest for PR)"
+    table = Table(title=f"{cell} at {len(rows)} corners, {source}", caption=caption)
     table.add_column("corner")
     for heading, _, _, _ in columns:
-        table.add_column(heading, justify="right")
-    limits = limits_row()
+        table.add_column(heading, justify="right", min_width=7)
+    limits = limits_row("snm8t" if kind == "8t" else "snm6t")
     table.add_row("[dim]specification[/dim]", *[f"[dim]{limits.get(key, '')}[/dim]" for _, _, key, _ in columns])
     for entry, results, error in rows:
         if results is None:
@@ -350,7 +481,8 @@ def print_table(cell, source, rows, modes=MODES):
     console = Console(width=max(110, Console().width))
     console.print(table)
 
-    paper = Table(title="Reference paper, section 5, table 1 (130 nm, context only, not a pass mark)")
+    console.print(f"{PAPER}, 130 nm, printed as context only and never as a pass mark:")
+    paper = Table()
     paper.add_column("cell")
     for mode in ("hold", "read", "write"):
         paper.add_column(f"{mode} SNM", justify="right")
@@ -369,7 +501,8 @@ def write_csv(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "process", "vdd", "temp"] + [f"{key}_mv" for key in keys]
-                        + ["cell_ratio", "pullup_ratio", "hold_states", "read_states", "error"])
+                        + ["cell_ratio", "pullup_ratio", "hold_states", "read_states",
+                           "read_hold_ratio", "read_current_ua", "error"])
         for entry, results, error in rows:
             values = []
             if results:
@@ -378,8 +511,10 @@ def write_csv(path, rows):
                 values = [f"{lobes[key]:.2f}" if key in lobes else f"{figure(results, key):.2f}" for key in keys]
                 values += [f"{results.cell_ratio:.4f}", f"{results.pullup_ratio:.4f}",
                            str(results.hold.states), str(results.read.states)]
+                values += ["", ""] if results.read_current is None else [
+                    f"{results.read_hold_ratio:.4f}", f"{results.read_current * 1e6:.2f}"]
             else:
-                values = [""] * (len(keys) + 4)
+                values = [""] * (len(keys) + 6)
             writer.writerow([entry.name, entry.process, f"{entry.vdd:g}", f"{entry.temp:g}"] + values + [error or ""])
 
 
@@ -411,10 +546,38 @@ def write_plots(folder, rows, modes, out):
     return written
 
 
+def print_roles(prepared, console=None):
+    """The roles found by connection, parallel devices as one of their summed width, and the
+    devices that take no role."""
+    from rich.console import Console
+    from rich.table import Table
+
+    found = prepared.roles
+    console = console or Console(width=max(110, Console().width))
+    article = "an" if prepared.kind == "8t" else "a"
+    table = Table(title=f"{prepared.name} as {article} {prepared.kind.upper()}, roles by connection, "
+                        f"word line {found.word_line}")
+    for heading in ("role", "node", "far end", "gate", "W (um)", "L (um)", "devices"):
+        table.add_column(heading, justify="right" if heading[0] in "WL" else "left")
+    entries = list(found.pd + found.pg + found.pu)
+    if found.read is not None:
+        entries += [found.read.driver, found.read.access]
+    for entry in entries:
+        table.add_row(entry.role.upper(), entry.node, entry.other, entry.gate, f"{entry.w:.3f}", f"{entry.l:.3f}",
+                      " ".join(entry.devices))
+    console.print(table)
+    if found.loads:
+        console.print(f"load capacitors, drain and source on one net: {' '.join(found.loads)}")
+    if found.tied:
+        console.print("gate on a rail: " + ", ".join(f"{device} on {rail}" for device, rail in found.tied))
+    if found.parked:
+        console.print("on a word line held low: " + ", ".join(f"{device} on {line}" for device, line in found.parked))
+
+
 def snm_command(args):
     """quire snm CELL: every figure of the cell at every process x vdd."""
-    if args.cell not in CELLS:
-        raise QuireError(f"unknown cell {args.cell} (known: {', '.join(CELLS)})")
+    if args.netlist in ("extracted", "schematic") and args.cell not in CELLS:
+        raise QuireError(f"unknown cell {args.cell} (known: {', '.join(CELLS)}, or any cell with --netlist PATH)")
     modes = [mode.strip() for mode in args.mode.split(",") if mode.strip()]
     unknown = [mode for mode in modes if mode not in MODES]
     if unknown or not modes:
@@ -431,11 +594,12 @@ def snm_command(args):
     if getattr(args, "balance", False):
         from quire import balance
         return balance.report(text, cell=args.cell)
-    opened_cell(text, args.cell)  # fail here, once, before any run
-    cell_roles(text, args.cell)
+    port = getattr(args, "port", None)
+    prepared = prepare(text, args.cell, port)  # fail here, once, before any run
+    print_roles(prepared)
     out = pdk.BUILD / "snm"
-    rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, out=out, progress=sys.stderr.isatty())
-    print_table(args.cell, source, rows, modes)
+    rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, out=out, progress=sys.stderr.isatty(), port=port)
+    print_table(args.cell, source, rows, modes, prepared.kind)
     if args.csv:
         write_csv(args.csv, rows)
     if args.plot:
@@ -443,7 +607,7 @@ def snm_command(args):
         print(f"{len(written)} butterfly plots in {args.plot}")
     errors = [error for _, _, error in rows if error]
     failed = bool(errors)
-    if is_extracted(source, args.cell):
+    if prepared.kind == "6t" and is_extracted(source, args.cell):
         from quire import balance
         try:
             failed = balance.report(text, cell=args.cell) != 0 or failed

@@ -36,15 +36,24 @@ def build_parser():
     commands.add_parser("benches", help="netlist the sense-amp testbenches that ship with quire into build/benches")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
-    bench.add_argument("name", choices=["snm6t", "noise6t"])
+    bench.add_argument("name", choices=["snm6t", "snm8t", "noise6t"])
 
-    snm = commands.add_parser("snm", help="hold, read and write margins of a bit cell at a set of corners")
-    snm.add_argument("cell")
+    snm = commands.add_parser(
+        "snm", help="hold, read and write margins of a bit cell at a set of corners",
+        description="Hold, read and write margins of a 6T or 8T bit cell at a set of corners. With --netlist "
+                    "PATH the cell may be any cell drawn with the kit's MOS devices. The .subckt named CELL is "
+                    "measured, or the file's only .subckt whatever its name, and its roles and storage nodes are "
+                    "found by connection. A cell other than cell6t and cell8t counts as an 8T when it has a read "
+                    "port and as a 6T otherwise.")
+    snm.add_argument("cell", help="cell6t or cell8t, or with --netlist PATH the .subckt to measure")
     snm.add_argument("--mode", default="hold,read,write")
     snm.add_argument("--corners", default="tt,ss,ff,sf,fs")
     snm.add_argument("--vdd", default="1.62,1.8")
     snm.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",
                      help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
+    snm.add_argument("--port", metavar="WL",
+                     help="the word line under test of a cell with two, the other held low "
+                          "(default: the first word line in port order)")
     snm.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     snm.add_argument("--csv", help="also write the table to this CSV file")
     snm.add_argument("--plot", metavar="DIR", help="write a butterfly PNG per corner and mode into DIR")

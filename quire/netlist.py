@@ -5,7 +5,9 @@ from dataclasses import dataclass
 
 from quire.pdk import QuireError
 
-MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_", re.IGNORECASE)
+# Every MOS device of the kit, the special SRAM devices (special_nfet_latch ...) included
+MOS_MODEL = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_", re.IGNORECASE)
+FET_NAME = re.compile(r"[np]fet|[np]mos", re.IGNORECASE)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 # A token may hold quoted or braced parts with spaces: ad='int((nf+1)/2) * W/nf * 0.29'
@@ -117,14 +119,20 @@ def _mos(line):
         if not names:
             return None
         model = names[-1][3]
-        match = MOS_MODEL.match(model)
-        if not match:
-            return None
         nodes = names[:-1]
+        match = MOS_MODEL.match(model)
+        if match:
+            kind = match.group(1).lower()
+        elif len(nodes) == 4 and FET_NAME.search(model):
+            # a four-terminal subcircuit named like a fet outside the kit: a MOS device, so
+            # that its cell is opened and simulated and ngspice names the unknown model
+            kind = _kind(model)
+        else:
+            return None
         if len(nodes) != 4:
             raise QuireError(f"MOS device {tokens[0][3]} has {len(nodes)} terminals, expected d g s b")
         params = tokens[1 + len(names):]
-        return match.group(1).lower(), nodes, model, params
+        return kind, nodes, model, params
     return None
 
 
@@ -195,11 +203,13 @@ def is_piece(name, net):
     return lower == target or lower.startswith(target + "__")
 
 
-def open_loop(text, net, subckt=None):
+def open_loop(text, net, subckt=None, pieces=()):
     """Open the storage loop at net: move every MOS gate on net (or on one of its extracted
-    pieces net__N) to the new net {net}_gate, and add net (unless it is a port) and
-    {net}_gate to the .subckt's ports.  Drains, sources, bodies, capacitors and resistors
-    stay on net.  Works on the first .subckt, or on the one named subckt."""
+    pieces, net__N or a net named in pieces) to the new net {net}_gate, and add net (unless
+    it is a port) and {net}_gate to the .subckt's ports.  Drains, sources, bodies,
+    capacitors and resistors stay on net.  Works on the first .subckt, or on the one named
+    subckt."""
+    others = {piece.lower() for piece in pieces}
     lines = text.splitlines(keepends=True)
     logical = _logical_lines(lines)
     header, body = _subckt(logical, subckt)
@@ -221,7 +231,7 @@ def open_loop(text, net, subckt=None):
             if token[3].lower() == f"{net}_gate".lower():
                 gate_name = token[3]
         mos = _mos(line)
-        if mos is not None and is_piece(mos[1][1][3], net):
+        if mos is not None and (is_piece(mos[1][1][3], net) or mos[1][1][3].lower() in others):
             gates.append(mos[1][1])
     if any(token[3].lower() == f"{net}_gate".lower() for token in ports):
         gate_name = f"{net}_gate"
@@ -289,3 +299,41 @@ def body_words(text, subckt=None):
     continuations joined and comments left out."""
     _, body = _subckt(_logical_lines(text.splitlines()), subckt)
     return [[token[3] for token in line.tokens] for line in body]
+
+
+def expose(text, nets, subckt=None):
+    """Add each of nets that is not a port already to the ports of the first (or the named)
+    .subckt, so that a bench can observe and .nodeset it from outside."""
+    lines = text.splitlines(keepends=True)
+    header, _ = _subckt(_logical_lines(lines), subckt)
+    ports = _ports(header)
+    known = {token[3].lower() for token in ports}
+    added = [net for net in nets if net.lower() not in known]
+    if not added:
+        return text
+    anchor = ports[-1] if ports else header.tokens[1]
+    index, _, end, _ = anchor
+    lines[index] = lines[index][:end] + " " + " ".join(added) + lines[index][end:]
+    return "".join(lines)
+
+
+def joined_nets(text, subckt=None):
+    """{net: name of its group} for nets that resistors of the first (or the named) .subckt
+    join, in lower case.  Each group is named by its shortest member, so that an extracted
+    piece q__1 joins q."""
+    _, body = _subckt(_logical_lines(text.splitlines()), subckt)
+    parent = {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for line in body:
+        words = [token[3] for token in line.tokens]
+        if words[0][0].lower() != "r" or len(words) < 3:
+            continue
+        one, two = root(words[1].lower()), root(words[2].lower())
+        if one != two:
+            parent[max(one, two, key=lambda name: (len(name), name))] = min(one, two, key=lambda name: (len(name), name))
+    return {net: root(net) for net in parent}

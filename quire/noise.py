@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from quire import snm, spice
-from quire.bench import PORT_NODES, opened_cell, signoff_inputs
+from quire.bench import PARKED, prepare, signoff_inputs
 from quire.pdk import QuireError
 from quire.snm import read_wrdata
 
@@ -57,15 +57,15 @@ def vectors(mode, stored):
     return [f"v(vn_{suffix})", f"v(q_{suffix})", f"v(qb_{suffix})"]
 
 
-def copy_nodes(mode, stored, ports):
-    """Deck nodes of one copy of the opened cell, in the order of its ports."""
+def copy_nodes(mode, stored, cell):
+    """Deck nodes of one copy of the opened cell (quire.bench.prepare), in the order of its ports."""
     suffix = tag(mode, stored)
     nodes = []
-    for port in ports:
-        node = PORT_NODES[port.lower()]
-        if port.lower() in ("q", "q_gate", "qb", "qb_gate"):
-            node = f"{port.lower()}_{suffix}"
-        elif port.lower() == "wl":
+    for port in cell.open_ports:
+        node = cell.node(port)
+        if node in ("q", "q_gate", "qb", "qb_gate"):
+            node = f"{node}_{suffix}"
+        elif node == "wl":
             node = WORD_LINES[mode]
         nodes.append(node)
     return nodes
@@ -98,8 +98,11 @@ def write_deck(folder, header_path, netlist_text, vdd, cell="cell6t"):
     """Write the opened cell and the noise-source deck into folder; return the deck's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    opened, name, ports = opened_cell(netlist_text, cell)
-    (folder / f"{name}_open.spice").write_text(opened)
+    prepared = prepare(netlist_text, cell)
+    if prepared.kind != "6t":
+        raise QuireError(f"the noise-source bench measures a 6T, and {prepared.name} is an {prepared.kind.upper()}")
+    name = prepared.name
+    (folder / f"{name}_open.spice").write_text(prepared.opened)
 
     # Each copy has its own Vn and its own sweep. When one copy's state is lost, ngspice falls
     # back to gmin stepping for the whole circuit, which also resets every other copy. The copies
@@ -111,13 +114,15 @@ def write_deck(folder, header_path, netlist_text, vdd, cell="cell6t"):
         for stored in STATES:
             suffix = tag(mode, stored)
             copies.append(f"* {mode}, q = {stored}")
-            copies.append(f"X{suffix} {' '.join(copy_nodes(mode, stored, ports))} {name}")
+            copies.append(f"X{suffix} {' '.join(copy_nodes(mode, stored, prepared))} {name}")
             copies.append(f"Vn_{suffix} vn_{suffix} 0 {-vdd / 2:g}")
             copies += reclosing(mode, stored)
             copies.append(f".nodeset {nodeset(mode, stored, vdd)}")
             sweeps.append(f"dc vn_{suffix} 0 {vdd / 2:g} 0.001")
             sweeps.append(f"wrdata {data_file(mode, stored)} {' '.join(vectors(mode, stored))}")
-    body = "\n".join(copies)
+    parked = [f"V{node} {node} 0 {PARKED[node] * vdd:g}" for node in sorted(PARKED)
+              if node in map(prepared.node, prepared.open_ports)]
+    body = "\n".join(parked + copies)
     control = "\n".join(sweeps)
     deck = f"""* series noise-source SNM of {name}, loop reclosed through Vn against each stored state
 .include {Path(header_path).resolve()}

@@ -293,3 +293,14 @@ def write_trip(bl, q, qb, vdd):
     index = int(fallen[0])
     before, after = difference[index - 1], difference[index]
     return float(bl[index - 1] + (bl[index] - bl[index - 1]) * before / (before - after))
+
+
+def read_hold_ratio(hold, read):
+    """Read SNM over hold SNM, bare. A read above hold is reported as it is, not clipped."""
+    if not (math.isfinite(hold) and math.isfinite(read)):
+        raise QuireError(f"read/hold ratio: hold {hold} V or read {read} V is not finite")
+    if hold <= 0:
+        raise QuireError(f"read/hold ratio: the hold SNM is {hold * 1e3:.2f} mV, so there is no ratio")
+    if read < 0:
+        raise QuireError(f"read/hold ratio: the read SNM is {read * 1e3:.2f} mV, below 0")
+    return read / hold

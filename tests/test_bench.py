@@ -47,7 +47,7 @@ def test_bench_refuses_a_netlist_that_cannot_be_opened(monkeypatch, tmp_path):
     netlist = tmp_path / "closed.spice"
     netlist.write_text(".subckt cell6t BL BLB WL VDD VSS\nR1 BL q 1k\n.ends\n")
     signoff_environment(monkeypatch, tmp_path, "* none\n", netlist)
-    with pytest.raises(QuireError, match="net q reaches no MOS gate"):
+    with pytest.raises(QuireError, match="expected one cross-coupled pair of inverters, found none"):
         bench.run("snm6t")
 
 
@@ -56,9 +56,10 @@ def test_deck_drives_both_gates_from_one_sweep(tmp_path):
     text = deck.read_text()
     # Magic's port order VDD VSS WL BL BLB, then Q Q_gate QB QB_gate
     assert "Xcell vdd vss wl bl blb q sw qb sw cell6t_open" in text
-    assert "Xtrip vdd vss trip_wl trip_bl trip_blb cell6t" in text
+    # the closed copy shows its storage nets as ports, for its .nodeset and its data
+    assert "Xtrip vdd vss trip_wl trip_bl trip_blb trip_q trip_qb cell6t" in text
     assert text.count("dc vsw 0 1.62 0.001") == 4 and "alter vwl dc=1.62" in text
-    assert "dc vtrip_bl 1.62 0 -0.001" in text and ".nodeset v(xtrip.q)=1.62 v(xtrip.qb)=0" in text
+    assert "dc vtrip_bl 1.62 0 -0.001" in text and ".nodeset v(trip_q)=1.62 v(trip_qb)=0" in text
     # the opened copy is renamed, so that the closed cell keeps its own name
     assert ".subckt cell6t_open" in (tmp_path / "cell6t_open.spice").read_text()
 

@@ -70,3 +70,26 @@ def test_devices_sizes_in_um():
     (device,) = netlist.devices(text)
     assert (device.w, device.l, device.nf) == (0.84, 0.15, 2)
     assert len(netlist.devices(XSCHEM)) == 6
+
+
+def test_special_and_threshold_devices_of_the_kit_are_mos():
+    text = (CASES / "cell6t_special_split.spice").read_text()
+    kinds = {device.name: (device.kind, device.model.split("__")[1]) for device in netlist.devices(text)}
+    assert kinds["XPD_L1"] == ("n", "special_nfet_latch") and kinds["XPU_L"] == ("p", "special_pfet_latch")
+    assert kinds["XPG_L"] == ("n", "special_nfet_pass")
+    text = ".subckt c a b\nX1 a b 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\nX2 a b 1 1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n"
+    assert [device.kind for device in netlist.devices(text)] == ["n", "p"]
+
+
+def test_joined_nets_and_opening_at_a_piece():
+    text = (CASES / "cell8t_magic.spice").read_text()
+    assert netlist.joined_nets(text) == {"qb": "qb", "qb__1": "qb"}
+    renamed = text.replace("qb__1", "n44")  # a piece that is not named after its net
+    opened = netlist.open_loop(renamed, "qb", pieces=["n44"])
+    assert gates(opened)["X6"] == "qb_gate"
+
+
+def test_expose_adds_only_nets_that_are_not_ports():
+    exposed = netlist.expose(XSCHEM, ["q", "BL", "qb"])
+    assert netlist.subckt_ports(exposed) == ["BL", "BLB", "WL", "VDD", "VSS", "q", "qb"]
+    assert netlist.expose(XSCHEM, ["bl"]) == XSCHEM
