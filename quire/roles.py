@@ -250,7 +250,9 @@ def find(devices, ports=None, word_line=None, read_port=None, joined=None):
     # word lines and pass gates
     order = {_net(port): index for index, port in enumerate(ports or ())}
     spelled = {_net(port): port for port in ports or ()}
-    first = lambda net: (order.get(net, len(order)), net)  # noqa: E731
+
+    def first(net):
+        return order.get(net, len(order)), net
 
     def passes(device):
         touched = _ends(device) & storage

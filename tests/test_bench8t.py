@@ -50,7 +50,10 @@ def test_8t_biases_are_its_own(tmp_path):
     deck = bench.write_deck(tmp_path, tmp_path / "h.spice", SCHEMATIC.read_text(), VDD, "cell8t").read_text()
     assert "Xcell bl blb wl rwl rbl vdd vss q sw qb sw cell8t_open" in deck
     biases = steps(deck)
-    pick = lambda step, names: [biases[step][f"v{name}"] for name in names]  # noqa: E731
+
+    def pick(step, names):
+        return [biases[step][f"v{name}"] for name in names]
+
     names = ("wl", "bl", "blb", "rwl", "rbl")
     assert pick("hold.txt", names) == [0, VDD, VDD, 0, VDD]
     assert pick("read.txt", names) == [0, VDD, VDD, VDD, VDD]   # WWL low, never the 6T read
