@@ -607,7 +607,7 @@ def snm_command(args):
         print(f"{len(written)} butterfly plots in {args.plot}")
     errors = [error for _, _, error in rows if error]
     failed = bool(errors)
-    if prepared.kind == "6t" and is_extracted(source, args.cell):
+    if is_extracted(source, args.cell):
         from quire import balance
         try:
             failed = balance.report(text, cell=args.cell) != 0 or failed

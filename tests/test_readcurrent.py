@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quire import cli, readcurrent, spice
+from quire import bench, cli, readcurrent, spice
 from quire.pdk import QuireError
 from quire.readcurrent import ReadCurrent, ReadDevice
 
@@ -228,34 +228,33 @@ def test_command_prints_each_corner_and_the_floor(monkeypatch, capsys):
     assert "70% of 151.0 uA at ss_1v62 is 105.7 uA" in out
 
 
-# Against the closed cell at tt 1.8 V, one ngspice run each
+# Against the bench's own figure on the extracted cell at tt 1.8 V, one ngspice run each
+
+EXTRACTED = Path(__file__).parent / "fixtures" / "balance_cell8t_extracted.spice"
+
 
 @pytest.fixture(scope="module")
 def closed_cell(tmp_path_factory):
-    """(second calculation, RBL current of the closed cell by op in A)."""
+    """(second calculation, the bench's read_current in A) on the extracted cell8t."""
     folder = tmp_path_factory.mktemp("readcurrent")
     entry = {entry.name: entry for entry in spice.corners()}["tt_1v80"]
-    netlist = CASES / "readcurrent_cell8t.spice"
-    driver, access = readcurrent.read_port(netlist.read_text())
+    text = EXTRACTED.read_text()
+    driver, access = readcurrent.read_port(text)
     second = readcurrent.measure(folder / "sweeps", entry, driver, access)
 
     header = folder / "header.spice"
     header.write_text(spice.model_header(entry))
-    deck = folder / "op.cir"
-    deck.write_text((CASES / "readcurrent_cell8t_op.cir").read_text().replace("{header}", str(header))
-                    .replace("{netlist}", str(netlist)).replace("{vdd}", f"{entry.vdd:g}"))
-    output = spice.run_ngspice(deck, folder)
-    found = dict(re.findall(r"^(i\(vrbl\)|v\(x1\.qb\)|v\(x1\.rmid\)) = (\S+)", output, re.MULTILINE))
-    assert float(found["v(x1.qb)"]) > entry.vdd - 0.01, "the cell did not hold qb high"
-    return second, -float(found["i(vrbl)"]), float(found["v(x1.rmid)"])
+    figures = bench.measure(folder / "bench", header, text, entry.vdd, cell="cell8t")
+    return second, figures.read_current
 
 
-def test_second_calculation_agrees_with_the_closed_cell(closed_cell):
-    second, current, middle = closed_cell
+def test_second_calculation_agrees_with_the_bench(closed_cell):
+    # 238.43 uA by both routes when this test was written; the series resistances give 197.0 uA
+    second, current = closed_cell
     assert readcurrent.within(second.current, current)
-    assert second.middle == pytest.approx(middle, abs=0.01)
+    assert second.current * 1e6 == pytest.approx(238.4, abs=0.5)
 
 
 def test_series_resistances_are_another_calculation(closed_cell):
-    second, _, _ = closed_cell
+    second, _ = closed_cell
     assert not readcurrent.within(second.series, second.current, 0.10)
