@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from quire import layout, pdk, sizing, xschem
+from quire import layout, pdk, schematic, sizing, xschem
 from quire.pdk import QuireError
 
 CUTS = ("licon", "mcon", "via")
@@ -231,3 +231,46 @@ def write_netlist(path, cell, cell_ports, rows, cols, name=None, column_ports=CO
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+# Small arrays that prove a cell tiles, as blocks
+
+class Tile:
+    """rows x cols copies of a bit cell, with the cell's sizing and its column and row ports."""
+
+    def __init__(self, name, module, cell, rows, cols, column_ports, row_ports):
+        self.name, self.module, self.cell = name, module, cell
+        self.rows, self.cols = rows, cols
+        self.column_ports, self.row_ports = column_ports, row_ports
+        self.cell_ports = tuple(port.name for port in module.SCHEMATIC.ports)
+        ports = array_ports(self.cell_ports, rows, cols, column_ports, row_ports)
+        # The cell's pin kinds and sides, for the ports of the array that stand for them
+        kinds = {port.name: port for port in module.SCHEMATIC.ports}
+        pins = [kinds[port.rstrip("0123456789")] for port in ports]
+        self.SCHEMATIC = schematic.Cell(
+            read=self.read,
+            ports=tuple(schematic.Port(port, pin.kind, pin.side) for port, pin in zip(ports, pins)),
+            devices=self._no_views,
+            notes=(f"{rows} x {cols} copies of {cell}",),
+            title_at=(0, 0),
+            ports_at=(0, 0),
+        )
+
+    def read(self, cell, design=None):
+        """The tile's sizing is its cell's: designs/CELL.toml, a sizing file of the cell, or a table."""
+        return sizing.resolve(self.cell, design)
+
+    def draw(self, sizes, name=None, devices_folder=None):
+        drawn = self.module.draw(sizes, self.cell, devices_folder)
+        return tile(drawn, self.rows, self.cols, name or self.name, self.column_ports, self.row_ports)
+
+    def write_netlist(self, cell, design=None, out_dir=None, name=None):
+        """Write NAME.spice (default build/netlist/TILE.spice) from quire.array and return its path."""
+        _, source = self.read(cell, design)
+        name = sizing.check_name(name if name is not None else cell)
+        out_dir = Path(out_dir) if out_dir is not None else pdk.BUILD / "netlist"
+        return write_netlist(out_dir / f"{name}.spice", self.cell, self.cell_ports, self.rows, self.cols,
+                             name, self.column_ports, self.row_ports, source=f"sized by {source}")
+
+    def _no_views(self, sizes):
+        raise QuireError(f"{self.name} has no xschem views; quire netlist writes its netlist through quire.array")
