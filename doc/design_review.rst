@@ -11,8 +11,9 @@ simulated, because the sense amplifier they concern is not built yet. The
 review of the sense-amp range and package change added U1 to U7, and the three
 of them that concern quire as an installed package (U2, U5 and U6) are entered
 here with the tests that cover them. The review of the array-cell change added
-T1 to T7. T1 and T6 concern the compact 6T cell and are entered here, and the
-others will come with the 8T cell and the array.
+T1 to T7. T1 and T6 concern the compact 6T cell, and T2, T3, T4 and T7 the
+8T cell and the benches on cells that are not ours. All six are entered here,
+and T5 will come with the array.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +73,12 @@ others will come with the 8T cell and the array.
        each role exactly twice, and the 8T read biases its own nets.
      - ``tests/test_roles.py`` (source and drain swapped, a role missing,
        unequal sides in both orders, parallel devices, a load capacitor and
-       an off device). The 8T bias comes with cell8t, which is not built yet.
+       an off device). For the 8T, ``tests/test_roles.py`` finds its roles
+       with source and drain swapped on both pass gates and the access device,
+       and ``tests/test_bench8t.py`` checks that its hold, read and write set
+       its own nets and that an undriven RWL stops the bench. signoff's snm8t
+       bench on the extracted cell8t prints a read over hold ratio of 1.000
+       at all ten corners.
    * - R6
      - The array's cells all start on one side, so half the writes change
        nothing and a dead write driver goes unseen.
@@ -195,3 +201,49 @@ others will come with the 8T cell and the array.
        full rules and the kit's KLayout deck, and
        ``tests/test_layout.py``, which finds both taps centred on the
        boundary.
+   * - T2
+     - In a cell with two word lines and drain-only pfets (drain and source on
+       a storage node, gate on a word line), the role rules found four pass
+       gates and four pull-ups, so "each role exactly twice" failed.
+     - Serious
+     - A device with drain and source on one net is a load capacitor and takes
+       no role. ``--port`` names the word line under test, and the bench holds
+       every other one low and leaves its devices out of the roles.
+     - ``tests/test_foreign.py`` measures a hand-written cell with a parked
+       second port and a drain-only pfet on each storage node, with two PG,
+       two PD and two PU found, and ``tests/test_roles.py`` finds the roles on
+       each of its word lines in turn and refuses an unknown one.
+   * - T3
+     - ``special_nfet_latch`` has a model near W = 0.21 um only, so a netlist
+       whose parallel pull-downs were merged into one device of 0.42 um stops
+       ngspice with "could not find a valid modelname".
+     - Serious
+     - Parallel devices of one role are summed only in the role table and the
+       ratios, and simulated as drawn.
+     - ``tests/test_foreign.py``, in which a 6T in the kit's special latch
+       devices with each pull-down split in two gives the hold and read SNM
+       of the same cell written with ``m=2`` on the unit device within 1 mV,
+       and its role table shows the summed width.
+   * - T4
+     - A read port drawn at 0.42 um can't be halved, since a 0.21 um device
+       has no model, so the simulation would crash instead of failing the
+       read-current row. Two on-resistances in series miss the port's current
+       by about 20 percent.
+     - Serious
+     - Both read devices are 0.84 um wide. The row ``cell8t_read_current``
+       holds the current at ss 1.62 V to 70 percent of the second calculation
+       there, which solves the middle node from single-device sweeps.
+     - ``tests/test_readcurrent.py`` holds the bench's read current on the
+       extracted cell8t and the second calculation within 5 percent at tt
+       1.8 V, and the series figure more than 10 percent away. The fault
+       ``cell8t_driver_half`` in signoff's faults check plants the driver at
+       0.42 um, where ``quire read-current`` gives 84.1 uA against the
+       105.7 uA floor.
+   * - T7
+     - The plan gave two port lists for the 8T cell.
+     - Minor
+     - One list, WBL WBLB WWL RWL RBL VDD VSS, in the schematic table, the
+       layout's labels and ``signoff/quire.toml``.
+     - signoff's lvs check of ``cell8t`` and ``tile8t_2x2`` against that list,
+       ``tests/test_layout.py`` (each port labelled on metal) and
+       ``tests/test_cell.py`` (the subcircuit line of a drawn 8T sizing).

@@ -597,7 +597,7 @@ def snm_command(args):
     port = getattr(args, "port", None)
     prepared = prepare(text, args.cell, port)  # fail here, once, before any run
     print_roles(prepared)
-    out = pdk.BUILD / "snm"
+    out = pdk.BUILD / "snm" / args.cell
     rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, out=out, progress=sys.stderr.isatty(), port=port)
     print_table(args.cell, source, rows, modes, prepared.kind)
     if args.csv:

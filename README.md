@@ -55,6 +55,40 @@ signoff's area figure, the bounding box of every layer, is 8.40 um2 and misses t
 row. The pitch area, our own figure, is 4.65 um2. The shared shapes on the edges stick out past
 the pitch, and the cross-coupling pads need room that the specification's floor leaves out.
 
+## The 8T bit cell
+
+`cell8t` is the 6T core on the write word line WWL and the write bitlines WBL and WBLB, with a read
+port of two nfets from RBL to VSS. The read driver RD has its gate on qb, and the read access device
+RA joins it to RBL when RWL is high. A read never opens a storage node to a bitline, so its read SNM
+is its hold SNM.
+
+| Device | W (um) | L (um) | Role |
+|---|---|---|---|
+| PD, PG, PU | as in cell6t | as in cell6t | the write core |
+| RD | 0.84 | 0.15 | read driver, middle node to VSS, gate on qb |
+| RA | 0.84 | 0.15 | read access on RWL, RBL to the middle node |
+
+Its ports are WBL, WBLB, WWL, RWL, RBL, VDD and VSS, and the sizing is in
+`quire/designs/cell8t.toml`. The layout adds a fifth diffusion row for the read port beside the
+core, and WWL and RWL run on met2 between the supply rails. Its pitch is 5.97 by 1.09 um, and
+`tile8t_2x2` is four copies from the same tiler. `doc/cell8t.md` gives the design, the layout, the
+read port's sizing and the results.
+
+`quire snm cell8t` on the netlist that `signoff extract` wrote from the layout of commit b5f257a
+gave these worst figures over the ten corners.
+
+| Figure | Worst | Corner | Limit |
+|---|---|---|---|
+| Read SNM over hold SNM | 1.000 | every corner | at least 0.9 |
+| Hold SNM, read SNM | 597.3 mV | sf_1v62 | stretch, at least 400 and 150 mV |
+| Write SNM | 543.6 mV | fs_1v62 | stretch, at least 0 mV |
+| Write trip | 419.6 mV | fs_1v62 | stretch, at least 300 mV |
+| Read current | 151.0 uA | ss_1v62 | our own row, at least 105.7 uA |
+
+The read-current row is our own, beside the specification's. Its floor is 70 percent of what a
+second calculation from single-device sweeps (`quire read-current`) gives for the signed-off port at
+ss 1.62 V, so that a read driver drawn at half width is caught.
+
 ## Layout primitives
 
 The sense amplifier is built, and the array will be built, from matched layout primitives in `quire.layout`:
@@ -133,10 +167,14 @@ While any row of the specification is unmet or any part is not built, the run en
 |---|---|
 | `quire gds cell6t` | draws the layout into `build/gds/` |
 | `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
+| `quire cell 8t [...] [--driver-w UM] [--driver-l UM] [--access-w UM] [--access-l UM]` | the same for an 8T sizing, with the read port's sizes |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
 | `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode; for the extracted netlist also the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), exit 1 when either is off by more than a factor of 1.5 |
 | `quire snm cell6t --balance [--netlist extracted\|schematic\|PATH]` | that storage-node table alone |
-| `quire bench snm6t` | the same measurement at one corner, as a signoff command bench |
+| `quire snm cell8t [...]` | the same table for the 8T, with read over hold and the read current at each corner |
+| `quire snm CELL --netlist PATH [--port WL]` | any 6T or 8T cell in the kit's MOS devices: the subcircuit named CELL, or the file's only one, with its roles found by connection and printed, measured on the word line that `--port` names (default: the first) while any other is held low |
+| `quire bench snm6t`, `quire bench snm8t` | the same measurement at one corner, as a signoff command bench |
+| `quire read-current [--corners tt,ss --vdd 1.62,1.8 \| --corner NAME] [--sizing FILE]` | the 8T read current from single-device sweeps of the read port, the second calculation of the bench's figure, with the series-resistance figure as a contrast |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
@@ -176,7 +214,9 @@ Each size that we leave out is taken from `quire/designs/cell6t.toml`. Sizes are
 grid, and at least the models' 0.42 um width and 0.15 um length. Before any tool starts, quire
 refuses a size below those limits or off the grid, an unknown key, a bad name and a cell kind that
 it doesn't build, each with a one-line message, and the command then exits non-zero. From Python,
-`quire.cell("6t", out="build/try", pd_w=1.26)` does the same and returns the four paths.
+`quire.cell("6t", out="build/try", pd_w=1.26)` does the same and returns the four paths. `quire cell 8t` takes the same core options and
+`--driver-w`, `--driver-l`, `--access-w` and `--access-l` for the read port, whose sizes default to
+`quire/designs/cell8t.toml`.
 
 ```
 quire cell 6t --pd-w 0.84 --pg-l 0.15 --name cell6t_pd084 --out build/cells
@@ -205,7 +245,7 @@ Each fault that the specification names is a patch under `tests/faults/`. signof
 applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
 The CI run on commit 958bab5 caught the two 6T faults on the compact cell, and the CI run on
 commit f253195 caught the four faults built by then. The two `prim_abba` rows below come from that
-second run, and the two sense-amp rows from the CI run on commit 2282acd. The cross-couple patch
+second run, and the two sense-amp rows from the CI run on commit 2282acd. The CI run on commit b5f257a caught `cell8t_driver_half`. The cross-couple patch
 has since moved with the latch into `quire.layout.cross_inverters`, and `signoff run --only lvs`
 on the patched copy gave the same 9 nets against 7 before it was committed. The input-narrow fault is not caught, because on
 floating bitlines the narrow side's smaller gate capacitance cancels most of its weaker drive.
@@ -213,6 +253,7 @@ floating bitlines the narrow side's smaller gate capacitance cancels most of its
 
 | Fault | Patch | Rebuild | Caught by | Result |
 |---|---|---|---|---|
+| `cell8t_driver_half` | the 8T read driver halved to 0.42 um wide, the access device kept | `make gds netlists` | `spec:cell8t_read_current` | 84.15 uA at ss_1v62, against at least 105.7 uA |
 | `cell6t_cell_ratio` | PD lengthened to 0.45 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 211.3 mV at sf_1v62, against at least 280 mV |
 | `cell6t_cross_couple_open` | the poly from each pull-up's gate to its cross-coupling pad left out | `make gds` | `lvs` | 9 nets in the layout against 7 in the schematic |
 | `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
@@ -233,7 +274,7 @@ the bench reads the cell and pull-up ratios from the netlist's devices by their 
 ten corners and the cross-check of every figure kind.
 
 `quire snm` runs one such deck per corner in a process pool, one ngspice thread and one folder
-under `build/snm/` each. At the ten corners on 2 cores it takes about 49 s, against 225 s for
+under `build/snm/CELL/` each. At the ten corners on 2 cores it takes about 49 s, against 225 s for
 one ngspice process per analysis (`doc/benchmark_snm.md`).
 
 We check the butterfly against the series noise-source method of Gadhe and Shirode, "Read
@@ -312,6 +353,7 @@ at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted ce
 - `doc/sizing_6t.md`, the sizing study of the first 6T sizing and its cell-ratio-0.8 variant.
 - `doc/write_margins_6t.md`, the write figures and ratios of the 6T cell, and the cross-check of each figure kind.
 - `doc/layout_6t.md`, the compact 6T cell's floor plan, its floor arithmetic, the three attempts at its area, and the tile.
+- `doc/cell8t.md`, the 8T cell: its design, layout, read port sizing, read-current check and results.
 - `doc/storage_node_balance.md`, how C(q) and C(qb) are measured and estimated.
 - `doc/primitives.md`, the layout primitives, their demonstration cells and the structure check.
 - `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
