@@ -233,9 +233,10 @@ and T5 will come with the array.
      - Both read devices are 0.84 um wide. The row ``cell8t_read_current``
        holds the current at ss 1.62 V to 70 percent of the second calculation
        there, which solves the middle node from single-device sweeps.
-     - ``tests/test_readcurrent.py`` holds the bench's read current on the
-       extracted cell8t and the second calculation within 5 percent at tt
-       1.8 V, and the series figure more than 10 percent away. The fault
+     - ``tests/test_readcurrent.py`` holds the bench's read current on a
+       hand-written 8T in the format of Magic's extraction and the second
+       calculation within 5 percent at tt 1.8 V, and the series figure more
+       than 10 percent away. The fault
        ``cell8t_driver_half`` in signoff's faults check plants the driver at
        0.42 um, where ``quire read-current`` gives 84.1 uA against the
        105.7 uA floor.

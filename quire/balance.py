@@ -182,6 +182,11 @@ def terminals(device, node):
     return [name for name in ("g", "d", "s") if on(getattr(device, name), node)]
 
 
+def on_node(cell, node):
+    """(device, its terminals on node) of every device with a terminal on node."""
+    return [(device, here) for device in cell.mos if (here := terminals(device, node))]
+
+
 def wiring(cell, node):
     """Magic's capacitance on node in F: every capacitor with one end on it and the other off it."""
     return sum(capacitor.farad for capacitor in cell.capacitors if on(capacitor.a, node) != on(capacitor.b, node))
@@ -429,10 +434,7 @@ def estimate(cell, node, models=None):
     """Hand estimate of node's capacitance in F: (total, parts), parts ending with the wiring."""
     models = models or kit()
     parts = []
-    for device in cell.mos:
-        here = terminals(device, node)
-        if not here:
-            continue
+    for device, here in on_node(cell, node):
         model = models.model(device.model, device.w, device.l, device.nf)
         w, l = device.w * 1e-6, device.l * 1e-6
         for terminal in here:
@@ -492,10 +494,9 @@ def write_deck(folder, header_path, cell, netlist_text, vdd, models=None):
               ".nodeset " + " ".join(nodeset), ".control", "op",
               "print " + " ".join(f"v({_deck_node(copy, cell, held)})" for copy in COPIES.values() for held in NODES)]
     for node, copy in COPIES.items():
-        for device in cell.mos:
-            if terminals(device, node):
-                name = _inner(copy, device, models)
-                lines.append("print " + " ".join(f"@{name}[{quantity}]" for quantity in QUANTITIES))
+        for device, _ in on_node(cell, node):
+            name = _inner(copy, device, models)
+            lines.append("print " + " ".join(f"@{name}[{quantity}]" for quantity in QUANTITIES))
     lines += ["quit", ".endc", ".end"]
     path = folder / "balance.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -522,10 +523,7 @@ def device_parts(values, copy, cell, node, models=None):
     """The extracted figure of node in one copy from ngspice's printed values: (total, parts)."""
     models = models or kit()
     parts = []
-    for device in cell.mos:
-        here = terminals(device, node)
-        if not here:
-            continue
+    for device, here in on_node(cell, node):
         name = _inner(copy, device, models)
         found = {}
         for quantity in QUANTITIES:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quire import netlist, pdk, sizing, snm, spice
+from quire import bench, netlist, pdk, sizing, snm, spice
 from quire.pdk import QuireError
 
 MODEL = "sky130_fd_pr__nfet_01v8"
@@ -109,27 +109,23 @@ def default_sizing():
     return path
 
 
-def read_port(text, subckt=None, word_line="RWL", bitline="RBL", ground="VSS"):
-    """(driver, access) of a netlist's read port, found by connection, each with its own
-    instance parameters.
-
-    The access device is the one nfet with its gate on the read word line and its drain or source
-    on the read bitline. The driver is the one nfet between the access device's other side and VSS.
-    """
-    found = [device for device in netlist.devices(text, subckt) if device.kind == "n"]
-    access = [device for device in found if netlist.is_piece(device.g, word_line)
-              and (netlist.is_piece(device.d, bitline) or netlist.is_piece(device.s, bitline))]
-    if len(access) != 1:
-        raise QuireError(f"{len(access)} nfets have their gate on {word_line} and a side on {bitline}, expected one")
-    access = access[0]
-    middle = access.s if netlist.is_piece(access.d, bitline) else access.d
-    driver = [device for device in found if device is not access
-              and middle.lower() in (device.d.lower(), device.s.lower())
-              and (netlist.is_piece(device.d, ground) or netlist.is_piece(device.s, ground))]
-    if len(driver) != 1:
-        raise QuireError(f"{len(driver)} nfets join {middle} to {ground}, expected one read driver")
-    lines = {words[0].lower(): words for words in netlist.body_words(text, subckt)}
-    return tuple(_read_device(device, lines[device.name.lower()]) for device in (driver[0], access))
+def read_port(text, cell=CELL):
+    """(driver, access) of the read port of the .subckt cell (or of the netlist's only .subckt), as
+    the bench's role finder finds it by connection, each with its own instance parameters."""
+    name = netlist.subckt_name(text, cell)
+    found = bench.cell_roles(text, cell).read
+    if found is None:
+        raise QuireError(f".subckt {name} has no read port")
+    devices = {device.name.lower(): device for device in netlist.devices(text, subckt=name)}
+    lines = {words[0].lower(): words for words in netlist.body_words(text, subckt=name)}
+    port = []
+    for role in (found.driver, found.access):
+        if len(role.devices) != 1:
+            raise QuireError(f"the read {'driver' if role is found.driver else 'access device'} is "
+                             f"{' '.join(role.devices)} in parallel; the sweeps take one device")
+        key = role.devices[0].lower()
+        port.append(_read_device(devices[key], lines[key]))
+    return tuple(port)
 
 
 def _read_device(device, words):

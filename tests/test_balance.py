@@ -186,10 +186,10 @@ def test_the_table_follows_only_the_extracted_netlist():
 
 
 def test_the_8t_read_driver_loads_qb(tmp_path):
-    # One ngspice run of the extracted 8T cell at tt 1.8 V. The read driver's gate and the poly that
-    # carries it down from row A hang on qb alone, so C(qb) exceeds C(q): 4.057 against 2.623 fF when
-    # this test was written.
-    text = (Path(__file__).parent / "fixtures" / "balance_cell8t_extracted.spice").read_text()
+    # One ngspice run of the hand-written 8T in Magic's format at tt 1.8 V. The read driver's gate
+    # hangs on qb alone (on its piece qb__1), so C(qb) exceeds C(q): 3.587 against 2.294 fF when this
+    # test was written, while the wiring differs by only 0.02 fF.
+    text = (CASES / "cell8t_magic.spice").read_text()
     result = balance.measure(text, tmp_path, cell="cell8t")
     assert 1.0 < (result.qb.extracted - result.q.extracted) * 1e15 < 2.0
     assert result.ratio < 0.75

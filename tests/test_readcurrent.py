@@ -190,8 +190,8 @@ def test_read_port_from_a_netlist():
 
 
 def test_a_netlist_without_a_read_port_fails():
-    with pytest.raises(QuireError, match="0 nfets have their gate on RWL"):
-        readcurrent.read_port((CASES / "cell6t_schematic.spice").read_text())
+    with pytest.raises(QuireError, match="no read port"):
+        readcurrent.read_port((CASES / "cell6t_schematic.spice").read_text(), cell="cell6t")
 
 
 # Command
@@ -228,17 +228,17 @@ def test_command_prints_each_corner_and_the_floor(monkeypatch, capsys):
     assert "70% of 151.0 uA at ss_1v62 is 105.7 uA" in out
 
 
-# Against the bench's own figure on the extracted cell at tt 1.8 V, one ngspice run each
+# Against the bench's own figure on the 8T in Magic's format at tt 1.8 V, one ngspice run each
 
-EXTRACTED = Path(__file__).parent / "fixtures" / "balance_cell8t_extracted.spice"
+MAGIC_FORMAT = CASES / "cell8t_magic.spice"
 
 
 @pytest.fixture(scope="module")
 def closed_cell(tmp_path_factory):
-    """(second calculation, the bench's read_current in A) on the extracted cell8t."""
+    """(second calculation, the bench's read_current in A) on the hand-written 8T in Magic's format."""
     folder = tmp_path_factory.mktemp("readcurrent")
     entry = {entry.name: entry for entry in spice.corners()}["tt_1v80"]
-    text = EXTRACTED.read_text()
+    text = MAGIC_FORMAT.read_text()
     driver, access = readcurrent.read_port(text)
     second = readcurrent.measure(folder / "sweeps", entry, driver, access)
 

@@ -4,7 +4,7 @@ from quire import layout, schematic, sizing
 from quire.blocks import cell6t
 from quire.magic import Device
 from quire.pdk import QuireError
-from quire.schematic import NFET, PFET, Port
+from quire.schematic import NFET, Port
 
 CUT = cell6t.CUT
 RAIL = cell6t.RAIL
@@ -156,20 +156,20 @@ def draw(sizes, name="cell8t", devices_folder=None):
 
 # Schematic
 
+# The 6T core's nets under their write names
+WRITE_NETS = {"BL": "WBL", "BLB": "WBLB", "WL": "WWL"}
+
+
 def devices(sizes):
-    # name, sizing key, symbol, x, y, flip, terminals
+    core = [device._replace(terminals={pin: WRITE_NETS.get(net, net) for pin, net in device.terminals.items()})
+            for device in cell6t.devices(sizes)]
+    # name, sizing key, x, y, terminals
     table = [
-        ("PU_L", "pu", PFET, -160, -120, 0, {"D": "q", "G": "qb", "S": "VDD", "B": "VDD"}),
-        ("PD_L", "pd", NFET, -160, 120, 0, {"D": "q", "G": "qb", "S": "VSS", "B": "VSS"}),
-        ("PU_R", "pu", PFET, 160, -120, 1, {"D": "qb", "G": "q", "S": "VDD", "B": "VDD"}),
-        ("PD_R", "pd", NFET, 160, 120, 1, {"D": "qb", "G": "q", "S": "VSS", "B": "VSS"}),
-        ("PG_L", "pg", NFET, -420, 0, 0, {"D": "WBL", "G": "WWL", "S": "q", "B": "VSS"}),
-        ("PG_R", "pg", NFET, 420, 0, 1, {"D": "WBLB", "G": "WWL", "S": "qb", "B": "VSS"}),
-        ("RA", "access", NFET, 680, -60, 0, {"D": "RBL", "G": "RWL", "S": "rmid", "B": "VSS"}),
-        ("RD", "driver", NFET, 680, 120, 0, {"D": "rmid", "G": "qb", "S": "VSS", "B": "VSS"}),
+        ("RA", "access", 680, -60, {"D": "RBL", "G": "RWL", "S": "rmid", "B": "VSS"}),
+        ("RD", "driver", 680, 120, {"D": "rmid", "G": "qb", "S": "VSS", "B": "VSS"}),
     ]
-    return [schematic.Device(name, symbol, x, y, flip, sizes[key]["w"], sizes[key]["l"], 1, terminals)
-            for name, key, symbol, x, y, flip, terminals in table]
+    return core + [schematic.Device(name, NFET, x, y, 0, sizes[key]["w"], sizes[key]["l"], 1, terminals)
+                   for name, key, x, y, terminals in table]
 
 
 SCHEMATIC = schematic.Cell(

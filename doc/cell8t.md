@@ -105,8 +105,10 @@ commit b5f257a).
 
 On the extracted cell of commit b5f257a at tt 1.8 V, the bench gave 238.434 uA and the second
 calculation 238.434 uA, with the middle node at 305.7 mV. The two series resistances give 197.0 uA.
-`tests/test_readcurrent.py` holds the bench and the second calculation within 5 percent, and the
-series figure at least 10 percent away from them.
+`tests/test_readcurrent.py` holds the bench and the second calculation within 5 percent on a
+hand-written 8T in the format of Magic's extraction, and the series figure at least 10 percent away
+from them. The second calculation takes its two devices from the netlist through the bench's own
+role finder.
 
 ## Results
 
