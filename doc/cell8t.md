@@ -47,9 +47,10 @@ the cell is drawn on its side and then turned.
   only into their via pads. WWL lies flush with the left of its pads and RWL with the right of
   theirs, so that a pad of one passes the narrow part of the other at 0.14 um.
 
-The pitch is 5.97 by 1.09 um, 6.51 um2, against 4.65 um2 for cell6t. signoff's area figure, the
-bounding box of every layer, is 11.47 um2. `tile8t_2x2` is four copies from `quire.array.tile`,
-and both pass signoff's drc, lvs and pex. The pictures are rendered by
+The pitch is 5.97 by 1.09 um, 6.51 um2, read from the boundary in the GDS of commit b5f257a,
+against 4.65 um2 for cell6t. signoff's area figure, the bounding box of every layer, is 11.47 um2
+in the CI run on commit b5f257a. `tile8t_2x2` is four copies from `quire.array.tile`, and both
+pass signoff's drc, lvs and pex in that run. The pictures are rendered by
 `doc/layout_6t/render.py`.
 
 ![cell8t](cell8t/cell8t.png)
@@ -62,8 +63,8 @@ of the same size. A read port whose two devices differ in width is drawn with a 
 diffusion, and the wider part keeps 0.075 um from the narrower device's gate.
 
 The read driver's gate loads qb and nothing loads q, so the storage nodes are not balanced as in
-the 6T. On the extracted cell, `quire snm cell8t` gives C(q) = 2.623 fF and C(qb) = 4.057 fF at
-tt 1.8 V, a ratio of 0.646. They are 0.905 and 0.897 of the hand estimates that
+the 6T. On the extracted cell of commit b5f257a, `quire snm cell8t` gave C(q) = 2.623 fF and
+C(qb) = 4.057 fF at tt 1.8 V, a ratio of 0.646. They are 0.905 and 0.897 of the hand estimates that
 `doc/storage_node_balance.md` describes.
 
 ## Read port sizing
