@@ -71,6 +71,8 @@ def build_parser():
     mc.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",
                     help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
     mc.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
+    mc.add_argument("--cbl", metavar="CAP",
+                    help="the sense amplifier's bitline load, such as 5f or 160f (default: the saoffset deck's own)")
     mc.add_argument("--plot", metavar="FILE.png", help="also draw the histogram into this PNG file")
     mc.add_argument("--csv", help="also write one row per sample to this CSV file")
 

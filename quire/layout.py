@@ -336,8 +336,9 @@ def spread(start, end, pitch):
     count = int((end - start) // (pitch + GRID)) + 1
     if count == 1:
         return [snap((start + end) / 2)]
-    step = (end - start) / (count - 1)
-    return [snap(start + index * step) for index in range(count)]
+    # Measured from the middle, so that a row centred on x = 0 rounds alike on both sides
+    middle, step = (start + end) / 2, (end - start) / (count - 1)
+    return [snap(middle + (index - (count - 1) / 2) * step) for index in range(count)]
 
 
 def pitch(layer):

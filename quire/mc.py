@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import statistics as stats
 import sys
 from dataclasses import dataclass
@@ -20,6 +21,8 @@ SIGMAS = 4
 # Sense amplifier
 OFFSET_ROW = "senseamp_offset"
 OFFSET_SIGMAS = 3
+# A bitline load as ngspice reads it, with the prefix that the 5 fF to 160 fF range needs
+CAPACITANCE = re.compile(r"(\d+(\.\d*)?|\.\d+)[fpn]")
 
 # Sample i (from 1) of seed s runs with ngspice seed s * SEED_STRIDE + i. Seed 0 therefore
 # draws the same samples as signoff's Monte Carlo rows, whose samples carry seeds 1 to N.
@@ -234,6 +237,10 @@ def mc_command(args):
             raise QuireError(f"unknown mode {mode} (known: {', '.join(MODES)})")
     elif args.mode is not None:
         raise QuireError(f"--mode is for the bit cells, and quire mc {args.cell} measures the offset")
+    if args.cbl is not None:
+        if args.cell != "senseamp":
+            raise QuireError(f"--cbl is the sense amplifier's bitline load, and quire mc {args.cell} has no bitline load")
+        check_capacitance(args.cbl)
     runs = spec_samples(args.cell) if args.runs is None else args.runs
     if not 2 <= runs <= RUNS_MAX:
         raise QuireError(f"--runs {runs} is outside 2 to {RUNS_MAX}")
@@ -309,6 +316,13 @@ class Offset:
     error: str | None = None
 
 
+def check_capacitance(text):
+    """Refuse a bitline load that is not a positive number with the prefix f, p or n."""
+    if not (isinstance(text, str) and CAPACITANCE.fullmatch(text) and float(text[:-1]) > 0):
+        raise QuireError(f"--cbl {text} is not a positive capacitance with a unit prefix, such as 5f or 160f")
+    return text
+
+
 def offset_row(limits=spice.LIMITS):
     """(name, least, greatest) of the specification's offset row, in mV."""
     rows = [row for row in spice.specification(limits).get("spec", []) if row.get("name") == OFFSET_ROW]
@@ -337,14 +351,16 @@ def limit_text(least, greatest):
     return f"{least:g} to {greatest:g} mV"
 
 
-def _run_offset(netlist_text, entry, index, seed, folder):
-    """One sample of the saoffset deck in a worker, in its own folder."""
+def _run_offset(netlist_text, entry, index, seed, folder, cbl=None):
+    """One sample of the saoffset deck in a worker, in its own folder, on the deck's own load unless cbl
+    names one."""
     from quire import senseamp
 
     folder = Path(folder)
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        figures = senseamp.run_deck("saoffset", entry, netlist_text, folder, seed=seed)
+        params = None if cbl is None else {"cbl": cbl}
+        figures = senseamp.run_deck("saoffset", entry, netlist_text, folder, seed=seed, params=params)
         value = figures.get("offset") if isinstance(figures, dict) else None
         if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)):
             raise QuireError(f"saoffset gave no finite offset ({value!r})")
@@ -353,15 +369,15 @@ def _run_offset(netlist_text, entry, index, seed, folder):
         return Offset(index, seed, folder, None, str(error))
 
 
-def run_offsets(netlist_text, entry, seed, runs, out, jobs=0, progress=False):
+def run_offsets(netlist_text, entry, seed, runs, out, jobs=0, progress=False, cbl=None):
     """Measure samples 1 to runs in a process pool; return them in order, failed ones included."""
     out = Path(out)
-    calls = [(netlist_text, entry, index, ngspice_seed(seed, index), out / str(index))
+    calls = [(netlist_text, entry, index, ngspice_seed(seed, index), out / str(index), cbl)
              for index in range(1, runs + 1)]
     return spice.run_pool(_run_offset, calls, jobs, f"senseamp {entry.name}", progress)
 
 
-def print_offsets(entry, seed, source, samples, spread, row, corners):
+def print_offsets(entry, seed, source, samples, spread, row, corners, load):
     from rich.console import Console
     from rich.table import Table
     from rich.text import Text
@@ -369,7 +385,7 @@ def print_offsets(entry, seed, source, samples, spread, row, corners):
     name, least, greatest = row
     held = entry.name in corners
     console = Console(width=max(100, Console().width))
-    print(f"senseamp offset under mismatch at {entry.name}, seed {seed}, netlist {source}")
+    print(f"senseamp offset under mismatch at {entry.name}, cbl {load}, seed {seed}, netlist {source}")
 
     runs = Table()
     runs.add_column("run", justify="right")
@@ -392,13 +408,13 @@ def print_offsets(entry, seed, source, samples, spread, row, corners):
               f"of row {name}")
 
 
-def write_offsets_csv(path, samples):
+def write_offsets_csv(path, samples, load):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["sample", "ngspice_seed", "offset_mv", "folder", "error"])
+        writer.writerow(["sample", "ngspice_seed", "cbl", "offset_mv", "folder", "error"])
         for sample in samples:
             offset = "" if sample.offset is None else f"{sample.offset:.3f}"
-            writer.writerow([sample.index, sample.seed, offset, sample.folder, sample.error or ""])
+            writer.writerow([sample.index, sample.seed, load, offset, sample.folder, sample.error or ""])
 
 
 def offset_command(args, runs, entry, corners):
@@ -409,15 +425,19 @@ def offset_command(args, runs, entry, corners):
     text = read_netlist(source)
     senseamp.check_cell(text, source)
     senseamp.deck_path("saoffset")
+    load = senseamp.deck_param("saoffset", "cbl") if args.cbl is None else args.cbl
 
     folder = OUT / "senseamp" / entry.name / f"seed{args.seed}"
-    samples = run_offsets(text, entry, args.seed, runs, folder, jobs=args.jobs, progress=sys.stderr.isatty())
+    if args.cbl is not None:
+        folder = folder.with_name(f"seed{args.seed}_cbl{args.cbl}")
+    samples = run_offsets(text, entry, args.seed, runs, folder, jobs=args.jobs, progress=sys.stderr.isatty(),
+                          cbl=args.cbl)
     values = [sample.offset for sample in samples if sample.error is None]
     spread = statistics(values) if len(values) >= 2 else None
-    print_offsets(entry, args.seed, source, samples, spread, row, corners)
+    print_offsets(entry, args.seed, source, samples, spread, row, corners, load)
 
     if args.csv:
-        write_offsets_csv(args.csv, samples)
+        write_offsets_csv(args.csv, samples, load)
     status = 0
     if spread is None:
         print(f"quire: no statistics, {len(values)} of {runs} samples ran", file=sys.stderr)
@@ -427,6 +447,6 @@ def offset_command(args, runs, entry, corners):
         plots.histogram_png(
             args.plot, values, spread.mean, spread.sigma, (row[1], row[2]),
             limit_label(row[0], entry, corners),
-            f"senseamp offset, {entry.name}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
+            f"senseamp offset, {entry.name}, cbl {load}, {runs} runs, seed {args.seed}, {_label(args.netlist)} netlist",
             "offset v(BL) \u2212 v(BLB) (mV)", sigmas=OFFSET_SIGMAS)
     return 1 if report_failures(samples) else status

@@ -2,6 +2,7 @@
 
 import math
 import re
+from collections import Counter
 from pathlib import Path
 
 from quire import netlist as netlists
@@ -11,11 +12,15 @@ from quire.pdk import QuireError
 
 BENCHES = ("saoffset", "saresolve", "sakick")
 FIGURES = {"saoffset": ("offset",), "saresolve": ("t_resolve",), "sakick": ("kickback", "kickback_diff")}
-UNITS = {"offset": "mV", "t_resolve": "ps", "kickback": "mV", "kickback_diff": "mV"}
+# saresolve prints t_resolve once for each sign of its input, positive first
+SIGNS = ("positive", "negative")
+REPEATED = {"saresolve": {"t_resolve": SIGNS}}
+UNITS = {"offset": "mV", "t_resolve": "ps", "t_resolve_positive": "ps", "t_resolve_negative": "ps",
+         "kickback": "mV", "kickback_diff": "mV"}
 CELL = "senseamp"
 SOURCES = "benches"
 DECKS = pdk.BUILD / "benches"
-WAVEFORM = "saresolve_waveform.txt"
+WAVEFORMS = {"positive": "saresolve_positive.txt", "negative": "saresolve_negative.txt"}
 TIMEOUT = 120
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -55,7 +60,7 @@ def check_deck(text, bench, name=None):
     """Refuse a deck that brings its own models or cells, calls the cell wrongly, or prints no figure."""
     name = name or f"{bench}.spice"
     calls = []
-    printed = set()
+    printed = Counter()
     in_control = False
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
@@ -82,6 +87,10 @@ def check_deck(text, bench, name=None):
     missing = [figure for figure in FIGURES[bench] if figure not in printed]
     if missing:
         raise QuireError(f"{name} prints no {' '.join(missing)}")
+    for figure in FIGURES[bench]:
+        expected = len(REPEATED.get(bench, {}).get(figure, ("once",)))
+        if printed[figure] != expected:
+            raise QuireError(f"{name} prints {figure} {printed[figure]} times, expected {expected}")
 
 
 def netlist_benches(out_dir=None):
@@ -109,6 +118,16 @@ def deck_path(bench):
     if not path.is_file():
         raise QuireError(f"no deck {path} (run make netlists first)")
     return path
+
+
+def deck_param(bench, name):
+    """The value that the netlisted deck of a bench gives .param name."""
+    path = deck_path(bench)
+    pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+    values = pattern.findall(path.read_text())
+    if len(values) != 1:
+        raise QuireError(f"{path} has {len(values) or 'no'} '.param {name}=' lines, expected one")
+    return values[0]
 
 
 # running a deck
@@ -152,9 +171,15 @@ def cell_text(netlist_text):
 
 
 def read_figures(bench, output):
-    """{figure: value} of a bench from ngspice's output; each figure exactly once and a plain number."""
+    """{figure: value} of a bench from ngspice's output, each value a plain number.
+
+    Each figure is printed once, except those that REPEATED lists, which are printed once for each
+    sign of the input. Such a figure comes back under NAME_positive and NAME_negative, and under
+    NAME as the larger of the two, the value that binds signoff's row.
+    """
     names = FIGURES[bench]
-    found = {}
+    repeated = REPEATED.get(bench, {})
+    found = {name: [] for name in names}
     for line in output.splitlines():
         match = ASSIGNMENT.match(line)
         if not match or match.group(1).lower() not in names:
@@ -163,13 +188,26 @@ def read_figures(bench, output):
         value = match.group(2).strip()
         if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
             raise QuireError(f"{bench}: can't read {name} from {line.strip()!r}")
-        if name in found:
-            raise QuireError(f"{bench} printed {name} twice")
-        found[name] = float(value)
-    missing = [name for name in names if name not in found]
+        found[name].append(float(value))
+    missing = [name for name in names if not found[name]]
     if missing:
         raise QuireError(f"{bench} printed no {' '.join(missing)}")
-    return {name: found[name] for name in names}
+
+    figures = {}
+    for name in names:
+        values = found[name]
+        signs = repeated.get(name)
+        if signs is None:
+            if len(values) > 1:
+                raise QuireError(f"{bench} printed {name} twice")
+            figures[name] = values[0]
+            continue
+        if len(values) != len(signs):
+            raise QuireError(f"{bench} printed {name} {len(values)} times, once for each of the "
+                             f"{' and '.join(signs)} inputs expected")
+        figures[name] = max(values)
+        figures.update({f"{name}_{sign}": value for sign, value in zip(signs, values)})
+    return figures
 
 
 def run_deck(bench, entry, netlist_text, folder, seed=None, params=None, timeout=TIMEOUT):

@@ -189,7 +189,7 @@ def resolve_finger(cell, design=None):
 
 # Sense amplifier
 
-SENSEAMP_GROUPS = ("input", "tail", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p")
+SENSEAMP_GROUPS = ("input", "tail", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p", "comp")
 FINGERS_MAX = 64
 
 

@@ -384,7 +384,7 @@ def test_offset_row_refuses_a_missing_or_garbled_row(tmp_path, text):
 def _offsets(capsys, values, row=ROW, process="tt"):
     samples = [mc.Offset(index, index, Path(f"/run/{index}"), value) for index, value in enumerate(values, 1)]
     mc.print_offsets(spice.corner(process, 1.62), 0, "x.spice", samples, mc.statistics(values), row,
-                     ("tt_1v80", "tt_1v62"))
+                     ("tt_1v80", "tt_1v62"), "160f")
     return capsys.readouterr().out
 
 
@@ -409,12 +409,18 @@ def test_offset_table_gives_no_verdict_at_a_corner_the_rows_do_not_name(capsys):
 
 # Sense-amp offset: the command, on a stand-in for quire.senseamp
 
+FEMTOFARADS = {"f": 1, "p": 1e3, "n": 1e6}
+
+
 class StandIn:
-    """quire.senseamp's deck_path and run_deck, with outcomes by ngspice seed; check_cell is the real one."""
+    """quire.senseamp's deck_path, deck_param and run_deck, with outcomes by ngspice seed; check_cell is
+    the real one. Without an outcome, a sample's offset is seed % 11 - 5 mV, plus 1 mV for each 10 fF
+    of a cbl that the call gives."""
 
     def __init__(self, folder):
         self.folder = folder
         self.calls = []
+        self.params = []
         self.outcomes = {}
         self.deck_missing = False
 
@@ -423,9 +429,18 @@ class StandIn:
             raise QuireError(f"no deck build/benches/{bench}.spice (run make netlists first)")
         return self.folder / f"{bench}.spice"
 
+    def deck_param(self, bench, name):
+        assert (bench, name) == ("saoffset", "cbl")
+        return "160f"
+
     def run_deck(self, bench, entry, netlist_text, folder, seed=None, params=None, timeout=120):
         self.calls.append((bench, entry.name, seed, Path(folder)))
-        outcome = self.outcomes.get(seed, {"offset": float(seed % 11) - 5.0})
+        self.params.append(params)
+        offset = float(seed % 11) - 5.0
+        if params and "cbl" in params:
+            load = params["cbl"]
+            offset += float(load[:-1]) * FEMTOFARADS[load[-1]] / 10
+        outcome = self.outcomes.get(seed, {"offset": offset})
         if isinstance(outcome, Exception):
             raise outcome
         return outcome
@@ -437,7 +452,7 @@ def stand_in(monkeypatch, tmp_path):
     from quire import senseamp
 
     module = types.ModuleType("quire.senseamp")
-    module.deck_path, module.run_deck = decks.deck_path, decks.run_deck
+    module.deck_path, module.deck_param, module.run_deck = decks.deck_path, decks.deck_param, decks.run_deck
     module.check_cell = senseamp.check_cell
     monkeypatch.setitem(sys.modules, "quire.senseamp", module)
     monkeypatch.setattr(quire, "senseamp", module, raising=False)
@@ -457,18 +472,52 @@ def test_offset_defaults_and_seeds(stand_in, capsys):
     assert [call[2] for call in stand_in.calls] == [700000 + index for index in range(1, runs + 1)]
     assert {call[:2] for call in stand_in.calls} == {("saoffset", "tt_1v62")}
     assert stand_in.calls[2][3] == stand_in.folder / "mc" / "senseamp" / "tt_1v62" / "seed7" / "3"
+    assert stand_in.params == [None] * runs
     out = capsys.readouterr().out
     assert "senseamp_offset" in out and "|mean| + 3\u03c3" in out
+    assert out.splitlines()[0].startswith("senseamp offset under mismatch at tt_1v62, cbl 160f, seed 7, netlist ")
 
 
 def test_offset_csv_and_plot(stand_in, tmp_path, capsys):
     argv = ["--runs", "3", "--corner", "tt_1v80", "--csv", str(tmp_path / "o.csv"), "--plot", str(tmp_path / "o.png")]
     assert _senseamp(argv) == 0
     rows = _read_csv(tmp_path / "o.csv")
-    assert [(row["sample"], row["ngspice_seed"], row["offset_mv"]) for row in rows] == [
-        ("1", "1", "-4.000"), ("2", "2", "-3.000"), ("3", "3", "-2.000")]
+    assert [(row["sample"], row["ngspice_seed"], row["cbl"], row["offset_mv"]) for row in rows] == [
+        ("1", "1", "160f", "-4.000"), ("2", "2", "160f", "-3.000"), ("3", "3", "160f", "-2.000")]
     assert (tmp_path / "o.png").read_bytes()[:8] == PNG
     assert stand_in.calls[0][1] == "tt_1v80"
+
+
+def test_offset_load_reaches_the_deck(stand_in, tmp_path, capsys):
+    assert _senseamp(["--runs", "3", "--cbl", "50f", "--csv", str(tmp_path / "o.csv")]) == 0
+    assert stand_in.params == [{"cbl": "50f"}] * 3
+    assert stand_in.calls[0][3] == stand_in.folder / "mc" / "senseamp" / "tt_1v62" / "seed0_cbl50f" / "1"
+    rows = _read_csv(tmp_path / "o.csv")
+    # seed % 11 - 5 mV, and 5 mV more from the stand-in's 1 mV per 10 fF
+    assert [(row["cbl"], row["offset_mv"]) for row in rows] == [("50f", "1.000"), ("50f", "2.000"), ("50f", "3.000")]
+    out = capsys.readouterr().out
+    assert out.splitlines()[0].startswith("senseamp offset under mismatch at tt_1v62, cbl 50f, seed 0, netlist ")
+    assert "2.00 mV" in out  # the mean
+
+
+@pytest.mark.parametrize("value", ["5f", "160f", "0.5p", ".02p", "1n"])
+def test_offset_load_takes_a_prefixed_capacitance(stand_in, value):
+    assert _senseamp(["--runs", "2", "--cbl", value]) == 0
+    assert stand_in.params == [{"cbl": value}] * 2
+
+
+@pytest.mark.parametrize("value", ["0f", "0.0f", "-5f", "5", "5e-15", "5F", "5fF", "5 f", "f", "5x", "", "1e1f", "5u"])
+def test_offset_load_refuses_a_garbled_capacitance(stand_in, capsys, value):
+    assert _senseamp(["--runs", "2", f"--cbl={value}"]) == 2
+    error = capsys.readouterr().err
+    assert error == f"quire: --cbl {value} is not a positive capacitance with a unit prefix, such as 5f or 160f\n"
+    assert stand_in.calls == []
+
+
+def test_offset_load_is_refused_for_a_bit_cell(stand_in, capsys):
+    argv = ["mc", "cell6t", "--runs", "2", "--cbl", "5f", "--netlist", str(CASES / "cell6t_schematic.spice")]
+    assert cli.main(argv) == 2
+    assert capsys.readouterr().err.startswith("quire: --cbl is the sense amplifier's bitline load")
 
 
 @pytest.mark.parametrize("outcome", [
@@ -660,12 +709,15 @@ def test_two_real_offset_samples(monkeypatch, tmp_path, capsys):
 
     senseamp.deck_path("saoffset")  # build/benches/saoffset.spice, from make netlists
     monkeypatch.setattr(mc, "OUT", tmp_path)
-    argv = ["mc", "senseamp", "--runs", "2", "--netlist", "schematic", "--jobs", "1",
+    argv = ["mc", "senseamp", "--runs", "2", "--netlist", "schematic", "--jobs", "1", "--cbl", "40f",
             "--csv", str(tmp_path / "o.csv")]
     assert cli.main(argv) == 0
     rows = _read_csv(tmp_path / "o.csv")
     offsets = [float(row["offset_mv"]) for row in rows]
     assert [row["ngspice_seed"] for row in rows] == ["1", "2"]
+    assert [row["cbl"] for row in rows] == ["40f", "40f"]
+    deck = (tmp_path / "senseamp" / "tt_1v62" / "seed0_cbl40f" / "1" / "saoffset.spice").read_text()
+    assert deck.count(".param cbl=") == 1 and ".param cbl=40f\n" in deck
     assert all(math.isfinite(value) and abs(value) < 200 for value in offsets)
     assert offsets[0] != offsets[1]
     out = capsys.readouterr().out

@@ -13,8 +13,9 @@ from quire.magic import Device
 from quire.pdk import QuireError
 
 FAULT = Path(__file__).resolve().parent / "faults" / "senseamp_input_narrow.patch"
+CASES = Path(__file__).resolve().parent / "cases"
 PAIRS = {"MA1": "MA2", "MB1": "MB2", "MDL": "MDR", "MT": "MT", "MNA": "MNB", "MPA": "MPB", "MRA": "MRB",
-         "MRC": "MRD", "MINA": "MINB", "MIPA": "MIPB"}
+         "MRC": "MRD", "MINA": "MINB", "MIPA": "MIPB", "MKA": "MKB"}
 PAIRS.update({right: left for left, right in PAIRS.items()})
 
 
@@ -68,6 +69,22 @@ def labels(path):
     return found
 
 
+def comp_row_asymmetry(path):
+    """The layers on which the kickback-cancelling row, up to 0.4 um above its gates, is no mirror image."""
+    gds = db.Layout()
+    gds.read(str(path))
+    top = gds.top_cell()
+    found = gates(path)
+    row_top = max(box[3] for name in ("MKA", "MKB") for box in found[name]) + 400
+    window = db.Region(db.Box(top.bbox().left, top.bbox().bottom, top.bbox().right, row_top))
+    uneven = []
+    for name in ("diff", "poly", "npc", "licon", "li1", "mcon", "met1", "via", "met2", "nsdm"):
+        shapes = db.Region(top.begin_shapes_rec(gds.layer(*pdk.LAYERS[name]))).merged() & window
+        if shapes.is_empty() or not (shapes ^ shapes.transformed(db.Trans(db.Trans.M90))).is_empty():
+            uneven.append(name)
+    return uneven
+
+
 # Floorplan
 
 def test_halves_mirror_each_other(drawn):
@@ -107,13 +124,42 @@ def test_rows_stack_from_tail_to_pfets(drawn):
     def top(name):
         return max(box[3] for box in found[name])
 
-    assert top("MT") < bottom("MA1") < top("MA1") < bottom("MNA") < top("MNA") < bottom("MPA")
+    assert top("MKA") < bottom("MT") < top("MT") < bottom("MA1") < top("MA1") < bottom("MNA")
+    assert top("MNA") < bottom("MPA")
+    assert bottom("MKA") == bottom("MKB")
     assert top("MNA") == top("MINA")
     assert bottom("MPA") == bottom("MRA") == bottom("MRC") == bottom("MIPA")
     assert max(box[2] for box in found["MIPA"]) < min(box[0] for box in found["MRC"])
     assert max(box[2] for box in found["MRC"]) < min(box[0] for box in found["MRA"])
     assert max(box[2] for box in found["MRA"]) < min(box[0] for box in found["MPA"])
     assert max(box[2] for box in found["MINA"]) < min(box[0] for box in found["MNA"])
+
+
+def test_comp_row_mirrors_on_every_layer(drawn):
+    assert comp_row_asymmetry(drawn) == []
+
+
+def test_comp_gates_hang_on_their_own_bitlines(drawn):
+    layers = structure.conductors(structure.Flat(drawn, "senseamp"))
+    found, ports = gates(drawn), labels(drawn)
+    for device_name, own, other in (("MKA", "BL", "BLB"), ("MKB", "BLB", "BL")):
+        net = structure.flood(layers, db.Region([db.Box(*box) for box in found[device_name]]))
+        for port, reached in ((own, True), (other, False)):
+            (_, x, y), = [label for label in ports[port] if label[0] == pdk.LAYERS["met2_label"]]
+            spot = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            assert net["met2"].interacting(spot).is_empty() is not reached, (device_name, port)
+
+
+def test_comp_ends_are_on_sae(drawn):
+    layers = structure.conductors(structure.Flat(drawn, "senseamp"))
+    found = gates(drawn)
+    sae = structure.flood(layers, db.Region([db.Box(*box) for box in found["MT"]]))
+    for device_name in ("MKA", "MKB"):
+        fingers = db.Region([db.Box(*box) for box in found[device_name]])
+        ends = layers["sd"].interacting(fingers.sized(1))
+        assert ends.count() == len(found[device_name]) + 1, device_name
+        assert (ends - sae["sd"]).is_empty(), device_name
+        assert (sae["poly"] & fingers).is_empty(), device_name
 
 
 def test_ports_and_probed_nets_are_on_metal(drawn):
@@ -128,12 +174,13 @@ def test_finger_sizes_follow_the_sizing(drawn):
     sizes, _ = sizing.resolve_senseamp()
     found = gates(drawn)
     groups = {"MA1": "input", "MB2": "input", "MDL": "input", "MT": "tail", "MNA": "latch_n", "MPB": "latch_p",
-              "MRC": "reset", "MINB": "inverter_n", "MIPA": "inverter_p"}
+              "MRC": "reset", "MINB": "inverter_n", "MIPA": "inverter_p", "MKA": "comp", "MKB": "comp"}
     for name, group in groups.items():
         fingers = {(top - bottom, right - left) for left, bottom, right, top in found[name]}
         assert fingers == {(round(sizes[group]["w"] * 1000), round(sizes[group]["l"] * 1000))}, name
     assert len(found["MT"]) == sizes["tail"]["fingers"]
     assert len(found["MNA"]) == sizes["latch_n"]["fingers"]
+    assert len(found["MKA"]) == len(found["MKB"]) == sizes["comp"]["fingers"]
 
 
 # Structure
@@ -219,6 +266,20 @@ def test_narrowest_finger_for_two_tracks_draws(tmp_path):
     assert blocks.write_gds("senseamp", design=table, out=tmp_path / "senseamp.gds").is_file()
 
 
+@pytest.mark.parametrize("case, w, fingers", [
+    ("senseamp_comp_wide.toml", 2.0, 6),
+    ("senseamp_comp_narrow.toml", 0.75, 2),
+])
+def test_other_comp_sizings_draw(tmp_path, case, w, fingers):
+    path = blocks.write_gds("senseamp", design=CASES / case, out=tmp_path / "senseamp.gds")
+    found = gates(path)
+    for device_name in ("MKA", "MKB"):
+        assert len(found[device_name]) == fingers, device_name
+        assert {(box[3] - box[1], box[2] - box[0]) for box in found[device_name]} == {(round(w * 1000), 300)}
+    assert comp_row_asymmetry(path) == []
+    assert structure.check(path, structure.load_declarations("senseamp")) == []
+
+
 def test_finger_too_narrow_for_two_tracks_fails(no_magic):
     with pytest.raises(QuireError, match="reset.w = 0.735 um is too narrow"):
         blocks.write_gds("senseamp", design=design(reset={"w": 0.735}))
@@ -230,6 +291,7 @@ def test_finger_too_narrow_for_two_tracks_fails(no_magic):
     ({"tail": {"l": 0.14}}, "below the model limit"),
     ({"reset": {"fingers": 0}}, "reset.fingers must be a whole number"),
     ({"latch_p": {"depth": 1.0}}, "unknown sizing key 'latch_p.depth'"),
+    ({"comp": {"w": 0.4}}, "comp.w = 0.4 um is below the model limit"),
 ])
 def test_garbled_sizing_fails_before_magic(no_magic, changes, words):
     with pytest.raises(QuireError, match=words):
@@ -241,6 +303,16 @@ def test_missing_group_fails_before_magic(no_magic):
     del table["inverter_p"]
     with pytest.raises(QuireError, match=r"no \[inverter_p\] table"):
         blocks.write_gds("senseamp", design=table)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("senseamp_no_comp.toml", r"no \[comp\] table"),
+    ("senseamp_comp_garbled.toml", "comp.fingers must be a whole number"),
+])
+def test_sizing_file_without_a_good_comp_group_fails_before_magic(no_magic, tmp_path, case, words):
+    with pytest.raises(QuireError, match=words):
+        blocks.write_gds("senseamp", design=CASES / case, out=tmp_path / "senseamp.gds")
+    assert not (tmp_path / "senseamp.gds").exists()
 
 
 # Planted fault
@@ -266,7 +338,10 @@ def test_input_narrow_fault_draws_side_a_at_four_fifths(tmp_path):
     result = subprocess.run([sys.executable, "-c", script, str(path), str(tmp_path / "devices")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["MA1=4.8", "MB1=6.0", "MB2=6.0", "MA2=4.8"]
+    unit = 2 * sizing.resolve_senseamp()[0]["input"]["w"]
+    narrow = round(0.8 * unit, 6)
+    assert result.stdout.split() == [f"MA1={narrow}", f"MB1={unit}", f"MB2={unit}", f"MA2={narrow}"]
     found = gates(path)
-    assert {box[3] - box[1] for name in ("MA1", "MA2") for box in found[name]} == {2400}
-    assert {box[3] - box[1] for name in ("MB1", "MB2") for box in found[name]} == {3000}
+    finger = round(1000 * unit / 2)
+    assert {box[3] - box[1] for name in ("MA1", "MA2") for box in found[name]} == {round(0.8 * finger)}
+    assert {box[3] - box[1] for name in ("MB1", "MB2") for box in found[name]} == {finger}

@@ -2,12 +2,14 @@
 
 import copy
 import re
+from pathlib import Path
 
 import pytest
 
 from quire import blocks, netlist, sizing
 from quire.pdk import QuireError
 
+CASES = Path(__file__).resolve().parent / "cases"
 PORTS = ["BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS"]
 
 # name, kind, group, fingers (None for the group's), d g s b
@@ -27,6 +29,8 @@ DEVICES = [
     ("XMA2", "n", "input", 2, "da BL tail VSS"),
     ("XMDR", "n", "input", 1, "tail VSS tail VSS"),
     ("XMT", "n", "tail", None, "tail SAE VSS VSS"),
+    ("XMKA", "n", "comp", None, "SAE BL SAE VSS"),
+    ("XMKB", "n", "comp", None, "SAE BLB SAE VSS"),
     ("XMIPA", "p", "inverter_p", None, "OUT qa VDD VDD"),
     ("XMINA", "n", "inverter_n", None, "OUT qa VSS VSS"),
     ("XMIPB", "p", "inverter_p", None, "OUTB qb VDD VDD"),
@@ -56,12 +60,25 @@ def test_netlist_from_the_sizing_file(tmp_path):
 def test_input_sides_are_equal_and_both_latch_pairs_match(tmp_path):
     found = netlist.devices(blocks.write_netlist("senseamp", out_dir=tmp_path).read_text())
     side = {gate: sum(device.w for device in found if device.g == gate and device.s == "tail") for gate in ("BL", "BLB")}
-    assert side["BL"] == side["BLB"] == 12.0
+    size = sizing.resolve_senseamp()[0]["input"]
+    assert side["BL"] == side["BLB"] == pytest.approx(size["w"] * size["fingers"])
     by_name = {device.name: device for device in found}
     for left, right in (("XMNA", "XMNB"), ("XMPA", "XMPB"), ("XMRA", "XMRB"), ("XMRC", "XMRD"),
                         ("XMINA", "XMINB"), ("XMIPA", "XMIPB")):
         assert (by_name[left].w, by_name[left].l, by_name[left].nf) == \
             (by_name[right].w, by_name[right].l, by_name[right].nf)
+
+
+def test_comp_pair_hangs_one_device_on_each_bitline(tmp_path):
+    sizes, _ = sizing.resolve_senseamp()
+    found = netlist.devices(blocks.write_netlist("senseamp", out_dir=tmp_path).read_text())
+    comp = {device.g: device for device in found if device.d == device.s == "SAE"}
+    assert sorted(comp) == ["BL", "BLB"]
+    assert (comp["BL"].name, comp["BLB"].name) == ("XMKA", "XMKB")
+    for device in comp.values():
+        assert (device.kind, device.b, device.w, device.l, device.nf) == \
+            ("n", "VSS", round(sizes["comp"]["fingers"] * sizes["comp"]["w"], 6), sizes["comp"]["l"],
+             sizes["comp"]["fingers"])
 
 
 def test_caller_sizing_reaches_the_netlist(tmp_path):
@@ -70,7 +87,8 @@ def test_caller_sizing_reaches_the_netlist(tmp_path):
     text = blocks.write_netlist("senseamp", design, tmp_path).read_text()
     sizes = {device.name: (device.w, device.l, device.nf) for device in netlist.devices(text)}
     assert sizes["XMNA"] == sizes["XMNB"] == (3.0, 0.18, 2)
-    assert sizes["XMA1"] == (6.0, 0.3, 2)
+    size = design["input"]
+    assert sizes["XMA1"] == (pytest.approx(2 * size["w"]), size["l"], 2)
     assert "from a sizing passed by the caller" in (tmp_path / "senseamp.sch").read_text()
 
 
@@ -85,6 +103,9 @@ def test_caller_sizing_reaches_the_netlist(tmp_path):
     ("reset", {"w": 1.0, "l": 0.15, "fingers": 1, "nf": 1}, "unknown sizing key 'reset.nf'"),
     ("input", {"w": 3.0, "l": 0.3, "fingers": 2}, "input.fingers must be 4"),
     ("latch_p", "wide", "sizing has no [latch_p] table"),
+    ("comp", {"w": 1.0, "l": 0.3}, "comp.fingers must be a whole number from 1 to 64, got None"),
+    ("comp", {"w": 1.0, "l": 0.3, "fingers": 4, "nf": 4}, "unknown sizing key 'comp.nf'"),
+    ("comp", {"w": 1.0, "l": 0.1, "fingers": 4}, "comp.l = 0.1 um is below"),
 ])
 def test_bad_group_fails(group, entry, message):
     design = signed_off()
@@ -113,6 +134,16 @@ def test_bad_sizing_file_fails(tmp_path, body, message):
     path.write_text(body)
     with pytest.raises(QuireError, match=re.escape(message)):
         blocks.write_views("senseamp", path, tmp_path)
+    assert not (tmp_path / "senseamp.sch").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("senseamp_no_comp.toml", "senseamp_no_comp.toml: sizing has no [comp] table"),
+    ("senseamp_comp_garbled.toml", "senseamp_comp_garbled.toml: sizing comp.fingers must be a whole number"),
+])
+def test_sizing_file_without_a_good_comp_group_fails(tmp_path, case, message):
+    with pytest.raises(QuireError, match=re.escape(message)):
+        blocks.write_views("senseamp", CASES / case, tmp_path)
     assert not (tmp_path / "senseamp.sch").exists()
 
 

@@ -29,10 +29,10 @@ HALVES = (
 def draw(sizes, name="senseamp", devices_folder=None):
     """The StrongARM sense amplifier, its two halves mirror images about x = 0.
 
-    From the bottom: the VSS tap bar, the tail device, the ABBA input pair inside its p-tap ring, the
-    nfet latch, then the pfet latch and the reset pfets under the VDD tap bar. Each half holds the
-    latch inverter (MNA under MPA) with its reset pfets beside the pfet, and the output inverter
-    outside them.
+    From the bottom: the kickback-cancelling pair, the VSS tap bar, the tail device, the ABBA input pair
+    inside its p-tap ring, the nfet latch, then the pfet latch and the reset pfets under the VDD tap bar.
+    Each half holds the latch inverter (MNA under MPA) with its reset pfets beside the pfet, and the
+    output inverter outside them.
     """
     rules = pdk.RULES
 
@@ -52,7 +52,8 @@ def draw(sizes, name="senseamp", devices_folder=None):
     latch_n, latch_p = device("latch_n", "nfet", "top"), device("latch_p", "pfet", "bottom")
     inverter_n, inverter_p = device("inverter_n", "nfet", "top"), device("inverter_p", "pfet", "bottom")
     reset = device("reset", "pfet", "top")
-    block.load_devices([tail, latch_n, latch_p, inverter_n, inverter_p, reset], devices_folder)
+    comp = device("comp", "nfet", "bottom")
+    block.load_devices([tail, latch_n, latch_p, inverter_n, inverter_p, reset, comp], devices_folder)
 
     # One nwell over the pfet row, since each generated well would reach into the nfet row
     for pfet in (latch_p, inverter_p, reset):
@@ -97,7 +98,9 @@ def draw(sizes, name="senseamp", devices_folder=None):
                            - layout.RING_TAP / 2)
     pfet_top = max(p_bottom + probe(dev).diff.height + reach(dev, "top") for dev in (latch_p, reset, inverter_p))
     supply_bar = snap_up(pfet_top + ROW_CLEARANCE + layout.RING_TAP / 2)
-    bottom_edge = ground_bar - layout.RING_TAP / 2
+    comp_top = snap_down(ground_bar - layout.RING_TAP / 2 - ROW_CLEARANCE - reach(comp, "top"))
+    comp_bottom = comp_top - probe(comp).diff.height
+    bottom_edge = snap_down(comp_bottom - reach(comp, "bottom") - ROW_CLEARANCE)
 
     # Cross-coupling levels in the gap
     pad = probe(latch_n).pads("top")[0]
@@ -123,6 +126,9 @@ def draw(sizes, name="senseamp", devices_folder=None):
         d_riser = reset_d_x - max(offsets(reset)[1::2])
     if d_riser - (reset_q_x - min(offsets(reset)[1::2])) < 2 * layout.TRACK_END + rules["met1_space"] - 1e-9:
         raise QuireError(f"{name}: the drains of the two reset pfets come too close")
+
+    # Reset gate contact between the two reset pfets, snapped up so that both halves round alike
+    reset_gate_x = snap_up((reset_q_x + reset_d_x) / 2)
 
     # Output inverter
     inverter_poly = poly_reach(inverter_n, inverter_p)
@@ -189,6 +195,29 @@ def draw(sizes, name="senseamp", devices_folder=None):
         block.via(x, y, horizontal=False)
         layout.vertical(block, "met2", x, bottom_edge, ring.top)
         block.label("met2_label", net, x, bottom_edge + 0.2)
+
+    # Kickback-cancelling pair. Each device sits under its own bitline, mirrored, so that BL and BLB
+    # each cross one device and its gate stack drops straight from the bitline. Both devices' strips
+    # join one SAE track that crosses the axis, where SAE comes down on met2. One nsdm spans both,
+    # since for the widest sizings the generated implants come closer than their spacing.
+    comp_x = snap_up(max(bitline_x, half_width(comp) + rules["diff_space"] / 2))
+    sae_track = layout.snap(comp_top - probe(comp).diff.height / 2)
+    strips = []
+    for sign, device_name in ((-1, "MKA"), (1, "MKB")):
+        placed = block.place(comp, sign * comp_x, comp_top - probe(comp).diff.top, mirror=sign > 0)
+        layout.label_fingers(block, placed, device_name)
+        bar = layout.strap(block, [placed], "bottom")
+        x = sign * bitline_x
+        if not bar.left + rules["mcon_size"] / 2 <= x <= bar.right - rules["mcon_size"] / 2:
+            raise QuireError(f"{name}: {device_name}'s gate strap does not reach under its bitline")
+        block.mcon(x, bar.center[1], horizontal=False)
+        block.via(x, bar.center[1], horizontal=False)
+        strips += [strip.center[0] for strip in placed.strips]
+    layout.track(block, sae_track, strips)
+    block.via(0.0, sae_track)
+    comp_side = comp_x + half_width(comp) + rules["implant_enclose"]
+    block.rect("nsdm", -comp_side, comp_bottom - rules["implant_enclose"], comp_side,
+               comp_top + rules["implant_enclose"])
 
     # da and db risers
     for sign, net in ((-1, "da"), (1, "db")):
@@ -271,8 +300,8 @@ def draw(sizes, name="senseamp", devices_folder=None):
 
         # Reset gates
         bar = layout.strap(block, [reset_q, reset_d], "top")
-        block.mcon(sign * (reset_q_x + reset_d_x) / 2, bar.center[1])
-        block.via(sign * (reset_q_x + reset_d_x) / 2, bar.center[1])
+        block.mcon(sign * reset_gate_x, bar.center[1])
+        block.via(sign * reset_gate_x, bar.center[1])
     reset_y = bar.center[1]
 
     # SAE around the input pair. It climbs on met2 over both sides of the ring, above the ring's VSS
@@ -293,7 +322,7 @@ def draw(sizes, name="senseamp", devices_folder=None):
     block.rect("met1", -side_x - 0.13, turn - 0.13, side_x + 0.13, turn + 0.13)
     layout.vertical(block, "met1", 0.0, turn - 0.13, reset_y + 0.16)
     block.via(0.0, reset_y, horizontal=False)
-    reach_x = (reset_q_x + reset_d_x) / 2 + 0.16
+    reach_x = reset_gate_x + 0.16
     block.rect("met2", -reach_x, reset_y - 0.13, reach_x, reset_y + 0.13)
 
     # Magic couples met2 wires up to 8 um apart. A VDD strap on the pfet sources shields SAE's run
@@ -319,7 +348,8 @@ def draw(sizes, name="senseamp", devices_folder=None):
 # Schematic
 
 def devices(sizes):
-    """The StrongARM latch, drawn top to bottom as it is stacked: pfets, nfet latch, input pair, tail."""
+    """The StrongARM latch, drawn top to bottom as it is stacked: pfets, nfet latch, input pair, tail and
+    the kickback-cancelling pair."""
     # name, group, symbol, x, y, flip, fingers (None for the group's), terminals D G S B
     table = [
         ("MRC", "reset", PFET, -900, -360, 0, None, ("da", "SAE", "VDD", "VDD")),
@@ -337,6 +367,8 @@ def devices(sizes):
         ("MA2", "input", NFET, 420, 120, 1, 2, ("da", "BL", "tail", "VSS")),
         ("MDR", "input", NFET, 700, 120, 1, 1, ("tail", "VSS", "tail", "VSS")),
         ("MT", "tail", NFET, 0, 360, 0, None, ("tail", "SAE", "VSS", "VSS")),
+        ("MKA", "comp", NFET, -420, 600, 0, None, ("SAE", "BL", "SAE", "VSS")),
+        ("MKB", "comp", NFET, 420, 600, 1, None, ("SAE", "BLB", "SAE", "VSS")),
         ("MIPA", "inverter_p", PFET, -1300, -240, 0, None, ("OUT", "qa", "VDD", "VDD")),
         ("MINA", "inverter_n", NFET, -1300, 0, 0, None, ("OUT", "qa", "VSS", "VSS")),
         ("MIPB", "inverter_p", PFET, 1300, -240, 1, None, ("OUTB", "qb", "VDD", "VDD")),
@@ -359,7 +391,8 @@ SCHEMATIC = schematic.Cell(
     devices=devices,
     notes=("StrongARM sense amplifier: OUT rises when BL is above BLB",
            "Input pair MA1 MB1 MB2 MA2 in ABBA order; dummies MDL and MDR sit on tail with their gates on VSS",
-           "Reset pfets MRA to MRD hold qa, qb, da and db at VDD while SAE is low"),
+           "Reset pfets MRA to MRD hold qa, qb, da and db at VDD while SAE is low",
+           "Kickback-cancelling pair MKA and MKB: gates on BL and BLB, drain and source on SAE"),
     title_at=(-1400, -640),
     ports_at=(-1700, -360),
 )
