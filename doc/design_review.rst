@@ -8,9 +8,11 @@ serious it is, what we changed, and the test or run that covers it. Where the
 part is not built yet, the issue or the ``signoff/pending`` row that will carry
 it is named instead. S1 and S2 were found by reading the plan and were not
 simulated, because the sense amplifier they concern is not built yet. The
-review of the sense-amp range and package change added U1 to U7, and the three
-of them that concern quire as an installed package (U2, U5 and U6) are entered
-here with the tests that cover them. The review of the array-cell change added
+review of the sense-amp range and package change added U1 to U7, and probing
+that change found two more cases. U2, U5 and U6 concern quire as an installed
+package. U1, U3, U4, U7 and the two probed cases concern the sense amplifier's
+bitline range and are entered with the issue that took the amplifier over
+that range. The review of the array-cell change added
 T1 to T7. T1 and T6 concern the compact 6T cell, and T2, T3, T4 and T7 the
 8T cell and the benches on cells that are not ours. All six are entered here,
 and T5 will come with the array.
@@ -175,6 +177,72 @@ and T5 will come with the array.
      - ``tests/test_faults.py`` applies every patch to a copy of the files it
        touches and fails on an offset, fuzz or rejected hunk, and checks that
        each says in its first line that it is a deliberate test bug.
+   * - U1
+     - The input-narrow fault gave \|mean\| + 3 sigma = 27.35 mV on a 20 fF
+       floating bitline, under the 30 mV row, so its entry was a listed miss
+       in ``signoff/pending``, and a listed miss blocks every release.
+     - Serious
+     - The bitlines stay floating, as the second review of the plan asks.
+       Each deck defaults to the load of the 5 to 160 fF range that is worst
+       for its row, 160 fF for ``saoffset``, where a narrow input side is no
+       longer hidden by its smaller kickback. Rows of our own hold the other
+       end to the same limits.
+     - signoff's faults check, which runs ``spec:senseamp_offset`` at 160 fF
+       on the patched copy, and ``signoff/pending``, which no longer lists
+       the fault. ``doc/senseamp.md`` gives the run and explains why a light
+       line hides the fault.
+   * - U3
+     - A hand estimate left half of the light-load cancellation at 160 fF,
+       which would put the fault's figure near 35 to 38 mV, a thin catch.
+     - Minor
+     - None needed in the design. The catch is measured, and its margin is
+       recorded with its run.
+     - The fault's figure in ``doc/senseamp.md`` (Planted faults), from the
+       faults check of the signoff run named there.
+   * - U4
+     - A ``saresolve`` that runs both input signs could time a decision that
+       went the wrong way, or time only one sign of an asymmetric layout.
+     - Minor
+     - Each sign checks that its own output ends high, a wrong-way or
+       missing decision quits the run with exit 1, and ``t_resolve`` is
+       printed once for each sign, so that signoff judges both.
+     - ``tests/test_senseamp_bench.py``: the amplifier with MNA and then MNB
+       at half width, so that each sign is the slower once, crossed outputs
+       and stand-ins that decide the wrong way on either sign or never
+       decide, which must void the run, and a deck that prints
+       ``t_resolve`` once or three times, which must be refused.
+   * - U7
+     - The plan's CI budget gave the array's five corners too little time:
+       up to 200 s each on 2 cores take three rounds, about 10 minutes.
+     - Minor
+     - The budget table was corrected to about 52 minutes in all.
+     - array8x8 is not built yet. Its issue carries the budget, and the CI
+       time of each change is reported with it.
+   * - Probe, light line
+     - The resolve row failed on a 5 fF bitline, 359.7 ps at ss_1v62 against
+       300 ps, because the input pair's channel charge kicked the floating
+       line down by up to 920 mV and took away its own gate drive.
+     - Serious
+     - A kickback-cancelling pair, MKA on BL and MKB on BLB with drain and
+       source on SAE, returns about a third of that charge as SAE rises. The
+       sizing was then chosen over 5 to 160 fF in three recorded attempts.
+     - ``saresolve`` now defaults to 5 fF, the row ``senseamp_resolve_heavy``
+       holds 160 fF, and the attempts and the fresh draws are in
+       ``doc/senseamp.md`` (Bitline range) with their seeds and commands.
+   * - Probe, undecided step
+     - One offset sample at 5 fF (sample 5 of signoff's draw, tt_1v62) ended
+       undecided at -1.37 mV with the outputs 0.61 V apart, and the symmetric
+       schematic without mismatch stayed undecided at its first step,
+       vin = 0, on 5 fF.
+     - Serious
+     - The cause is metastability, since a bisection converges onto the
+       trip point. An undecided step is run again one final step either
+       side, and when those two decide each way the search ends there. Any
+       other undecided step still fails the run.
+     - ``tests/test_senseamp_bench.py``: a stand-in whose trip point falls
+       inside an undecided step is accepted, and undecided windows of 1.1
+       steps and of 10 steps still fail. ``doc/senseamp.md`` (Benches) gives
+       the runs that found the cause.
    * - T1
      - signoff's area figure is the bounding box of every layer. A thin cell
        whose shared contacts and taps sit whole on its edges carries their

@@ -117,23 +117,29 @@ The finger sizes and the guard rings and dummy rows that each cell must hold are
 
 `senseamp` is a StrongARM latch with ports BL, BLB, SAE, OUT, OUTB, VDD and VSS. Its input pair is
 the ABBA primitive inside a p-tap guard ring, and cross-coupled nfet and pfet pairs, four reset
-pfets on SAE, a tail nfet on SAE and an output inverter on each side complete it. OUT rises when BL
-is above BLB. The sizing is in `quire/designs/senseamp.toml`, and `doc/senseamp.md` gives the design,
-the sizing study, the benches and the results.
+pfets on SAE, a tail nfet on SAE and an output inverter on each side complete it. A
+kickback-cancelling nfet on each bitline, with drain and source on SAE, gives back part of the
+charge that the input pair draws off the floating line at enable. OUT rises when BL is above BLB.
+The sizing is in `quire/designs/senseamp.toml`, and `doc/senseamp.md` gives the design, the sizing
+studies, the benches and the results.
 
 Three decks measure it. xschem netlists them from the testbench schematics under `quire/benches/`, and
-signoff runs them on the extracted cell. Each bitline floats on 20 fF once its switch opens, and
-SAE rises 200 ps later.
+signoff runs them on the extracted cell. Each bitline floats on `cbl` once its switch opens, and
+SAE rises 200 ps later. The amplifier serves columns of 8 to 128 rows, about 5 fF to 160 fF, and
+each deck's `cbl` defaults to the end that is worst for its row. Two rows of our own hold the other
+end to the same limits.
 
-| Bench | Figure | Row |
-|---|---|---|
-| `saoffset` | `offset`, bisected over ±200 mV in 14 steps, in mV | `senseamp_offset`, \|mean\| + 3σ of 40 samples at most 30 mV at tt_1v80 and tt_1v62, and `senseamp_offset_sigma` |
-| `saresolve` | `t_resolve`, 50 mV input, SAE at 50% to OUT − OUTB at 90% of VDD, in ps | `senseamp_resolve`, at most 300 ps at ss_1v62 |
-| `sakick` | `kickback` and `kickback_diff`, in mV | `senseamp_kickback`, printed |
+| Bench | Figure | cbl | Rows |
+|---|---|---|---|
+| `saoffset` | `offset`, bisected over ±200 mV in 14 steps, in mV | 160 fF | `senseamp_offset`, \|mean\| + 3σ of 40 samples at most 30 mV at tt_1v80 and tt_1v62, and `senseamp_offset_sigma`. Our own `senseamp_offset_light` holds the same at 5 fF |
+| `saresolve` | `t_resolve` for +50 mV and for −50 mV, SAE at 50% to the winning output minus the other at 90% of VDD, in ps | 5 fF | `senseamp_resolve`, at most 300 ps at ss_1v62. Our own `senseamp_resolve_heavy` holds the same at 160 fF |
+| `sakick` | `kickback` and `kickback_diff`, in mV | 5 fF | `senseamp_kickback`, printed |
 
-The CI run on commit 2282acd met both binding rows on the extracted cell, with |mean| + 3σ of
-18.54 mV at tt_1v80 and 16.93 mV at tt_1v62 and a t_resolve of 244.38 ps at ss_1v62. The cell is
-215.43 um2, and drc, lvs, pex and the structure check pass.
+`signoff run` on the sources of commit 61cda6f met every sense-amp row on the extracted cell, with
+|mean| + 3σ of 15.03 mV at tt_1v80 and 14.52 mV at tt_1v62 on 160 fF, 12.17 mV and 11.16 mV on
+5 fF, and a t_resolve of at most 249.32 ps at ss_1v62 over both signs and both loads. The cell is
+286.21 um2, and drc, lvs, pex and the structure check pass. `doc/senseamp.md` gives the offset and
+resolve time against load from 200-sample draws of our own.
 
 ## Getting started
 
@@ -180,7 +186,7 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
 | `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `quire/designs/senseamp.toml` |
 | `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/` |
-| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
+| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--cbl 5f] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, on its own 160 fF or the bitline load that `--cbl` names, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
 
@@ -245,11 +251,12 @@ Each fault that the specification names is a patch under `tests/faults/`. signof
 applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
 The CI run on commit 958bab5 caught the two 6T faults on the compact cell, and the CI run on
 commit f253195 caught the four faults built by then. The two `prim_abba` rows below come from that
-second run, and the two sense-amp rows from the CI run on commit 2282acd. The CI run on commit b5f257a caught `cell8t_driver_half`. The cross-couple patch
+second run, and the two sense-amp rows from the signoff run on the sources of commit 61cda6f. The CI run on commit b5f257a caught `cell8t_driver_half`. The cross-couple patch
 has since moved with the latch into `quire.layout.cross_inverters`, and `signoff run --only lvs`
-on the patched copy gave the same 9 nets against 7 before it was committed. The input-narrow fault is not caught, because on
-floating bitlines the narrow side's smaller gate capacitance cancels most of its weaker drive.
-`doc/senseamp.md` gives the runs, and `signoff/pending` lists the miss.
+on the patched copy gave the same 9 nets against 7 before it was committed. The input-narrow fault
+is caught since `saoffset` runs on 160 fF, in the signoff run on the sources of commit 61cda6f. On a
+light floating bitline the narrow side's smaller gate capacitance cancels most of its weaker drive,
+and `doc/senseamp.md` gives the runs.
 
 | Fault | Patch | Rebuild | Caught by | Result |
 |---|---|---|---|---|
@@ -259,7 +266,7 @@ floating bitlines the narrow side's smaller gate capacitance cancels most of its
 | `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
 | `prim_abba_guard_ring_removed` | the p-tap ring left out of `prim_abba` | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
 | `senseamp_guard_ring_removed` | the p-tap ring around the sense amp's input pair left out | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
-| `senseamp_input_narrow` | side A of the sense amp's input pair 20% narrow, in layout and schematic | `make gds netlists` | `spec:senseamp_offset` | not caught, 27.35 mV at tt_1v80 against at most 30 mV, a listed miss |
+| `senseamp_input_narrow` | side A of the sense amp's input pair 20% narrow, in layout and schematic | `make gds netlists` | `spec:senseamp_offset` | mean + 3σ of 63.24 mV at tt_1v80 on 160 fF, against at most 30 mV |
 
 ## Measurement
 
@@ -346,7 +353,7 @@ per sample, and holds mean ± 3σ against row `senseamp_offset` at the corners o
 rows, tt_1v80 and tt_1v62. It lists every run's offset, and a
 run whose search ended at a bound or was undecided is listed as failed. With seed 0 its 40 samples
 at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted cell of commit
-2282acd. `doc/senseamp.md` gives the figures.
+2282acd, and again at tt_1v62 on the layout of commit 61cda6f. `doc/senseamp.md` gives the figures.
 
 ## Documents
 
