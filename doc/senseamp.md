@@ -18,9 +18,9 @@ A kickback-cancelling pair holds the floating bitlines up while SAE fires. MKA o
 BLB are nfets whose gate is the bitline and whose drain and source are both SAE. While SAE is low,
 each holds an inversion layer under its gate. When SAE rises, the input pair's channels form under
 gates that hang on the bitlines and draw charge off them, and at the same moment the cancelling
-pair turns off and gives its channel charge back to the same lines. With a third of the input
-pair's gate area, the pair returns about a third of the charge. The section on the bitline range
-explains why we stop there.
+pair turns off and gives its channel charge back to the same lines. It has a third of the input
+pair's gate area and so returns about a third of the charge. The section on the bitline range gives
+the attempts that settled its size with the rest of the sizing.
 
 | Port | Direction | Use |
 |---|---|---|
