@@ -480,17 +480,26 @@ def kicks(decks, cell, tmp_path_factory):
 
 
 def kit_oxide():
-    """toxe and epsrox of nfet_01v8 in the tt model file that the kit's ngspice tt corner includes."""
-    listing = pdk.tech_dir() / "ngspice" / "corners" / "tt.spice"
-    files = re.findall(r'^\.include\s+"?(\S*/sky130_fd_pr__nfet_01v8__tt\.\S*?)"?\s*$', listing.read_text(), re.M)
-    assert len(files) == 1, f"{listing} includes {len(files)} nfet_01v8 tt model files"
-    text = (listing.parent / files[0]).read_text()
+    """toxe and epsrox of nfet_01v8 in the model file that quire's runs load, the tt section of the
+    kit's combined library."""
+    library = pdk.combined_lib()
+    section = re.search(r"^\.lib tt\s*$(.*?)^\.endl tt\s*$", library.read_text(), re.M | re.S)
+    assert section, f"{library} has no tt section"
+    includes = [library.parent / name for name in re.findall(r'^\.include\s+"?([^"\s]+)"?', section.group(1), re.M)]
     number = r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+    found = []
+    for path in includes:
+        text = path.read_text()
+        model = re.search(r"^\.subckt\s+sky130_fd_pr__nfet_01v8\s(.*?)^\.ends", text, re.M | re.S)
+        if model:
+            found.append((path, model.group(1)))
+    assert len(found) == 1, f"the tt section of {library} defines nfet_01v8 {len(found)} times"
+    path, text = found[0]
     values = []
     for name in ("toxe", "epsrox"):
-        found = {float(value) for value in re.findall(rf"^\+\s*{name}\s*=\s*\{{?{number}", text, re.M)}
-        assert len(found) == 1, f"{files[0]} gives {name} as {sorted(found) or 'nothing'}"
-        values.append(found.pop())
+        seen = {float(value) for value in re.findall(rf"\b{name}\s*=\s*\{{?{number}", text)}
+        assert len(seen) == 1, f"{path} gives nfet_01v8 {name} as {sorted(seen) or 'nothing'}"
+        values.append(seen.pop())
     return values
 
 

@@ -3,7 +3,10 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 from quire import netlist
+from quire.pdk import QuireError
 
 SCRIPT = Path(__file__).parents[1] / "doc" / "senseamp" / "study.py"
 CELL = """\
@@ -37,3 +40,9 @@ def test_the_continuation_lines_stay_with_every_finger():
     assert "\n+" not in text
     assert all("ps='2*int((nf+2)/2) * (W/nf + 0.29)' mult=1 m=1" in line
                for line in text.splitlines() if line.startswith("XMNA_"))
+
+
+def test_a_device_it_cannot_split_fails():
+    text = CELL.replace("L=0.15 W=16 nf=4", "W=16 L=0.15 nf=4")
+    with pytest.raises(QuireError, match="can't write XMNA one device per finger"):
+        study().fingers_apart(text)

@@ -5,7 +5,7 @@ import copy
 import re
 import sys
 
-from quire import blocks, mc, pdk, senseamp, sizing, spice
+from quire import blocks, mc, netlist, pdk, senseamp, sizing, spice
 from quire.pdk import QuireError
 
 OUT = pdk.BUILD / "study" / "senseamp"
@@ -54,7 +54,13 @@ def fingers_apart(netlist_text):
         name, head, width, count, tail = match.groups()
         finger = float(width) / int(count)
         lines += [f"{name}_{index}{head}W={finger:g} nf=1{tail}" for index in range(int(count))]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+
+    # A device line in another form would pass through whole and hide its fingers' spread
+    whole = [device.name for device in netlist.devices(text) if device.nf != 1]
+    if whole:
+        raise QuireError(f"can't write {', '.join(whole)} one device per finger")
+    return text
 
 
 def _nominal(bench, netlist_text, entry, folder, cbl):
