@@ -129,7 +129,10 @@ that signoff does not use should give \|mean\| + 3σ of at most 25 mV at tt_1v80
 `t_resolve` at ss_1v62 should be at most 270 ps for both signs.
 
 We measured each attempt with `doc/senseamp/study.py` on the schematic netlist of its sizing, on a
-seed of its own, and took signoff's draw only on the last. The study writes every device of several
+seed of its own, and took signoff's draw only on the last. The table comes from
+`python3 doc/senseamp/study.py 4 --runs 200 --jobs 7` and
+`python3 doc/senseamp/study.py 1 2 3 --runs 200 --jobs 7 --corners tt_1v80 --loads 160f` on the
+sources of commit 61cda6f. The study writes every device of several
 fingers as one device per finger, as Magic extracts it, because the kit's threshold mismatch has
 terms in 1/W and 1/(W L) of each device besides the area term. A latch nfet of six 2 um fingers
 therefore varies about 27% more on the extracted netlist than the schematic's one device of 12 um
@@ -242,7 +245,7 @@ unmeasured. A source `vos` in series with the amplifier's BLB input is 0 V in th
 An undecided step is the latch's metastability. A bisection converges onto the trip point, and the
 time the latch needs to decide grows by a fixed amount for every tenfold step closer to it, about
 90 ps a decade on a 5 fF line. We found this on two cases with the deck as it stood before. The
-symmetric schematic without mismatch at tt_1v80 stayed undecided at its first step, vin = 0, on
+symmetric schematic of commit 77f3f49 without mismatch at tt_1v80 stayed undecided at its first step, vin = 0, on
 5 fF, because ngspice's rounding put the trip point only 2e-14 V away. Signoff's mismatch sample 5
 at tt_1v62 on 5 fF, on the extracted layout of commit 9b54748, stayed undecided at −1.3671875 mV,
 27.5 nV from its trip point at −1.367215 mV, with the outputs 0.61 V apart when the transient
