@@ -9,7 +9,7 @@ PYTHON ?= $(VENV)/bin/python
 SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 QUIRE = $(PYTHON) -m quire
 CONFIG = signoff/quire.toml
-CELLS = cell6t cell8t prim_abba prim_cross prim_mirror senseamp tile6t_2x2 tile8t_2x2
+CELLS = cell6t cell8t prim_abba prim_cross prim_mirror senseamp tile6t_2x2 tile8t_2x2 array8x8
 
 # signoff's command benches call quire by name, which is on PATH only inside the environment
 SIGNOFF = PATH="$(abspath $(VENV))/bin:$$PATH" signoff
@@ -61,8 +61,9 @@ signoff: gds netlists
 check-structure: gds
 	$(QUIRE) check-structure
 
-unit: netlists
-	$(PYTHON) -m pytest -q
+# The array bench's hand-calculation test extracts the array with signoff, so it needs the layouts
+unit: gds netlists
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(PYTHON) -m pytest -q
 
 test: unit check-structure signoff
 

@@ -34,10 +34,10 @@ def build_parser():
     cell.add_argument("--name", help="the cell's name (default: cell6t for 6t, cell8t for 8t)")
     cell.add_argument("--out", metavar="DIR", help="the folder to write into (default: build/cells)")
 
-    commands.add_parser("benches", help="netlist the sense-amp testbenches that ship with quire into build/benches")
+    commands.add_parser("benches", help="netlist the sense-amp testbenches and write the array's pattern deck into build/benches")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
-    bench.add_argument("name", choices=["snm6t", "snm8t", "noise6t"])
+    bench.add_argument("name", choices=["snm6t", "snm8t", "noise6t", "array8x8"])
 
     snm = commands.add_parser(
         "snm", help="hold, read and write margins of a bit cell at a set of corners",
@@ -76,6 +76,23 @@ def build_parser():
     mc.add_argument("--plot", metavar="FILE.png", help="also draw the histogram into this PNG file")
     mc.add_argument("--csv", help="also write one row per sample to this CSV file")
 
+    pattern = commands.add_parser(
+        "array", help="build an array of a bit cell and run a write-and-read pattern on it",
+        description="Tiles the bit cell into an array with tap strips, puts one senseamp, a precharge pfet pair and "
+                    "a write-driver nfet pair on each column, and runs the pattern: each cycle writes a row and "
+                    "reads it back. Every cell starts on the complement of the first bit written to it.")
+    pattern.add_argument("cell", help="the bit cell, cell6t")
+    pattern.add_argument("--rows", type=int, default=8, help="1 to 16 (default 8)")
+    pattern.add_argument("--cols", type=int, default=8, help="1 to 16 (default 8)")
+    pattern.add_argument("--pattern", default="checker",
+                         help="checker, inverse_checker, solid0, solid1, row_stripe or column_stripe")
+    pattern.add_argument("--cycles", type=int, default=16,
+                         help="the most write-and-read cycles to run; a pattern has two per row (default 16)")
+    pattern.add_argument("--corner", default="tt_1v80", help="a corner of the specification (default tt_1v80)")
+    pattern.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"],
+                         help="signoff's extracted array and senseamp (8 x 8 and 2 x 2), or the schematics of any size")
+    pattern.add_argument("--csv", help="also write the table to this CSV file")
+
     read = commands.add_parser("read-current", help="the 8T read current from single-device sweeps of its read port")
     read.add_argument("--corners", help="processes or corner names (default: tt,ss,ff,sf,fs)")
     read.add_argument("--vdd", help="supplies in V for each process (default: 1.62,1.8)")
@@ -105,6 +122,11 @@ def main(argv=None):
             from quire import senseamp
             for path in senseamp.netlist_benches():
                 print(path)
+            from quire import arraybench
+            print(arraybench.signoff_deck())
+        elif args.command == "bench" and args.name == "array8x8":
+            from quire import arraybench
+            return arraybench.post()
         elif args.command == "bench" and args.name == "noise6t":
             from quire import noise
             return noise.run()
@@ -123,6 +145,9 @@ def main(argv=None):
         elif args.command == "mc":
             from quire import mc
             return mc.mc_command(args)
+        elif args.command == "array":
+            from quire import arraybench
+            return arraybench.command(args)
         elif args.command == "read-current":
             from quire import readcurrent
             return readcurrent.command(args)

@@ -439,21 +439,33 @@ def tap_line(block, kind, tap, net):
     return implant
 
 
-def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD"):
-    """A contacted p-tap column centred at x with an n-tap column in its nwell to its left.
+def tap_strip_columns(x, well_side="left"):
+    """The centres of a tap strip's p-tap column (at x) and n-tap column, as tap_strip draws them."""
+    if well_side not in ("left", "right"):
+        raise pdk.QuireError(f"a tap strip's well lies left or right of its p-tap, not {well_side!r}")
+    well_enclose = max(RULES["nwell_enclose_ntap"], (RULES["nwell_width"] - RING_TAP) / 2)
+    apart = RING_TAP + well_enclose + RULES["tap_diff_space"]
+    return {"ptap": x, "ntap": snap(x - apart if well_side == "left" else x + apart)}
+
+
+def tap_strip(block, x, bottom, top, ground="VSS", supply="VDD", well_side="left"):
+    """A contacted p-tap column centred at x with an n-tap column in its nwell beside it, to its left
+    unless well_side says right.
 
     Each column is the stack of one side of a guard ring. Returns the box of both columns with their
     implants and well.
     """
     well_enclose = max(RULES["nwell_enclose_ntap"], (RULES["nwell_width"] - RING_TAP) / 2)
-    columns = {"ptap": x, "ntap": snap(x - RING_TAP - well_enclose - RULES["tap_diff_space"])}
+    columns = tap_strip_columns(x, well_side)
     for kind, centre_x in columns.items():
         tap_line(block, kind, Box(centre_x - RING_TAP / 2, bottom, centre_x + RING_TAP / 2, top),
                  ground if kind == "ptap" else supply)
     well = block.box("nwell", grown(Box(columns["ntap"] - RING_TAP / 2, bottom, columns["ntap"] + RING_TAP / 2, top),
                                     well_enclose))
-    return Box(well.left, bottom - RULES["implant_enclose"], x + RING_TAP / 2 + RULES["implant_enclose"],
-               top + RULES["implant_enclose"])
+    implant = RULES["implant_enclose"]
+    if well_side == "left":
+        return Box(well.left, bottom - implant, x + RING_TAP / 2 + implant, top + implant)
+    return Box(x - RING_TAP / 2 - implant, bottom - implant, well.right, top + implant)
 
 
 class Row:

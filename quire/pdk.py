@@ -98,6 +98,7 @@ RULES = {
     "nwell_width": 0.84,
     "poly_space": 0.21,
     "implant_enclose": 0.125,
+    "implant_space": 0.38,
 }
 
 # Model limits of nfet_01v8 and pfet_01v8 in um

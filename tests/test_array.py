@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from quire import array, blocks, layout, netlist, xschem
+from quire import array, blocks, layout, netlist, pdk, xschem
 from quire.blocks import tile6t_2x2
 from quire.pdk import QuireError
 
@@ -240,3 +240,94 @@ def test_tile6t_2x2_layout_goes_through_the_tiler(tmp_path, monkeypatch):
 def test_tile6t_2x2_has_no_xschem_views(tmp_path):
     with pytest.raises(QuireError, match="tile6t_2x2 has no xschem views"):
         blocks.write_views("tile6t_2x2", out_dir=tmp_path)
+
+
+# Edge strips
+
+RAIL = 0.26
+
+
+def railed_cell(vdd_rail=(1.7, 1.96), vss_rail=(0.04, 0.30), vdd_layer="met2", rail_right=PX):
+    """The small cell with met2 rails of VDD and VSS across it, each labelled at its middle."""
+    cell = small_cell()
+    for shape in list(cell.top.shapes(cell.layer("met2_label")).each()):
+        if shape.text.string in ("VDD", "VSS"):
+            cell.top.shapes(cell.layer("met2_label")).erase(shape)
+    if vdd_rail:
+        cell.rect(vdd_layer, 0.0, vdd_rail[0], rail_right, vdd_rail[1])
+        cell.label(f"{vdd_layer}_label", "VDD", 0.6, sum(vdd_rail) / 2)
+    cell.rect("met2", 0.0, vss_rail[0], PX, vss_rail[1])
+    cell.label("met2_label", "VSS", 0.6, sum(vss_rail) / 2)
+    return cell
+
+
+def columns_of(block, layer):
+    """Centres x of the boxes on layer that lie outside the array's columns, left and right."""
+    return sorted({round((left + right) / 2, 4) for left, bottom, right, top in shapes(block, layer)
+                   if right <= 0 or left >= 3 * PX})
+
+
+def test_strips_stand_clear_of_the_cells_and_join_every_rail():
+    plain = array.tile(railed_cell(), 2, 3)
+    cells = layout.Box.of(plain.top.bbox())
+    tile = array.tile(railed_cell(), 2, 3, strips=True)
+
+    # Both strips keep the implant spacing from the cells' bounding box
+    strip_implants = [box for box in shapes(tile, "psdm") + shapes(tile, "nsdm") if box[2] <= 0 or box[0] >= 3 * PX]
+    assert len(strip_implants) == 4
+    gap = min(min(abs(cells.left * layout.DBU - right), abs(left - cells.right * layout.DBU))
+              for left, _, right, _ in strip_implants)
+    assert gap >= array.STRIP_GAP - 1e-6
+
+    # The p-tap column is the nearer one on each side, the n-tap in its nwell the farther
+    taps = columns_of(tile, "tap")
+    assert len(taps) == 4
+    wells = columns_of(tile, "nwell")
+    assert wells == [taps[0], taps[3]]
+
+    # Rails: VSS at y 0.17 and 3.83 and VDD shared at 1.83 and 2.17, each with a via on its column per side
+    vias = sorted((round((left + right) / 2, 4), round((bottom + top) / 2, 4))
+                  for left, bottom, right, top in shapes(tile, "via") if right <= 0 or left >= 3 * PX)
+    vss = [(x, y) for x, y in vias if x in (taps[1], taps[2])]
+    vdd = [(x, y) for x, y in vias if x in (taps[0], taps[3])]
+    assert sorted({y for _, y in vss}) == [0.17, 3.83]
+    assert sorted({y for _, y in vdd}) == [1.83, 2.17]
+    assert len(vss) == 4 and len(vdd) == 4
+
+
+def test_strips_label_their_columns_with_the_grid_ports():
+    found = texts(array.tile(railed_cell(), 2, 2, strips=True))
+    assert len(found["VDD"]) == 3 and len(found["VSS"]) == 3
+
+
+def test_strips_without_a_rail_are_refused():
+    with pytest.raises(QuireError, match="no VDD rail on met2 reaches the array's left edge"):
+        array.tile(small_cell(), 2, 2, strips=True)
+
+
+def test_a_rail_short_of_the_right_edge_is_refused():
+    with pytest.raises(QuireError, match="no VDD rail on met2 reaches the array's right edge"):
+        array.tile(railed_cell(rail_right=PX - 0.2), 1, 1, strips=True)
+
+
+def test_a_rail_too_thin_for_its_via_is_refused():
+    with pytest.raises(QuireError, match="less than a via's"):
+        array.tile(railed_cell(vdd_rail=(1.75, 1.95)), 1, 2, strips=True)
+
+
+def test_a_grid_port_on_met1_is_refused():
+    with pytest.raises(QuireError, match="edge strips join only met2 rails"):
+        array.tile(railed_cell(vdd_layer="met1"), 1, 2, strips=True)
+
+
+def test_array8x8_ports_are_grouped_as_signoff_lists_them(tmp_path):
+    from quire.blocks import array8x8
+
+    path = blocks.write_netlist("array8x8", out_dir=tmp_path)
+    ports = netlist.subckt_ports(path.read_text())
+    assert ports == ([f"BL{c}" for c in range(8)] + [f"BLB{c}" for c in range(8)] + [f"WL{r}" for r in range(8)]
+                     + ["VDD", "VSS"])
+    assert ports == [port.name for port in array8x8.SCHEMATIC.ports]
+    configured = (pdk.PACKAGE.parent / "signoff" / "quire.toml").read_text()
+    assert f'name = "array8x8"\nports = "{" ".join(ports)}"' in configured
+    assert sum(line.startswith("xr") for line in path.read_text().splitlines()) == 64

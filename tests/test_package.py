@@ -121,7 +121,7 @@ def test_unknown_block_fails_in_one_line(installed):
     run = installed.run(["quire", "gds", "nokit_cell"], folder)
     assert run.returncode == 2
     assert run.stderr.splitlines() == ["quire: unknown block 'nokit_cell' (quire draws cell6t, cell8t, prim_abba, "
-                                       "prim_cross, prim_mirror, senseamp, tile6t_2x2, tile8t_2x2)"]
+                                       "prim_cross, prim_mirror, senseamp, tile6t_2x2, tile8t_2x2, array8x8)"]
 
 
 def test_command_bench_without_its_folder_fails_in_one_line(installed):

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from quire import pdk, schematic, sizing
-from quire.blocks import cell6t, cell8t, prim_abba, prim_cross, prim_mirror, senseamp, tile6t_2x2, tile8t_2x2
+from quire.blocks import array8x8, cell6t, cell8t, prim_abba, prim_cross, prim_mirror, senseamp, tile6t_2x2, tile8t_2x2
 from quire.pdk import QuireError
 
 # Adding a block takes its module and one line here
@@ -16,6 +16,7 @@ BLOCKS = {
     "senseamp": senseamp,
     "tile6t_2x2": tile6t_2x2,
     "tile8t_2x2": tile8t_2x2,
+    "array8x8": array8x8,
 }
 
 
