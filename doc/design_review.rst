@@ -15,7 +15,7 @@ bitline range and are entered with the issue that took the amplifier over
 that range. The review of the array-cell change added
 T1 to T7. T1 and T6 concern the compact 6T cell, and T2, T3, T4 and T7 the
 8T cell and the benches on cells that are not ours. All six are entered here,
-and T5 will come with the array.
+and T5 came with the array.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ and T5 will come with the array.
        and every supply and bitline shape that a neighbour shares runs whole
        to the mirror line.
      - ``tests/test_layout.py`` (taps whole and centred on the edges) and the
-       drc check of ``signoff run`` on cell6t. The array's outer edges come
-       with array8x8, which is not built yet.
+       drc check of ``signoff run`` on cell6t. The array's outer edges are
+       T5's.
    * - R3
      - Noise sources wired from q to qb_gate feed each inverter its own output
        and report 0 mV.
@@ -86,8 +86,16 @@ and T5 will come with the array.
        nothing and a dead write driver goes unseen.
      - Serious
      - Each cell starts from an ``.ic`` holding the complement of its first
-       written bit.
-     - array8x8 is not built yet.
+       written bit, and the bench refuses a run in which a written cell
+       does not start there.
+     - ``tests/test_arraybench.py``: on a 2x2 array from the tiler at tt
+       1.8 V, a dead write-driver pair on column 1 leaves every cell of the
+       column on its starting complement and gives errors on all four of its
+       reads, and a cell stuck at 0 is read wrong. Output whose starting
+       states are off the complement, between the rails or missing is
+       refused. In ``signoff run`` on the sources of commit 16e5fc9 all 64
+       cells of array8x8 started on the complement at each of the five
+       corners.
    * - R7
      - xschem exits 0 and writes an "IS MISSING" comment for a symbol it can't
        find.
@@ -119,6 +127,9 @@ and T5 will come with the array.
      - Minor
      - The array runs at five corners, and CI prints the time of every check.
      - ``.ci/run`` prints each step's time and ``signoff run`` each check's.
+       With ngspice's KLU solver one corner of array8x8 took 153 to 168 s in
+       ``signoff run`` on the sources of commit 16e5fc9, against about 124 s
+       for a single 9 ns cycle with the default solver (``doc/array.md``).
    * - R12
      - The kit's sf section is fast n and slow p, against its own comment.
      - Minor
@@ -308,6 +319,18 @@ and T5 will come with the array.
        ``cell8t_driver_half`` in signoff's faults check plants the driver at
        0.42 um, where ``quire read-current`` gives 84.1 uA against the
        105.7 uA floor.
+   * - T5
+     - The edge cells' whole shapes stick out past their boundary, so a tap
+       strip placed on the array's boundary overlaps their implants.
+     - Minor
+     - The tiler places each edge strip from the cells' bounding box, its
+       implant 0.38 um (psdm.1) clear of it. A first placement 0.27 um clear
+       gave psdm.1 at eight places along the left edge.
+     - The drc check of ``signoff run`` on the sources of commit 16e5fc9,
+       which found no violation in array8x8 with its strips and outer
+       edges, and ``tests/test_array.py``, which holds the strips' implant
+       gap on a small cell and refuses a rail that does not reach both
+       edges or is too thin for its via.
    * - T7
      - The plan gave two port lists for the 8T cell.
      - Minor

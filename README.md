@@ -91,7 +91,7 @@ ss 1.62 V, so that a read driver drawn at half width is caught.
 
 ## Layout primitives
 
-The sense amplifier is built, and the array will be built, from matched layout primitives in `quire.layout`:
+The sense amplifier and the array are built from matched layout primitives in `quire.layout`:
 an ABBA common-centroid pair with a dummy finger at each end, a mirror-symmetric cross-coupled
 pair, an interdigitated current mirror with dummies, p-tap and n-tap guard rings, and a tap strip.
 Each is signed off on its own in a small demonstration cell with its own xschem schematic.
@@ -141,6 +141,23 @@ end to the same limits.
 286.21 um2, and drc, lvs, pex and the structure check pass. `doc/senseamp.md` gives the offset and
 resolve time against load from 200-sample draws of our own.
 
+## The 8x8 array
+
+`array8x8` is 64 copies of `cell6t` from the tiler, eight rows by eight columns, closed on its left
+and right edges by tap strips that join the rows' alternate supply and ground rails. Its ports are
+BL0 to BL7, BLB0 to BLB7, WL0 to WL7, VDD and VSS. The pattern bench `array8x8` puts a precharge
+pfet pair, a write-driver nfet pair and one `senseamp` on each column, all from the testbench, and
+drives the word lines. Each of its 16 cycles writes a row and reads it back, every cell starting on
+the complement of its first written bit. It prints `errors`, the bits read wrong, and `bl_swing`,
+the least bitline split at SAE after a 1 ns word-line pulse. `doc/array.md` gives the design, the
+bench, the patterns and the results.
+
+`signoff run signoff/quire.toml` on the sources of commit 16e5fc9 passed drc, lvs and pex for the
+array, 384 devices and 26 ports, and the pattern read every bit as written at tt_1v80, ss_1v62,
+ff_1v80, sf_1v62 and fs_1v62. `bl_swing` was 1285.55 mV at tt_1v62, so the goal
+`array_swing_over_offset_sigma` is 295.27 against at least 6. `quire array` runs the same bench on
+an array of any size up to 16 x 16 with any of six patterns.
+
 ## Getting started
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
@@ -185,8 +202,11 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
 | `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `quire/designs/senseamp.toml` |
-| `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/` |
+| `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/`, and writes the array's pattern deck there |
 | `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--cbl 5f] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, on its own 160 fF or the bitline load that `--cbl` names, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
+| `quire gds array8x8`, `quire netlist array8x8` | the 8x8 array's layout with its tap strips, and its netlist of 64 `cell6t` from the tiler |
+| `quire bench array8x8` | the pattern bench's last step under signoff: reads the deck's output in `$SIGNOFF_DIR` and prints `errors` and `bl_swing` |
+| `quire array cell6t [--rows R] [--cols C] [--pattern P] [--cycles N] [--corner C] [--netlist extracted\|schematic] [--csv FILE]` | tiles an R x C array (up to 16 x 16), runs a write-and-read pattern (`checker`, `inverse_checker`, `solid0`, `solid1`, `row_stripe`, `column_stripe`) and prints each cycle's row, word written, word read and least split, exit 1 on a bit read wrong |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
 
@@ -364,5 +384,6 @@ at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted ce
 - `doc/storage_node_balance.md`, how C(q) and C(qb) are measured and estimated.
 - `doc/primitives.md`, the layout primitives, their demonstration cells and the structure check.
 - `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
+- `doc/array.md`, the 8x8 array, its tap strips, the pattern bench and its checks, and `quire array`.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
