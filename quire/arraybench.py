@@ -3,8 +3,10 @@
 import math
 import os
 import re
+import selectors
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -408,9 +410,6 @@ def run_ngspice(path, folder, stop_ns, timeout=TIMEOUT, progress=None):
         raise QuireError("ngspice is not on PATH") from None
     chunks = []
     try:
-        import selectors
-        import time
-
         deadline = time.monotonic() + timeout
         selector = selectors.DefaultSelector()
         selector.register(process.stdout, selectors.EVENT_READ)
@@ -433,15 +432,7 @@ def run_ngspice(path, folder, stop_ns, timeout=TIMEOUT, progress=None):
     finally:
         if process.poll() is None:
             process.kill()
-    output = b"".join(chunks).decode(errors="replace")
-    (folder / "ngspice.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if "Error" in line or "error:" in line]
-    if process.returncode != 0:
-        said = f" ({errors[0][:200]})" if errors else ""
-        raise QuireError(f"ngspice exited {process.returncode}{said} in {folder}")
-    if errors:
-        raise QuireError(f"ngspice: {errors[0][:200]} in {folder}")
-    return output
+    return spice.checked_output(b"".join(chunks).decode(errors="replace"), process.returncode, folder)
 
 
 def stop_time(cycles_count, twl_ns=1.0):

@@ -106,12 +106,16 @@ def run_ngspice(deck_path, folder, timeout=120):
         raise QuireError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise QuireError(f"ngspice timed out after {timeout} s in {folder}") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
+    return checked_output(done.stdout + done.stderr, done.returncode, folder)
+
+
+def checked_output(output, returncode, folder):
+    """Log ngspice's output in folder and return it, refused on a non-zero exit or an error line."""
+    (Path(folder) / "ngspice.log").write_text(output)
     errors = [line.strip() for line in output.splitlines() if "Error" in line or "error:" in line]
-    if done.returncode != 0:
+    if returncode != 0:
         said = f" ({errors[0][:200]})" if errors else ""
-        raise QuireError(f"ngspice exited {done.returncode}{said} in {folder}")
+        raise QuireError(f"ngspice exited {returncode}{said} in {folder}")
     if errors:
         raise QuireError(f"ngspice: {errors[0][:200]} in {folder}")
     return output

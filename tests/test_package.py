@@ -140,6 +140,7 @@ def test_command_bench_without_its_folder_fails_in_one_line(installed):
     ("xschemrc", ["netlist", "cell6t"]),
     ("benches/senseamp.sym", ["benches"]),
     ("benches/saoffset.sch", ["benches"]),
+    ("benches/patterns/checker_8x8.txt", ["benches"]),
     ("quire.limits.toml", ["snm", "cell6t"]),
 ])
 def test_missing_data_file_fails_in_one_line(installed, name, command):
