@@ -1,4 +1,5 @@
-"""Time `quire snm cell6t` at the ten corners against one ngspice process per mode and corner."""
+"""Time `quire snm cell6t` at the ten corners against one ngspice process per mode and corner, and
+through both model headers."""
 
 import argparse
 import os
@@ -7,9 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from quire import bench, spice
+from quire import bench, cli, pdk, spice
 
 CHECKOUT = Path(__file__).resolve().parents[1]
+# The report's section on the model header is written by hand from --headers runs and kept when
+# the report is written again
+HEADER_SECTION = "## Model header"
 
 # Analyses of the snm6t deck's control block, one naive run each
 ANALYSES = {
@@ -48,6 +52,63 @@ def naive_loop(netlist_text, entries, out):
                 raise SystemExit(f"naive run {entry.name} {mode} wrote no data in {folder}")
 
 
+def library_line_header(entry, seed=None, mismatch=False):
+    """quire's former header, which names the section on a .lib line of the kit's combined library."""
+    section = f"{entry.process}_mm" if mismatch else entry.process
+    lines = [f".lib {pdk.combined_lib()} {section}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {entry.temp:g}", f".param vdd={entry.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def headers_written(folder, entries):
+    """True when every corner's header holds the .lib line, False when none does."""
+    found = set()
+    for entry in entries:
+        path = folder / entry.name / "header.spice"
+        if not path.is_file():
+            raise SystemExit(f"the run wrote no {path}")
+        found.add(any(line.startswith(".lib ") for line in path.read_text().splitlines()))
+    if len(found) != 1:
+        raise SystemExit(f"the corners in {folder} were run with both headers")
+    return found.pop()
+
+
+def compare_headers(jobs):
+    """Wall time of `quire snm cell6t --netlist extracted` at the ten corners through each header."""
+    entries = spice.corners()
+    arguments = ["snm", "cell6t", "--netlist", "extracted", "--jobs", str(jobs)]
+    runs = {"section": [sys.executable, "-m", "quire"] + arguments,
+            "library": [sys.executable, str(Path(__file__).resolve()), "library-line"] + arguments}
+    folder = CHECKOUT / pdk.BUILD / "snm" / "cell6t"
+    seconds = {}
+    printed = {}
+    for header, command in runs.items():
+        for entry in entries:
+            (folder / entry.name / "header.spice").unlink(missing_ok=True)
+        start = time.perf_counter()
+        done = subprocess.run(command, capture_output=True, text=True, cwd=CHECKOUT)
+        seconds[header] = time.perf_counter() - start
+        printed[header] = done.stdout
+
+        if done.returncode != 0:
+            raise SystemExit(f"{' '.join(command)} exited {done.returncode}:\n{done.stderr[-2000:]}")
+
+        # the pool forks, so the .lib header reaches the workers only through the parent's module
+        if headers_written(folder, entries) != (header == "library"):
+            raise SystemExit(f"{' '.join(command)} ran with the wrong header")
+    if printed["section"] != printed["library"]:
+        raise SystemExit("the two headers printed different tables")
+
+    cores = len(os.sched_getaffinity(0))
+    print(f"`quire snm cell6t --netlist extracted --jobs {jobs}`, {len(entries)} corners, on {cores} cores")
+    print("| Header | Wall time (s) |\n|---|---|")
+    print(f"| section written out | {seconds['section']:.1f} |\n| `.lib` line | {seconds['library']:.1f} |")
+    print(f"ratio {seconds['library'] / seconds['section']:.2f}, tables identical")
+    return 0
+
+
 def timed(action):
     start = time.perf_counter()
     action()
@@ -55,10 +116,20 @@ def timed(action):
 
 
 def main():
+    # the .lib run of --headers: the quire command with the former header
+    if sys.argv[1:2] == ["library-line"]:
+        spice.model_header = library_line_header
+        return cli.main(sys.argv[2:])
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", default="extracted")
     parser.add_argument("--report", type=Path, default=CHECKOUT / "doc" / "benchmark_snm.md")
+    parser.add_argument("--headers", action="store_true",
+                        help="time both model headers and print the figures instead of writing the report")
+    parser.add_argument("--jobs", type=int, default=8, help="the pool size of the --headers runs")
     args = parser.parse_args()
+    if args.headers:
+        return compare_headers(args.jobs)
 
     netlist = bench.netlist_path(args.netlist, "cell6t")
     text = netlist.read_text()
@@ -84,6 +155,10 @@ def main():
             ("`quire snm`, one ngspice run per corner, 1 job", pooled[1], len(entries)),
             ("`quire snm`, one ngspice run per corner, 2 jobs", pooled[2], len(entries))]
     table = "\n".join(f"| {name} | {runs} | {seconds:.1f} | {naive / seconds:.2f} |" for name, seconds, runs in rows)
+    kept = ""
+    report = args.report.read_text() if args.report.is_file() else ""
+    if HEADER_SECTION in report:
+        kept = "\n" + report[report.index(HEADER_SECTION):]
     args.report.write_text(f"""# SNM bench speed
 
 This report is written by `benchmarks/snm_speed.py`. It times the hold, read and write figures
@@ -98,10 +173,9 @@ Run: {run}.
 |---|---|---|---|
 {table}
 
-Most of the difference comes from loading the kit's combined model library, which takes about
-4 s in every ngspice process. The wall times include `quire snm`'s own start-up, table and
-process pool.
-""")
+Every ngspice process loads the kit's models once, so the naive loop pays for that load five
+times per corner. The wall times include `quire snm`'s own start-up, table and process pool.
+""" + kept)
     print(args.report.read_text())
     return 0
 

@@ -15,7 +15,12 @@ bitline range and are entered with the issue that took the amplifier over
 that range. The review of the array-cell change added
 T1 to T7. T1 and T6 concern the compact 6T cell, and T2, T3, T4 and T7 the
 8T cell and the benches on cells that are not ours. All six are entered here,
-and T5 came with the array.
+and T5 came with the array. The review of the model header, views,
+layout-code and crossing change added V1 to V8. V4 concerns the commands that
+write views and is entered with the issue that made them write all or none,
+together with that review's check of the written-out model header. The others
+come with the views, the layout-code repair, the crossing study and the
+datasheets.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +344,29 @@ and T5 came with the array.
      - signoff's lvs check of ``cell8t`` and ``tile8t_2x2`` against that list,
        ``tests/test_layout.py`` (each port labelled on metal) and
        ``tests/test_cell.py`` (the subcircuit line of a drawn 8T sizing).
+   * - V4
+     - Views staged beside the target fail to move in with EXDEV when the
+       target links to another file system, four renames of two concurrent
+       runs can interleave, and both runs write the same device files.
+     - Serious
+     - ``quire cell`` resolves the target's real path, stages the four views
+       in a folder inside it and moves them in only once all are written and
+       checked. It holds an exclusive ``flock`` on the target folder from the
+       device drawing to the last rename, and other cells and the device
+       cache are left alone.
+     - ``tests/test_views_all_or_none.py``: a failed 8T run leaves an
+       existing folder byte-identical and a new one absent or empty, 20
+       rounds of two concurrent runs with different pull-down widths leave a
+       netlist and a GDS of one width (the test fails on the code before this
+       change), a run waits while another process holds the lock, and a
+       target linked to a folder on ``/dev/shm`` gets its views.
+   * - V (checked)
+     - The reviewer checked that the written-out header loads the same models
+       as the ``.lib`` line.
+     - Sound
+     - quire's runs write the section's ``.param`` and ``.include`` lines,
+       read from the combined library at run time.
+     - ``tests/test_model_header.py`` holds the drain currents of an nfet, a
+       pfet and a special latch nfet through both headers at sf and at tt_mm
+       with a seed at -40 C, and every SNM figure of the schematic cell at
+       the ten corners through both headers within 0.01 mV.

@@ -158,6 +158,22 @@ def read_cell(text, cell="cell6t"):
     return Cell(name, ports, tuple(mos), tuple(capacitors))
 
 
+def check_extracted(text, cell="cell6t", source=None):
+    """Refuse a netlist without parasitics, such as xschem's, before its device lines are read.
+
+    A storage node that sits on a device but carries no capacitor is taken for a schematic. A
+    node on no device is left to check_nodes."""
+    name = netlists.subckt_name(text, cell)
+    lines = [line for line in netlists.body_words(text, subckt=name) if not line[0].startswith(".")]
+    nets = {net for line in lines if line[0][0].lower() == "x" for net in line[1:5]}
+    capacitors = [line[1:3] for line in lines if line[0][0].lower() == "c" and len(line) >= 3]
+    bare = [node for node in NODES if any(on(net, node) for net in nets)
+            and not any(on(a, node) != on(b, node) for a, b in capacitors)]
+    if bare:
+        raise QuireError(f"the storage-node balance needs an extracted netlist from signoff extract, and "
+                         f"{source or 'the netlist'} has no capacitance on {' or '.join(bare)} of .subckt {name}")
+
+
 def check_nodes(cell):
     """q and qb must be nets of the cell, and the cross-coupled pair that quire.roles finds
     (with the pieces of each counted as the node)."""
@@ -626,13 +642,15 @@ class Balance:
         return self.q.agrees and self.qb.agrees
 
 
-def measure(netlist_text, folder=None, cell="cell6t", entry=None):
+def measure(netlist_text, folder=None, cell="cell6t", entry=None, source=None):
     """C(q), C(qb) and their ratio for a cell's extracted netlist, by both routes: a Balance.
 
     The ngspice run goes into folder (default build/balance/CELL). Refuses with QuireError a
-    netlist without q or qb, one whose device lines don't parse, a kit parameter that is missing,
-    and an ngspice run that ends without the figures."""
+    netlist without parasitics on q or qb, one without q or qb, one whose device lines don't parse,
+    a kit parameter that is missing, and an ngspice run that ends without the figures. source
+    names the netlist in those messages."""
     entry = entry or corner()
+    check_extracted(netlist_text, cell, source)
     parsed = read_cell(netlist_text, cell)
     check_nodes(parsed)
     models = kit(None, entry.process)
@@ -666,9 +684,9 @@ def print_balance(balance, console=None):
                       f"of {FACTOR:g}[/bold red]")
 
 
-def report(netlist_text, folder=None, cell="cell6t"):
+def report(netlist_text, folder=None, cell="cell6t", source=None):
     """Measure and print; returns 0 when both nodes agree within FACTOR, else 1."""
-    balance = measure(netlist_text, folder, cell)
+    balance = measure(netlist_text, folder, cell, source=source)
     print_balance(balance)
     if not balance.ok:
         print(f"quire: balance of {balance.cell}: a node's extracted figure is not within a factor of "

@@ -324,6 +324,17 @@ def signoff_inputs():
     for path in (header, source):
         if not path.is_file():
             raise QuireError(f"no file {path}")
+
+    # The noise bench reads the netlist on its own, so a netlist that is not text is refused here.
+    netlists.read_text(source)
+
+    # Run folder
+    if folder.exists() and not folder.is_dir():
+        raise QuireError(f"$SIGNOFF_DIR {folder} is not a folder")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise QuireError(f"can't make the folder $SIGNOFF_DIR {folder}: {error.strerror or error}") from None
     return BenchInputs(header, source, folder, corner, vdd)
 
 
@@ -333,7 +344,7 @@ def run(name):
         raise QuireError(f"unknown bench {name}")
     header, source, folder, corner, vdd = signoff_inputs()
     try:
-        results = measure(folder, header, source.read_text(), vdd, BENCHES[name])
+        results = measure(folder, header, netlists.read_text(source), vdd, BENCHES[name])
     except QuireError as error:
         raise QuireError(f"corner {corner}: {error}") from None
     figures = results.printed()
@@ -590,10 +601,10 @@ def snm_command(args):
     if not entries:
         raise QuireError("no corners chosen")
     source = netlist_path(args.netlist, args.cell)
-    text = source.read_text()
+    text = netlists.read_text(source)
     if getattr(args, "balance", False):
         from quire import balance
-        return balance.report(text, cell=args.cell)
+        return balance.report(text, cell=args.cell, source=source)
     port = getattr(args, "port", None)
     prepared = prepare(text, args.cell, port)  # fail here, once, before any run
     print_roles(prepared)
@@ -610,7 +621,7 @@ def snm_command(args):
     if is_extracted(source, args.cell):
         from quire import balance
         try:
-            failed = balance.report(text, cell=args.cell) != 0 or failed
+            failed = balance.report(text, cell=args.cell, source=source) != 0 or failed
         except QuireError as error:
             errors.append(f"balance: {error}")
             failed = True

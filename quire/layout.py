@@ -1,7 +1,9 @@
 """Layout helpers on klayout.db: device placement, wires, contacts and labels."""
 
 import math
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -299,8 +301,12 @@ class Block:
         self.top.transform(db.Trans(db.Trans.R270, 0, to_dbu(height)))
 
     def write(self, path):
+        """Write the GDS beside path and rename it into place, so that no reader sees half a file."""
+        path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        writing = path.with_name(f".{path.stem}.writing{path.suffix}")
+        self.layout.write(str(writing))
+        os.replace(writing, path)
         return path
 
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from quire import bench, pdk, spice
+from quire import netlist as netlists
 from quire.pdk import QuireError
 
 BIT_CELLS = ("cell6t",)
@@ -220,13 +221,6 @@ def _corner(name):
     return known[name]
 
 
-def read_netlist(path):
-    try:
-        return Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise QuireError(f"can't read netlist {path}: {getattr(error, 'strerror', None) or error}") from None
-
-
 def mc_command(args):
     """quire mc CELL: SNM spread of a bit cell, or offset spread of the sense amplifier."""
     if args.cell not in CELLS:
@@ -258,7 +252,7 @@ def mc_command(args):
 def snm_command(args, mode, runs, entry, corners):
     row = spec_row(args.cell, mode)
     source = bench.netlist_path(args.netlist, args.cell)
-    text = read_netlist(source)
+    text = netlists.read_text(source)
     bench.opened_cell(text, args.cell)  # fail here, once, before any run
 
     folder = OUT / args.cell / entry.name / f"seed{args.seed}"
@@ -422,7 +416,7 @@ def offset_command(args, runs, entry, corners):
 
     row = offset_row()
     source = bench.netlist_path(args.netlist, "senseamp")
-    text = read_netlist(source)
+    text = netlists.read_text(source)
     senseamp.check_cell(text, source)
     senseamp.deck_path("saoffset")
     load = senseamp.deck_param("saoffset", "cbl") if args.cbl is None else args.cbl

@@ -87,11 +87,9 @@ def port_sizing(path, model=MODEL):
     nrd and nrs of 0.29/W squares, which take about 8 percent off the current.
     """
     path = Path(path)
+    text = netlist.read_text(path, "sizing")
     try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except OSError as error:
-        raise QuireError(f"can't read sizing {path}: {error.strerror}") from None
+        design = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise QuireError(f"sizing {path} is not TOML: {error}") from None
     try:

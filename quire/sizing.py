@@ -85,13 +85,19 @@ def signed_off(cell):
 
 
 def read(path):
-    """The table of a sizing file, refusing a missing file or one that is not TOML."""
+    """The table of a sizing file, refusing a missing file or one that is not text or not TOML."""
     path = Path(path)
     if not path.is_file():
         raise QuireError(f"no sizing file {path}")
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
+        text = path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise QuireError(f"sizing file {path} is not a text file (byte {error.object[error.start]:#04x} "
+                         f"at offset {error.start} is not UTF-8)") from None
+    except OSError as error:
+        raise QuireError(f"can't read sizing file {path}: {error.strerror or error}") from None
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise QuireError(f"{path.name} is not a valid sizing file: {error}") from None
 

@@ -73,8 +73,46 @@ def select(processes, vdds):
     return unique
 
 
+def library_section(section, library=None):
+    """The lines of one section of the kit's combined library, written out: its .param lines as
+    they stand and its .include lines with absolute paths."""
+    library = Path(library) if library else combined_lib()
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise QuireError(f"can't read the model library {library}: {error.strerror or error}") from None
+
+    start = None
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if start is None:
+            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+                start = number
+            continue
+        if keyword == ".endl":
+            if not lines:
+                raise QuireError(f"{library} line {start}: section {section} is empty")
+            return lines
+        if keyword == ".param":
+            lines.append(line.strip())
+        elif keyword == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip("'\"")
+            lines.append(f".include {path.absolute()}")
+        else:
+            raise QuireError(f"{library} line {number}: section {section} holds a line quire can't write out "
+                             f"({line.strip()[:60]})")
+
+    if start is None:
+        raise QuireError(f"{library} has no section .lib {section}")
+    raise QuireError(f"{library} line {start}: section {section} has no .endl")
+
+
 def model_header(entry, seed=None, mismatch=False):
-    """Model include, temperature and supply of a corner, for runs outside signoff.
+    """Models, temperature and supply of a corner, for runs outside signoff.
 
     With mismatch, the kit's section PROCESS_mm is used, which is what signoff writes out for a
     mismatch sample (MC_MM_SWITCH=1 over the corner's parameters); the seed then picks the sample.
@@ -84,7 +122,10 @@ def model_header(entry, seed=None, mismatch=False):
         if seed is None:
             raise QuireError("a mismatch sample needs a seed")
         section = f"{entry.process}_mm"
-    lines = [f".lib {combined_lib()} {section}"]
+
+    # ngspice parses the whole combined library for a .lib line, which costs seconds in every run,
+    # so we write out the section's own lines, which load the same models in a fraction of that
+    lines = [f"* section {section} of {combined_lib()}"] + library_section(section)
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".temp {entry.temp:g}", f".param vdd={entry.vdd:g}"]

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from quire import netlist as netlists
 from quire import pdk, sizing
 from quire.pdk import QuireError
 
@@ -42,10 +43,10 @@ def load_declarations(cell_or_path):
     source = sizing.source_of(path)
     if not path.is_file():
         raise QuireError(f"no designs file {source}")
+    text = netlists.read_text(path, "sizing file")
     try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        design = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
         raise QuireError(f"{source} is not a valid sizing file: {error}") from None
 
     rings = [check_ring_entry(entry, index, source) for index, entry in enumerate(entries(design, "ring", source), 1)]

@@ -195,3 +195,28 @@ def test_the_8t_read_driver_loads_qb(tmp_path):
     assert result.ratio < 0.75
     deck = (tmp_path / "balance.sp").read_text()
     assert "xq bl blb wl wl bl vdd vss cell8t" in deck
+
+
+def without(text, names):
+    """The netlist with the device lines of names left out."""
+    return "".join(line for line in text.splitlines(keepends=True) if line.split()[:1] not in [[name] for name in names])
+
+
+@pytest.mark.parametrize("dropped, bare", [
+    (("Cw3", "Cw4"), "qb"),
+    (("Cw2", "Cw4", "Cw5"), "q"),           # Cw6 joins q to its own piece and counts not
+    (("Cw2", "Cw3", "Cw4", "Cw5", "Cw6"), "q or qb"),
+])
+def test_a_netlist_without_parasitics_is_refused(dropped, bare, tmp_path):
+    text = without(CELL.read_text(), dropped)
+    with pytest.raises(QuireError, match=f"needs an extracted netlist from signoff extract, and cell.spice has no "
+                                         f"capacitance on {bare} of .subckt cell6t$"):
+        balance.measure(text, tmp_path, source="cell.spice")
+    assert not (tmp_path / "balance.sp").exists()
+
+
+def test_one_capacitor_between_the_nodes_is_parasitics_on_both():
+    text = without(CELL.read_text(), ("Cw2", "Cw3", "Cw5", "Cw6"))
+    balance.check_extracted(text)
+    with pytest.raises(QuireError, match="the netlist has no capacitance on q or qb"):
+        balance.check_extracted(without(text, ("Cw4",)))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from quire import bench, cli, snm, spice
+from quire import bench, cli, pdk, snm, spice
 from quire.pdk import QuireError
 
 CASES = Path(__file__).parent / "cases"
@@ -83,8 +83,12 @@ def test_corners_of_the_specification():
     chosen = spice.select(["tt", "sf_1v62"], [1.62, 1.8])
     assert [entry.name for entry in chosen] == ["tt_1v62", "tt_1v80", "sf_1v62"]
     assert spice.corner("ss", 1.62).name == "ss_1v62"
-    header = spice.model_header(spice.corner("ss", 1.62))
-    assert "sky130.lib.spice ss\n" in header and ".param vdd=1.62" in header
+    header = spice.model_header(spice.corner("ss", 1.62)).splitlines()
+    models = pdk.combined_lib().parent.absolute()
+    assert f".include {models / 'continuous' / 'models_fet.spice'}" in header
+    assert f".include {models / 'continuous' / 'parameters_fet_ss.spice'}" in header
+    assert ".param MC_MM_SWITCH=0" in header and ".param vdd=1.62" in header
+    assert not any(line.startswith(".lib") for line in header)
 
 
 def figures_with(write0, write1):

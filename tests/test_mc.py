@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 import quire
-from quire import cli, mc, plots, spice
+from quire import cli, mc, pdk, plots, spice
 from quire.pdk import QuireError
 from quire.snm import Butterfly
 
@@ -61,8 +61,12 @@ def test_ngspice_seed_limits():
 
 
 def test_mismatch_header():
-    header = spice.model_header(spice.corner("tt", 1.62), seed=500001, mismatch=True)
-    assert "sky130.lib.spice tt_mm\n" in header and ".option seed=500001" in header
+    header = spice.model_header(spice.corner("tt", 1.62), seed=500001, mismatch=True).splitlines()
+    models = pdk.combined_lib().parent.absolute()
+    assert f".include {models / 'continuous' / 'models_fet.spice'}" in header
+    assert ".param MC_MM_SWITCH=1" in header and ".option seed=500001" in header
+    assert not any(line.startswith(".lib") for line in header)
+    assert ".param MC_MM_SWITCH=0" in spice.model_header(spice.corner("tt", 1.62)).splitlines()
     with pytest.raises(QuireError, match="needs a seed"):
         spice.model_header(spice.corner("tt", 1.62), mismatch=True)
 
@@ -575,7 +579,7 @@ def _garbled(tmp_path):
     (["--jobs", "-1"], "--jobs -1 is negative"),
     (["--corner", "tt_1v70"], "unknown corner tt_1v70"),
     (["--netlist", "no/such.spice"], "no netlist no/such.spice"),
-    (["--netlist", _unreadable], "can't read netlist"),
+    (["--netlist", _unreadable], "is not a text file (byte 0xff at offset 45 is not UTF-8)"),
     (["--netlist", _garbled], "a continuation with nothing to continue"),
     (["--netlist", str(CASES / "mc_senseamp_wrong_name.spice")], "no .subckt senseamp"),
     (["--netlist", str(CASES / "mc_senseamp_no_ends.spice")], "has no .ends"),

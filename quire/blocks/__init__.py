@@ -27,6 +27,14 @@ def block(name):
     return BLOCKS[name]
 
 
+def check(cell, design=None):
+    """Refuse a sizing that the block's layout can't draw, before any tool starts."""
+    module = block(cell)
+    if hasattr(module, "check"):
+        sizes, _ = module.SCHEMATIC.read(cell, design)
+        module.check(sizes)
+
+
 def write_gds(cell, design=None, out=None, name=None, devices_folder=None):
     """Draw a sizing of a block into out (default build/gds/NAME.gds) and return the path.
 

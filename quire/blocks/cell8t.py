@@ -1,6 +1,6 @@
 """The 8T bit cell: the thin 6T core on WWL with a read port of two nfets from RBL to VSS."""
 
-from quire import layout, schematic, sizing
+from quire import layout, pdk, schematic, sizing
 from quire.blocks import cell6t
 from quire.magic import Device
 from quire.pdk import QuireError
@@ -19,6 +19,53 @@ MET2_SPACE = 0.14     # met2 to met2 (m2.2)
 WORD_LINE = 0.14      # met2 word lines at their least width (m2.1), widened to a via pad where they land
 VIA_PAD = 0.13        # via pad half-width, 0.055 um past the cut (m2.4)
 VIA_PAD_END = 0.16    # via pad half-length, 0.085 um past the cut (m2.5)
+CONTACT_TO_GATE = 0.145   # centre of a generated contact strip to its gate's edge, from Magic's nfet
+MIDDLE_CONTACT = 2 * 0.055 + 2 * CUT   # a licon with 0.055 um to each gate (licon.11)
+DRAIN_STEP = CUT + layout.DIFF_ENCLOSE_LICON   # PD's drain contact to its trimmed diffusion edge
+
+
+# Sizes the layout can draw
+
+def drawn_length(length):
+    """The gate length that Magic's generator draws: an odd number of 5 nm steps comes out 5 nm longer,
+    and the layout trims that step off one side of the gate only."""
+    steps = round(length / sizing.GRID)
+    return (steps + steps % 2) * sizing.GRID
+
+
+def core_pitch(sizes):
+    """The 6T core's pitch across its rows as cell6t.core draws it, from the sizes alone."""
+    pd, pg = sizes["pd"], sizes["pg"]
+    if pg["w"] < pd["w"] - 1e-9:
+        across = 3 * CONTACT_TO_GATE + drawn_length(pd["l"]) + DRAIN_STEP + POLY_DIFF + pg["l"]
+    else:
+        across = 4 * CONTACT_TO_GATE + drawn_length(pd["l"]) + drawn_length(pg["l"])
+    return layout.snap(across)
+
+
+def read_gap(sizes):
+    """The diffusion between the read driver's and the access device's gates, which holds the middle contact."""
+    return (core_pitch(sizes) - 2 * CONTACT_TO_GATE - drawn_length(sizes["driver"]["l"])
+            - drawn_length(sizes["access"]["l"]))
+
+
+def check(sizes):
+    """Refuse read-port lengths that leave no room for the middle contact, before any tool starts."""
+    gap = read_gap(sizes)
+    if gap >= MIDDLE_CONTACT - 1e-9:
+        return
+    driver, access = sizes["driver"]["l"], sizes["access"]["l"]
+    room = core_pitch(sizes) - 2 * CONTACT_TO_GATE - MIDDLE_CONTACT
+    said = f"read port: driver L = {driver:g} um and access L = {access:g} um leave {max(gap, 0):.3f} um between " \
+           f"the read gates, less than the {MIDDLE_CONTACT:.2f} um of the middle contact"
+    fits = []
+    for role, other_role, other in (("driver", "access", access), ("access", "driver", driver)):
+        longest = int(round((room - drawn_length(other)) / (2 * sizing.GRID), 6)) * 2 * sizing.GRID
+        if longest >= pdk.MIN_LENGTH - 1e-9:
+            fits.append(f"with {other_role} L = {other:g} um the {role} can be at most {round(longest, 3):g} um long")
+    if not fits:
+        fits.append(f"no read-port lengths fit the core's pitch of {core_pitch(sizes):g} um")
+    raise QuireError(f"{said}; {', and '.join(fits)}")
 
 
 # Layout
@@ -36,6 +83,7 @@ def draw(sizes, name="cell8t", devices_folder=None):
     RWL pad and the p-tap on the lower edge, where the mirrored neighbour shares them. WWL and RWL run
     on met2 between the VSS and VDD rails.
     """
+    check(sizes)
     block = layout.Block(name)
     Box = layout.Box
 
@@ -77,8 +125,9 @@ def draw(sizes, name="cell8t", devices_folder=None):
 
     # Middle node: the diffusion between the gates, with its own contacts. Where the two widths
     # differ, the wider part keeps 0.075 um from the narrower device's gate (poly.4).
-    if access_gate.left - driver_gate.right < 2 * 0.055 + 2 * CUT - 1e-9:
-        raise QuireError(f"{name}: the read gates sit too close for the middle contact")
+    if access_gate.left - driver_gate.right < MIDDLE_CONTACT - 1e-9:
+        raise QuireError(f"{name}: the read gates sit {access_gate.left - driver_gate.right:.3f} um apart, too close "
+                         f"for the middle contact, though check() allowed them")
     middle_x = layout.snap((driver_gate.right + access_gate.left) / 2)
     block.rect("diff", driver_gate.right, e_bottom, access_gate.left, e_bottom + narrow.w)
     if driver.w > access.w + 1e-9:

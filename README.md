@@ -192,8 +192,8 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
 | `quire cell 8t [...] [--driver-w UM] [--driver-l UM] [--access-w UM] [--access-l UM]` | the same for an 8T sizing, with the read port's sizes |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
-| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode; for the extracted netlist also the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), exit 1 when either is off by more than a factor of 1.5 |
-| `quire snm cell6t --balance [--netlist extracted\|schematic\|PATH]` | that storage-node table alone |
+| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode. For the extracted netlist that `signoff extract` writes, it then measures the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), and exits 1 when either is off by more than a factor of 1.5. The schematic netlist has no parasitics and gets no balance. |
+| `quire snm cell6t --balance [--netlist extracted\|PATH]` | that storage-node table alone, on the extracted netlist or an extracted PATH. On a netlist without parasitics, such as the schematic's, it stops with one line that asks for an extracted netlist. |
 | `quire snm cell8t [...]` | the same table for the 8T, with read over hold and the read current at each corner |
 | `quire snm CELL --netlist PATH [--port WL]` | any 6T or 8T cell in the kit's MOS devices: the subcircuit named CELL, or the file's only one, with its roles found by connection and printed, measured on the word line that `--port` names (default: the first) while any other is held low |
 | `quire bench snm6t`, `quire bench snm8t` | the same measurement at one corner, as a signoff command bench |
@@ -247,6 +247,15 @@ it doesn't build, each with a one-line message, and the command then exits non-z
 ```
 quire cell 6t --pd-w 0.84 --pg-l 0.15 --name cell6t_pd084 --out build/cells
 ```
+
+The four views are written all or none. quire stages them in a hidden folder inside the target and
+moves them in only when all four are written and checked, so a run that fails leaves the folder as
+it was, and a new folder empty. Each run holds an exclusive lock on the target folder from the
+device drawing to its last rename, so two runs into one folder wait for each other and never mix
+their views. Other cells and the device cache in the folder are left alone. A target given as a
+link is followed to its real folder, which may lie on another file system. An 8T read port whose
+driver and access lengths leave no room for the middle contact between their gates is refused before
+any tool starts, with both lengths and the longest that fits.
 
 Magic's generator centres each device, so it draws a width or length of an odd number of 5 nm
 steps 5 nm too large. The layout code trims that step off again, and refuses a device whose drawn W

@@ -5,6 +5,10 @@ C(qb), and their ratio, by two routes that must agree within a factor of 1.5. `q
 it after the corner table for the extracted netlist, and `quire snm cell6t --balance` prints it
 alone. The figures of the compact cell are in `doc/layout_6t.md`.
 
+The balance runs on an extracted netlist, the one that `signoff extract` writes or another with
+Magic's capacitors on q and qb. A netlist without parasitics, such as the schematic's, has no
+capacitor on either node, and we stop on it with one line that asks for an extracted netlist.
+
 A storage node is the net q or qb together with every piece of it that an extraction splits off
 (q__1 and so on). Its capacitance is to everything else held still, so a capacitor from q to qb
 counts in full on each of them.
