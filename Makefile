@@ -14,7 +14,7 @@ CELLS = cell6t cell8t prim_abba prim_cross prim_mirror senseamp tile6t_2x2 tile8
 # signoff's command benches call quire by name, which is on PATH only inside the environment
 SIGNOFF = PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: all setup gds netlists variants drc lvs pex snm signoff test unit clean check-structure
+.PHONY: all setup gds netlists variants views drc lvs pex snm signoff test unit clean check-structure
 
 all: gds netlists
 
@@ -54,7 +54,12 @@ pex: gds netlists
 snm: pex
 	$(QUIRE) snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8
 
-signoff: gds netlists
+# Symbols, LEF abstracts and the array's Verilog model, from the layouts and netlists just built.
+# signoff compares the committed copies under views/ with these, so it needs them first.
+views: gds netlists
+	$(QUIRE) views
+
+signoff: gds netlists views
 	$(SIGNOFF) run $(CONFIG)
 
 # Guard rings and row dummies that each designs file declares, confirmed on the drawn GDS

@@ -18,9 +18,9 @@ T1 to T7. T1 and T6 concern the compact 6T cell, and T2, T3, T4 and T7 the
 and T5 came with the array. The review of the model header, views,
 layout-code and crossing change added V1 to V8. V4 concerns the commands that
 write views and is entered with the issue that made them write all or none,
-together with that review's check of the written-out model header. The others
-come with the views, the layout-code repair, the crossing study and the
-datasheets.
+together with that review's check of the written-out model header. V2 and V6
+concern the hand-over views and are entered with them. The others come with
+the layout-code repair, the crossing study and the datasheets.
 
 .. list-table::
    :header-rows: 1
@@ -370,3 +370,23 @@ datasheets.
        pfet and a special latch nfet through both headers at sf and at tt_mm
        with a seed at -40 C, and every SNM figure of the schematic cell at
        the ten corners through both headers within 0.01 mV.
+   * - V2
+     - Our port labels sit on the label purpose, which Magic reads as plain
+       text, so ``lef write`` gives no pin, ``port makeall`` also makes pins
+       of q and qb, and the bit cells' edge metal lies outside a SIZE taken
+       from the pitch.
+     - Serious
+     - ``quire views`` writes a copy of the GDS in which only the labels of
+       the schematic's ports move to the pin purpose with the metal under
+       them, and sets Magic's ``FIXED_BBOX`` over every li1, met1 and met2
+       shape. It refuses a LEF whose pins differ from the ports.
+     - ``tests/test_views.py``, which requires each block's LEF pins to be
+       exactly its schematic's ports (cell6t's without q and qb) and cell6t's
+       SIZE to cover its routing shapes, and signoff's lef check of the nine
+       blocks.
+   * - V6
+     - ``[library] lef`` would apply to cell6t_pd084 and cell6t_pd126, which
+       get no LEF.
+     - Minor
+     - Both say ``lef = ""`` in ``signoff/quire.toml``.
+     - signoff's lef check, which notes that no LEF is named for the two.

@@ -34,6 +34,10 @@ def build_parser():
     cell.add_argument("--name", help="the cell's name (default: cell6t for 6t, cell8t for 8t)")
     cell.add_argument("--out", metavar="DIR", help="the folder to write into (default: build/cells)")
 
+    views = commands.add_parser("views", help="write the xschem symbol and LEF abstract of each block, and the "
+                                               "array's Verilog model, into build/views")
+    views.add_argument("cells", nargs="*", help="blocks (default: every signed-off block)")
+
     commands.add_parser("benches", help="netlist the sense-amp testbenches and write the array's pattern deck into build/benches")
 
     bench = commands.add_parser("bench", help="a signoff command bench, run from signoff")
@@ -118,6 +122,10 @@ def main(argv=None):
             from quire import blocks
             for cell in args.cells:
                 print(blocks.write_netlist(cell))
+        elif args.command == "views":
+            from quire import views
+            for path in views.write(args.cells):
+                print(path)
         elif args.command == "benches":
             from quire import senseamp
             for path in senseamp.netlist_benches():

@@ -189,6 +189,12 @@ def _write_views(table, cell, design, out_dir, name):
     return schematic, symbol, source, sizes
 
 
+def symbol_text(table, cell, design=None):
+    """The xschem symbol of a sizing of a block, its pins in the order of the block's ports."""
+    sizes, source = table.read(cell, design)
+    return _symbol(table, sizes, source)
+
+
 def write_views(table, cell, design=None, out_dir=None, name=None):
     """Write NAME.sch and NAME.sym of a sizing into out_dir (default build/xschem) and return both paths.
 

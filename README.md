@@ -158,6 +158,15 @@ ff_1v80, sf_1v62 and fs_1v62. `bl_swing` was 1285.55 mV at tt_1v62, so the goal
 `array_swing_over_offset_sigma` is 295.27 against at least 6. `quire array` runs the same bench on
 an array of any size up to 16 x 16 with any of six patterns.
 
+## Hand-over views
+
+Every signed-off block has an xschem symbol and a LEF abstract, and the array a behavioural Verilog
+model, under `views/`. `make views` writes them again from the layouts and netlists just built, and
+signoff's rebuilt check compares the two on every run. Magic writes each LEF from the built GDS,
+with exactly the schematic's ports as pins, and signoff's lef check judges it against the layout. An
+Icarus Verilog testbench replays the committed patterns through the array's model and reads back
+the words of a SPICE run of the pattern bench. `doc/views.md` describes them.
+
 ## Getting started
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
@@ -207,8 +216,9 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire gds array8x8`, `quire netlist array8x8` | the 8x8 array's layout with its tap strips, and its netlist of 64 `cell6t` from the tiler |
 | `quire bench array8x8` | the pattern bench's last step under signoff: reads the deck's output in `$SIGNOFF_DIR` and prints `errors` and `bl_swing` |
 | `quire array cell6t [--rows R] [--cols C] [--pattern P] [--cycles N] [--corner C] [--netlist extracted\|schematic] [--csv FILE]` | tiles an R x C array (up to 16 x 16), runs a write-and-read pattern (`checker`, `inverse_checker`, `solid0`, `solid1`, `row_stripe`, `column_stripe`) and prints each cycle's row, word written, word read and least split, exit 1 on a bit read wrong |
+| `quire views [BLOCK ...]` | writes each block's xschem symbol and LEF abstract, and the array's Verilog model, into `build/views/`; `views/` holds the committed copies that signoff compares with them |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
-| `make gds netlists drc lvs pex snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the SNM table, the structure check, the whole sign-off, and the tests |
+| `make gds netlists drc lvs pex views snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the hand-over views, the SNM table, the structure check, the whole sign-off, and the tests |
 
 ## quire as a library
 
@@ -377,6 +387,13 @@ first sizing (commit 69e6634) to 243.1 mV. It still clears the 150 mV read row.
 
 The histogram above is the `--plot` output of the seed-0 run.
 
+quire's own runs now write the kit's library section out as its `.param` and `.include` lines
+instead of a `.lib` line, as signoff's headers do (`doc/benchmark_snm.md`, section Model header).
+With that header, as committed in 901d4c0, `quire mc cell6t --mode read --runs 10 --seed 0
+--corner tt_1v62 --netlist extracted` again gave the read SNM of signoff's samples 1 to 10 one for
+one, to the 0.01 mV that both print, against `signoff sim signoff/quire.toml snm6t --corner
+tt_1v62 --samples 10` on the same extracted cell.
+
 `quire mc senseamp` measures the sense amplifier's offset in the same way, one `saoffset` deck
 per sample, and holds mean ± 3σ against row `senseamp_offset` at the corners of its Monte Carlo
 rows, tt_1v80 and tt_1v62. It lists every run's offset, and a
@@ -394,5 +411,6 @@ at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted ce
 - `doc/primitives.md`, the layout primitives, their demonstration cells and the structure check.
 - `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
 - `doc/array.md`, the 8x8 array, its tap strips, the pattern bench and its checks, and `quire array`.
+- `doc/views.md`, the hand-over views: symbols, LEF abstracts and the array's Verilog model with its replay.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
