@@ -120,8 +120,13 @@ the layout-code repair, the crossing study and the datasheets.
      - Narrowing one of four input fingers moves the offset by only a few mV
        against the 30 mV row.
      - Minor
-     - The fault narrows both fingers of one side.
-     - The sense-amplifier issue.
+     - The fault narrows both fingers of one side. The review expected it to
+       move the offset by -33 mV.
+     - The sense-amplifier issue. With the bitlines driven, the fault moved
+       the offset by 38 mV on the schematic of commit 2282acd. A 160 fF line
+       behaves almost as a driven one, and signoff's faults check caught the
+       fault there in the signoff run on the sources of commit 61cda6f.
+       Sense amplifier, section Planted faults, gives both runs.
    * - R10
      - The offset bisection clipped at 64 mV and understated sigma.
      - Minor
@@ -241,10 +246,14 @@ the layout-code repair, the crossing study and the datasheets.
      - Serious
      - A kickback-cancelling pair, MKA on BL and MKB on BLB with drain and
        source on SAE, returns about a third of that charge as SAE rises. The
-       sizing was then chosen over 5 to 160 fF in three recorded attempts.
+       sizing was then chosen over 5 to 160 fF in four recorded attempts.
+       The issue that took the amplifier over that range set targets tighter
+       than the rows' limits, and each attempt was measured against them.
      - ``saresolve`` now defaults to 5 fF, the row ``senseamp_resolve_heavy``
        holds 160 fF, and the attempts and the fresh draws are in
        ``doc/senseamp.md`` (Bitline range) with their seeds and commands.
+       Sense amplifier, section Bitline range, gives the targets and the
+       chosen sizing's draws, which meet them.
    * - Probe, undecided step
      - One offset sample at 5 fF (sample 5 of signoff's draw, tt_1v62) ended
        undecided at -1.37 mV with the outputs 0.61 V apart, and the symmetric
@@ -270,7 +279,12 @@ the layout-code repair, the crossing study and the datasheets.
        attempts were drawn and signed off (shared edge contacts, contacts
        inside, a narrower pull-down with a longer pass gate), the pitch area
        is printed beside signoff's figure, and the stretch row stays open
-       with the best figure. The limit is unchanged.
+       with the best figure. The limit is unchanged. The finding's own floor
+       of 0.86 um by 4.10 um leaves out the cross-coupling pads and the
+       word-line contacts, which Compact 6T cell, section Floor arithmetic,
+       adds back. The array-cell issue set 7.5 um2 as a first bar, which that
+       arithmetic also puts below what a thin cell reaches under the kit's
+       periphery rules.
      - The floor and the three attempts in ``doc/layout_6t.md``, each with
        the run that measured it, and the ``unmet:spec:cell6t_area`` row of
        ``signoff/pending``.
@@ -284,7 +298,7 @@ the layout-code repair, the crossing study and the datasheets.
      - signoff's drc check of ``cell6t`` and ``tile6t_2x2`` under Magic's
        full rules and the kit's KLayout deck, and
        ``tests/test_layout.py``, which finds both taps centred on the
-       boundary.
+       boundary. Compact 6T cell, section Floor plan, describes the taps.
    * - T2
      - In a cell with two word lines and drain-only pfets (drain and source on
        a storage node, gate on a word line), the role rules found four pass
@@ -323,7 +337,8 @@ the layout-code repair, the crossing study and the datasheets.
        than 10 percent away. The fault
        ``cell8t_driver_half`` in signoff's faults check plants the driver at
        0.42 um, where ``quire read-current`` gives 84.1 uA against the
-       105.7 uA floor.
+       105.7 uA floor. The 8T bit cell, section Read port sizing, gives the
+       width's reason and these runs.
    * - T5
      - The edge cells' whole shapes stick out past their boundary, so a tap
        strip placed on the array's boundary overlaps their implants.

@@ -19,7 +19,7 @@ CELL = "array8x8"
 ROWS = COLS = 8
 DEFAULT_PATTERN = "checker"
 DECK = pdk.BUILD / "benches" / f"{CELL}.spice"
-TIMEOUT = 900  # s for one ngspice run of the 8x8 pattern
+PATTERN_TIMEOUT = 900  # s for one ngspice run of the 8x8 pattern
 
 # Cycle timing in ns from the start of a cycle; the read word line stays on for twl
 PRECHARGE_OFF = 1.0
@@ -398,7 +398,7 @@ def write_run(folder, entry, deck_text, netlists_text):
     return path
 
 
-def run_ngspice(path, folder, stop_ns, timeout=TIMEOUT, progress=None):
+def run_ngspice(path, folder, stop_ns, timeout=PATTERN_TIMEOUT, progress=None):
     """Run ngspice on the deck, calling progress(fraction) as its transient advances; return its output."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)

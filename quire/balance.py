@@ -18,8 +18,6 @@ GROUND = "vss"
 FACTOR = 1.5
 CORNER = ("tt", 1.8)
 EPS0 = 8.85418e-12        # F/m, as in BSIM4
-HELD = 0.1                # fraction of VDD: a node that holds 1 is within this of VDD, its partner of 0
-TIMEOUT = 120             # s for the ngspice run
 # The copy of the cell in which each node holds 1
 COPIES = {"q": "xq", "qb": "xqb"}
 # Deck node of each port, the 8T's read port held as in hold; substrate and well ports that an
@@ -560,7 +558,7 @@ def device_parts(values, copy, cell, node, models=None):
     return sum(part.farad for part in parts), tuple(parts)
 
 
-def extracted(cell, netlist_text, folder, entry=None, models=None, timeout=TIMEOUT):
+def extracted(cell, netlist_text, folder, entry=None, models=None, timeout=pdk.TIMEOUT):
     """The extracted figure of q and qb in F, each while it holds 1: {node: (total, parts)}."""
     entry = entry or corner()
     models = models or kit(None, entry.process)
@@ -577,7 +575,7 @@ def extracted(cell, netlist_text, folder, entry=None, models=None, timeout=TIMEO
             if key not in values:
                 raise QuireError(f"ngspice ended without {key} in {folder}")
             want = entry.vdd if held == node else 0.0
-            if abs(values[key] - want) > HELD * entry.vdd:
+            if abs(values[key] - want) > spice.HELD * entry.vdd:
                 raise QuireError(f"copy {copy} did not hold {node} = 1: {key} = {values[key]:.3f} V in {folder}")
     try:
         return {node: device_parts(values, copy, cell, node, models) for node, copy in COPIES.items()}

@@ -22,8 +22,6 @@ WRITES = (0, 1)
 STEPS = ("hold", "read", "write0", "write1")
 DATA = ("hold", "read", "write0", "write1", "trip")
 READ_CURRENT_DATA = "readcurrent"
-TIMEOUT = 120  # s for one ngspice run
-HELD = 0.1     # fraction of VDD: the read copy's storage nodes must sit this close to their rails
 
 # Deck node of each port role (quire.roles); the storage nets and their opened gates follow
 ROLE_NODES = {"supply": "vdd", "ground": "vss", "pbody": "vdd", "nbody": "vss",
@@ -253,7 +251,7 @@ def read_current(path, gate, vdd):
     """The RBL current of the read copy in A, with the copy checked to hold the driver on."""
     current, q, qb = (float(values[0]) for values in _vectors(path, ("i(vread_rbl)", "v(read_q)", "v(read_qb)")))
     high, low = (q, qb) if gate == "q" else (qb, q)
-    if high < (1 - HELD) * vdd or low > HELD * vdd:
+    if high < (1 - spice.HELD) * vdd or low > spice.HELD * vdd:
         raise QuireError(f"read current: the read copy does not hold the driver on ({gate} = {high:.3f} V, "
                          f"the other node {low:.3f} V)")
     current = -current  # into the cell from the RBL source
@@ -262,7 +260,7 @@ def read_current(path, gate, vdd):
     return current
 
 
-def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEOUT, port=None):
+def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=pdk.TIMEOUT, port=None):
     """Run the deck in folder and return its Figures.  A failed run, curve or role search
     raises QuireError naming the folder."""
     folder = Path(folder)

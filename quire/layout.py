@@ -95,17 +95,6 @@ class Placed:
             raise pdk.QuireError(f"{self.device.name}: expected one gate pad, found {len(pads)}")
         return pads[0]
 
-    @property
-    def gate_contact(self):
-        pad = self.gate
-        cuts = [box for box in self.boxes("licon") if box.left >= pad.left - 1e-6 and box.right <= pad.right + 1e-6
-                and box.bottom >= pad.bottom - 1e-6 and box.top <= pad.top + 1e-6]
-        return cuts[0]
-
-    @property
-    def li1(self):
-        return self.one("li1")
-
     # Multi-finger devices
 
     @property

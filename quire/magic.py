@@ -44,15 +44,24 @@ class Device:
 
     @property
     def name(self):
+        """The cell and cache name: the kind and a hash of the fields and of the Tcl that draws them.
+
+        The Tcl is in the hash, so that a change to the drawing code draws the device again rather
+        than reusing a cached GDS drawn by the old code.
+        """
         recipe = asdict(self) | ({"tap_height": TAP_HEIGHT} if self.kind in TAP_KINDS else {})
         variant = recipe.pop("variant")
-        text = json.dumps(recipe, sort_keys=True)
+        text = json.dumps(recipe, sort_keys=True) + device_tcl(self, cell=ANONYMOUS)
         return f"{self.kind}_{hashlib.sha1(text.encode()).hexdigest()[:10]}" + (f"_{variant}" if variant else "")
 
 
-def device_tcl(device):
-    """Tcl that draws one device into a cell of its own and writes its GDS."""
-    lines = [f"load {device.name} -silent", "box 0 0 0 0"]
+ANONYMOUS = "device"
+
+
+def device_tcl(device, cell=None):
+    """Tcl that draws one device into a cell of its own (default its name) and writes its GDS."""
+    cell = cell or device.name
+    lines = [f"load {cell} -silent", "box 0 0 0 0"]
     if device.kind in MOS_KINDS:
         model = MOS_KINDS[device.kind]
         params = (
@@ -73,7 +82,7 @@ def device_tcl(device):
             "box grow n 0.08um", "box grow s 0.08um", "paint li",
             "box grow n 0.04um", "box grow s 0.04um", "paint nsd",
         ]
-    lines.append(f"gds write {device.name}.gds")
+    lines.append(f"gds write {cell}.gds")
     return "\n".join(lines)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quire import snm, spice
+from quire import pdk, snm, spice
 from quire.bench import PARKED, prepare, signoff_inputs
 from quire.pdk import QuireError
 from quire.snm import read_wrdata
@@ -15,7 +15,6 @@ from quire.snm import read_wrdata
 MODES = ("hold", "read")
 STATES = (1, 0)            # stored value of q
 HELD_MIN = 0.5             # fraction of VDD: at Vn = 0 the stored state must have |q - qb| above this
-TIMEOUT = 120              # s for one ngspice run
 
 # Bias of each copy's word line; the bitlines stay at VDD.
 WORD_LINES = {"hold": "wl_hold", "read": "wl_read"}
@@ -196,7 +195,7 @@ def analyse(folder, vdd):
     return results
 
 
-def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=TIMEOUT):
+def measure(folder, header_path, netlist_text, vdd, cell="cell6t", timeout=pdk.TIMEOUT):
     """Write and run the deck in folder and return {mode: Margins}, in V."""
     folder = Path(folder)
     for mode in MODES:

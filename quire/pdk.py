@@ -9,6 +9,10 @@ PACKAGE = Path(__file__).resolve().parent
 BUILD = Path("build")
 
 
+# s for one run of an outside tool (ngspice, xschem, Icarus Verilog)
+TIMEOUT = 120
+
+
 class QuireError(Exception):
     """An error that the command line reports as one line."""
 

@@ -14,7 +14,6 @@ from quire.pdk import QuireError
 MODEL = "sky130_fd_pr__nfet_01v8"
 CELL = "cell8t"
 OUT = pdk.BUILD / "readcurrent"
-TIMEOUT = 120              # s for one ngspice run
 
 # Data files and the vectors each must hold
 ACCESS = "access.txt"
@@ -282,7 +281,7 @@ def on_resistances(vdd, access_drain, driver_drain):
     return vdd / access_on, vdd / driver_on
 
 
-def measure(folder, entry, driver, access, timeout=TIMEOUT):
+def measure(folder, entry, driver, access, timeout=pdk.TIMEOUT):
     """The second calculation at one corner, in one ngspice run in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

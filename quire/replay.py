@@ -13,7 +13,6 @@ VIEWS = pdk.PACKAGE.parent / "views" / "verilog"
 MODEL = VIEWS / "array8x8.v"
 BENCH = VIEWS / "array8x8_replay.v"
 IMAGE = "array8x8_replay.vvp"
-TIMEOUT = 120
 
 CYCLE_LINE = re.compile(r"^cycle (\d+) row (\d+) written ([01]{8}) read ([01x]{8})$")
 ERRORS_LINE = re.compile(r"^errors = (\d+)$")
@@ -40,11 +39,11 @@ def run(command):
     """The lines that a tool printed, refused in one line when the tool is missing, fails or refuses."""
     tool = Path(command[0]).name
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
+        done = subprocess.run(command, capture_output=True, text=True, timeout=pdk.TIMEOUT, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise QuireError(f"{tool} is not on PATH (Icarus Verilog, the Debian package iverilog)") from None
     except subprocess.TimeoutExpired:
-        raise QuireError(f"{tool} did not finish within {TIMEOUT} s") from None
+        raise QuireError(f"{tool} did not finish within {pdk.TIMEOUT} s") from None
     lines = done.stdout.splitlines()
     refusal = next((line for line in lines if line.startswith("replay: ")), None)
     if refusal:

@@ -21,7 +21,6 @@ CELL = "senseamp"
 SOURCES = "benches"
 DECKS = pdk.BUILD / "benches"
 WAVEFORMS = {"positive": "saresolve_positive.txt", "negative": "saresolve_negative.txt"}
-TIMEOUT = 120
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
@@ -210,7 +209,7 @@ def read_figures(bench, output):
     return figures
 
 
-def run_deck(bench, entry, netlist_text, folder, seed=None, params=None, timeout=TIMEOUT):
+def run_deck(bench, entry, netlist_text, folder, seed=None, params=None, timeout=pdk.TIMEOUT):
     """Run one bench at a corner (and a mismatch sample with seed) in folder; return its figures.
 
     The figures are in the bench's units, as UNITS lists them.

@@ -14,6 +14,8 @@ from quire.pdk import QuireError, combined_lib
 LIMITS = pdk.PACKAGE / "quire.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+# Fraction of VDD: a node that holds a 1 lies within this of VDD, and its partner within this of 0
+HELD = 0.1
 
 
 @dataclass(frozen=True)
@@ -132,7 +134,7 @@ def model_header(entry, seed=None, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_path, folder, timeout=120):
+def run_ngspice(deck_path, folder, timeout=pdk.TIMEOUT):
     """Run ngspice -b on a deck in folder, with one thread; return its output."""
     folder = Path(folder)
     deck_path = Path(deck_path)

@@ -14,7 +14,6 @@ BLOCKS = ("cell6t", "cell8t", "tile6t_2x2", "tile8t_2x2", "senseamp", "array8x8"
           "prim_mirror")
 OUT = pdk.BUILD / "views"
 MARKER = "QUIRE_LEF_DONE"
-TIMEOUT = 300
 
 # Label purpose to its metal and pin purpose
 PIN_LAYERS = {pdk.LAYERS["li1_label"]: ((67, 20), (67, 16)), pdk.LAYERS["met1_label"]: ((68, 20), (68, 16)),
@@ -132,7 +131,7 @@ def write_lef(block, gds=None, out_dir=None):
     script.write_text(lef_tcl(pinned, block, size, written))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), script.name]
     try:
-        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=TIMEOUT)
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=pdk.TIMEOUT)
     except FileNotFoundError:
         raise QuireError("magic is not on PATH") from None
     except subprocess.TimeoutExpired:

@@ -9,7 +9,6 @@ from pathlib import Path
 from quire import pdk
 from quire.pdk import QuireError
 
-TIMEOUT = 120
 
 # Symbol types that write no element line
 NON_ELEMENT_TYPES = {
@@ -287,11 +286,11 @@ def netlist(sch_path, out_path, expect_ports, expect_devices=None, note=None):
     ]
     try:
         run = subprocess.run(command, env=_environment(out_path.parent), stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, timeout=TIMEOUT, cwd=out_path.parent)
+                             text=True, timeout=pdk.TIMEOUT, cwd=out_path.parent)
     except FileNotFoundError:
         raise QuireError("xschem is not on PATH")
     except subprocess.TimeoutExpired:
-        raise QuireError(f"xschem took over {TIMEOUT} s on {sch_path.name}")
+        raise QuireError(f"xschem took over {pdk.TIMEOUT} s on {sch_path.name}")
     log = run.stdout + run.stderr
     (out_path.parent / f"{out_path.stem}.xschem.log").write_text(log)
 

@@ -45,6 +45,16 @@ def test_device_names_follow_parameters():
     assert magic.Device("nfet", topc=True).name != magic.Device("nfet", topc=False, botc=True).name
 
 
+def test_device_names_follow_the_drawing_code(monkeypatch):
+    # A cached device drawn by older Tcl must not stand for the same device drawn by new Tcl
+    before = magic.Device("nfet", 0.84).name
+    drawn = magic.device_tcl
+
+    monkeypatch.setattr(magic, "device_tcl", lambda device, cell=None: drawn(device, cell) + "\nbox grow c 0.005um")
+    assert magic.Device("nfet", 0.84).name != before
+    assert "gds write" in magic.device_tcl(magic.Device("nfet", 0.84))
+
+
 def labels(path):
     layout = db.Layout()
     layout.read(str(path))

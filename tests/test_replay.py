@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from quire import pattern, replay
+from quire import pattern, pdk, replay
 from quire.pdk import QuireError
 
 CASES = Path(__file__).parent / "cases"
@@ -148,7 +148,7 @@ def test_a_failing_vvp_fails_with_one_line(tmp_path):
 
 
 def test_a_tool_past_its_time_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(replay, "TIMEOUT", 0.001)
+    monkeypatch.setattr(pdk, "TIMEOUT", 0.001)
     with pytest.raises(QuireError, match=r"^iverilog did not finish within 0.001 s$"):
         replay.replay(pattern.committed("checker"), tmp_path)
 

@@ -167,24 +167,25 @@ print kickback_diff
 .endc""",
 }
 
+# The head notes name parameters, not values, so that the timing, the loads and the search
+# bounds are given once, above, and a change there leaves no stale note behind.
 NOTES = {
-    "saoffset": ("The offset bench bisects vin over plus and minus 200 mV in 14 steps, deciding each step by the sign of out - outb at the end.",
-                 "An undecided step is run again one final step of 2 x 200 mV / 2^14 either side. When those two decide each way, the trip point lies within that step of it and the search ends there.",
+    "saoffset": ("The offset bench bisects vin between the generator's search bounds, deciding each step by the sign of out - outb at the end, and prints offset in mV.",
+                 "An undecided step is run again one final step either side. When those two decide each way, the trip point lies within that step of it and the search ends there.",
                  "Any other undecided step, or a search that ends at either bound, quits with exit 1 and prints no offset.",
                  "VOS adds vos to the amplifier's BLB input, so a positive vos raises the offset by as much.",
-                 "cbl defaults to 160 fF. A heavy line is kicked down least at enable, so it no longer cancels input mismatch through kickback, and the offset is worst there."),
-    "saresolve": ("The resolve bench runs vin = +50 mV and -50 mV in one ngspice run and prints t_resolve in ps for each, from SAE at vdd/2 to the winning output minus the other at 0.9 vdd.",
+                 "cbl is the heavy end of the bitline range. A heavy line is kicked down least at enable, so it no longer cancels input mismatch through kickback, and the offset is worst there."),
+    "saresolve": ("The resolve bench runs vin and then -vin in one ngspice run and prints t_resolve in ps for each, from SAE at enable_level to the winning output minus the other at output_level.",
                   "OUT must end high for the positive input and OUTB for the negative one. A wrong-way or missing decision quits with exit 1.",
                   f"It writes the waveforms to {WAVEFORMS['positive']} and {WAVEFORMS['negative']} in the run folder.",
-                  "cbl defaults to 5 fF. A light line is kicked down furthest at enable and loses the most gate drive, so the decision is slowest there."),
+                  "cbl is the light end of the bitline range. A light line is kicked down furthest at enable and loses the most gate drive, so the decision is slowest there."),
     "sakick": ("The kickback bench prints kickback, the larger peak deviation of BL or BLB after SAE starts rising, in mV.",
                "It also prints kickback_diff, the peak deviation of BL - BLB from its value before, in mV.",
-               "cbl defaults to 5 fF, where a light line is kicked down furthest at enable."),
+               "cbl is the light end of the bitline range, where a line is kicked down furthest at enable."),
 }
 SHARED_NOTES = (
-    "BL and BLB charge to vcm +- vin/2, with vcm = vdd - 50 mV, through ideal switches while wl is high.",
-    f"wl falls at {WL_FALL:g} ns and leaves the bitlines floating on cbl each, and SAE rises at {SAE_RISE:g} ns in {EDGE * 1000:g} ps.",
-    "The amplifier serves columns of 8 to 128 rows, about 5 fF to 160 fF of bitline, and each bench's cbl is the end that is worst for its figure.",
+    "BL and BLB charge to vcm + vin/2 and vcm - vin/2 through ideal switches while wl is high. wl then falls and leaves them floating on cbl each, and SAE rises after it.",
+    "The generator holds the timing of wl and SAE and the cbl of each bench.",
     "The senseamp symbol stops descent (spice_primitive), so signoff or quire.senseamp supplies the cell.",
 )
 

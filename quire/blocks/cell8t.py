@@ -1,27 +1,21 @@
 """The 8T bit cell: the thin 6T core on WWL with a read port of two nfets from RBL to VSS."""
 
+from dataclasses import dataclass
+
 from quire import layout, pdk, schematic, sizing
 from quire.blocks import cell6t
 from quire.magic import Device
 from quire.pdk import QuireError
 from quire.schematic import NFET, Port
 
-CUT = cell6t.CUT
-RAIL = cell6t.RAIL
-LINE_END = cell6t.LINE_END
-END_TAP = cell6t.END_TAP
-WORD_PAD = cell6t.WORD_PAD
-TAP_WIDE = cell6t.TAP_WIDE
-TAP_HIGH = cell6t.TAP_HIGH
-POLY_SPACE = cell6t.POLY_SPACE
-POLY_DIFF = cell6t.POLY_DIFF
+# Read-port and word-line spacings in um, each from the rules named
 MET2_SPACE = 0.14     # met2 to met2 (m2.2)
 WORD_LINE = 0.14      # met2 word lines at their least width (m2.1), widened to a via pad where they land
 VIA_PAD = 0.13        # via pad half-width, 0.055 um past the cut (m2.4)
 VIA_PAD_END = 0.16    # via pad half-length, 0.085 um past the cut (m2.5)
 CONTACT_TO_GATE = 0.145   # centre of a generated contact strip to its gate's edge, from Magic's nfet
-MIDDLE_CONTACT = 2 * 0.055 + 2 * CUT   # a licon with 0.055 um to each gate (licon.11)
-DRAIN_STEP = CUT + layout.DIFF_ENCLOSE_LICON   # PD's drain contact to its trimmed diffusion edge
+MIDDLE_CONTACT = 2 * 0.055 + 2 * cell6t.CUT   # a licon with 0.055 um to each gate (licon.11)
+DRAIN_STEP = cell6t.CUT + layout.DIFF_ENCLOSE_LICON   # PD's drain contact to its trimmed diffusion edge
 
 
 # Sizes the layout can draw
@@ -37,7 +31,7 @@ def core_pitch(sizes):
     """The 6T core's pitch across its rows as cell6t.core draws it, from the sizes alone."""
     pd, pg = sizes["pd"], sizes["pg"]
     if pg["w"] < pd["w"] - 1e-9:
-        across = 3 * CONTACT_TO_GATE + drawn_length(pd["l"]) + DRAIN_STEP + POLY_DIFF + pg["l"]
+        across = 3 * CONTACT_TO_GATE + drawn_length(pd["l"]) + DRAIN_STEP + cell6t.POLY_DIFF + pg["l"]
     else:
         across = 4 * CONTACT_TO_GATE + drawn_length(pd["l"]) + drawn_length(pg["l"])
     return layout.snap(across)
@@ -70,6 +64,25 @@ def check(sizes):
 
 # Layout
 
+@dataclass(frozen=True)
+class ReadPort:
+    """Row E's two devices, the narrower one's middle contact taken off to be drawn between the gates."""
+
+    driver: Device
+    access: Device
+    narrow: Device
+    middle_cuts: list         # the middle contact's licon cuts, from its strip's centre and the diffusion's bottom
+    middle_strip: layout.Box  # the middle contact's li1 strip, from the same origin
+
+    @property
+    def bottom(self):
+        return cell6t.END_TAP
+
+    @property
+    def top(self):
+        return cell6t.END_TAP + max(self.driver.w, self.access.w)
+
+
 def read_device(size):
     """A read device in a cell of its own, since the block trims its contacts."""
     return Device("nfet", size["w"], size["l"], topc=False, botc=False, variant="read")
@@ -85,13 +98,27 @@ def draw(sizes, name="cell8t", devices_folder=None):
     """
     check(sizes)
     block = layout.Block(name)
-    Box = layout.Box
+    port = read_devices(block, sizes, devices_folder)
+    cell = cell6t.core(block, sizes, base=core_base(block, port), bitlines=("WBL", "WBLB"),
+                       devices_folder=devices_folder)
+    rows = read_row(block, port, cell.pitch)
+    middle_node(block, port, rows)
+    driver_gate(block, rows, cell)
+    read_pad = read_word_pad(block, rows, cell.pitch)
+    read_bitline(block, rows, cell.pitch)
+    ground_strip(block, rows, cell)
+    rails(block, cell)
+    word_lines(block, cell, read_pad)
+    cell6t.boundary_and_turn(block, cell.pitch, cell.top)
+    return block
 
+
+def read_devices(block, sizes, folder=None):
+    """The read driver and access device from Magic, each keeping only its outer contact."""
     driver, access = read_device(sizes["driver"]), read_device(sizes["access"])
-    block.load_devices([driver, access], devices_folder)
+    block.load_devices([driver, access], folder)
 
-    # The read devices keep only their outer contacts. The middle contact, the narrower device's, is
-    # drawn between the gates.
+    # The middle contact, the narrower device's, is kept aside to be drawn between the gates
     narrow = min(driver, access, key=lambda device: device.w)
     for device in sorted({driver, access}, key=lambda device: device != narrow):
         block.drop(device, "nsdm")
@@ -104,103 +131,124 @@ def draw(sizes, name="cell8t", devices_folder=None):
         for cut in cuts:
             block.reshape(device, "licon", cut)
         block.reshape(device, "li1", strip)
+    return ReadPort(driver, access, narrow, middle_cuts, middle_strip)
 
-    # The core above row E, its lower word-line pad clear of the access gate's end (poly.2)
-    driver_probe, access_probe = block.probe(driver), block.probe(access)
-    access_end = END_TAP + access_probe.gates[0].top - access_probe.diff.bottom
-    e_bottom, e_top = END_TAP, END_TAP + max(driver.w, access.w)
-    base = layout.snap_up(max(access_end + POLY_SPACE + cell6t.PAD_END, e_top + cell6t.END_CONTACT))
-    cell = cell6t.core(block, sizes, base=base, bitlines=("WBL", "WBLB"), devices_folder=devices_folder)
-    pitch, height = cell.pitch, cell.top
 
-    # Row E: the driver's source on x = 0, the access device's drain on the pitch (placed mirrored)
+def core_base(block, port):
+    """The 6T core's lower edge above row E: its lower word-line pad clear of the access gate's end
+    (poly.2), and its word-line band clear of row E's diffusion."""
+    access = block.probe(port.access)
+    access_end = cell6t.END_TAP + access.gates[0].top - access.diff.bottom
+    return layout.snap_up(max(access_end + cell6t.POLY_SPACE + layout.CELL_PAD_END,
+                              port.top + cell6t.END_CONTACT))
+
+
+def read_row(block, port, pitch):
+    """Row E: the driver's source on x = 0, the access device's drain on the pitch (placed mirrored),
+    and the row's implant."""
+    driver, access = block.probe(port.driver), block.probe(port.access)
     rows = {
-        "RD": block.place(driver, -driver_probe.left.center[0], END_TAP - driver_probe.diff.bottom),
-        "RA": block.place(access, pitch + access_probe.left.center[0], END_TAP - access_probe.diff.bottom,
-                          mirror=True),
+        "RD": block.place(port.driver, -driver.left.center[0], port.bottom - driver.diff.bottom),
+        "RA": block.place(port.access, pitch + access.left.center[0], port.bottom - access.diff.bottom, mirror=True),
     }
-    driver_gate, access_gate = rows["RD"].gates[0], rows["RA"].gates[0]
     for role, placed in rows.items():
         block.label("text", role, *placed.gates[0].center)
 
-    # Middle node: the diffusion between the gates, with its own contacts. Where the two widths
-    # differ, the wider part keeps 0.075 um from the narrower device's gate (poly.4).
-    if access_gate.left - driver_gate.right < MIDDLE_CONTACT - 1e-9:
-        raise QuireError(f"{name}: the read gates sit {access_gate.left - driver_gate.right:.3f} um apart, too close "
-                         f"for the middle contact, though check() allowed them")
-    middle_x = layout.snap((driver_gate.right + access_gate.left) / 2)
-    block.rect("diff", driver_gate.right, e_bottom, access_gate.left, e_bottom + narrow.w)
-    if driver.w > access.w + 1e-9:
-        block.rect("diff", driver_gate.right, e_bottom, access_gate.left - POLY_DIFF, e_top)
-    elif access.w > driver.w + 1e-9:
-        block.rect("diff", driver_gate.right + POLY_DIFF, e_bottom, access_gate.left, e_top)
-    for cut in middle_cuts:
-        block.box("licon", cut.moved(middle_x, e_bottom))
-    block.box("li1", middle_strip.moved(middle_x, e_bottom))
-    block.label("li1_label", "rmid", middle_x, (e_bottom + e_top) / 2)
-
-    # Driver gate: PD_L's poly line carried down from row A at its own length, clear of PG_L's
-    down_gate = cell.rows["PD_L"].gates[0]
-    block.rect("poly", down_gate.left, driver_gate.top, down_gate.right, down_gate.bottom)
-
-    # RWL: the access gate's poly out to a pad on the lower edge
-    pad_x = pitch - WORD_PAD
-    block.rect("poly", access_gate.left, 0.0, access_gate.right, access_gate.bottom)
-    block.rect("poly", pad_x - cell6t.PAD_SIDE, -cell6t.PAD_END, pad_x + cell6t.PAD_SIDE, cell6t.PAD_END)
-    block.cut("licon", pad_x, 0.0)
-    block.rect("li1", pad_x - CUT - cell6t.LI_END, -CUT, pad_x + CUT + cell6t.LI_END, CUT)
-    block.rect("npc", pad_x - CUT - 0.1, -CUT - 0.1, pitch, CUT + 0.1)
-    block.mcon(pad_x, 0.0)
-
-    # RBL: the access device's outer contact on the edge, met1 along x
-    read_y = rows["RA"].left.center[1]
-    block.mcon(pitch, read_y)
-    block.rect("met1", -LINE_END, read_y - 0.145, pitch + LINE_END, read_y + 0.145)
-    block.label("met1_label", "RBL", pitch / 2, read_y)
-
-    # VSS: the driver's source strip joined on li1 to the p-tap below and to PD_L's strip above
-    layout.cell_tap(block, "ptap", Box(-TAP_WIDE / 2, -TAP_HIGH / 2, TAP_WIDE / 2, TAP_HIGH / 2))
-    block.rect("li1", -CUT, -CUT - cell6t.LI_END, CUT, CUT + cell6t.LI_END)
-    block.rect("li1", -CUT, 0.0, CUT, rows["RD"].left.bottom + 0.01)
-    block.rect("li1", -CUT, rows["RD"].left.top - 0.01, CUT, cell.rows["PD_L"].left.bottom + 0.01)
-
-    # Row E implant
     diffs = [box for placed in rows.values() for box in placed.boxes("diff")]
-    block.box("nsdm", layout.grown(Box(min(box.left for box in diffs), e_bottom,
-                                       max(box.right for box in diffs), e_top), 0.125))
+    block.box("nsdm", layout.grown(layout.Box(min(box.left for box in diffs), port.bottom,
+                                              max(box.right for box in diffs), port.top),
+                                   pdk.RULES["implant_enclose"]))
+    return rows
 
-    # Rails on the edges along y: the met2 rail and the met1 lines enclose each via between them
-    for x, lines, net in ((0.0, cell.ground_lines, "VSS"), (pitch, cell.supply_lines, "VDD")):
+
+def middle_node(block, port, rows):
+    """The diffusion between the read gates, with its own contacts. Where the two widths differ, the
+    wider part keeps 0.075 um from the narrower device's gate (poly.4)."""
+    driver_gate, access_gate = rows["RD"].gates[0], rows["RA"].gates[0]
+    bottom, top = port.bottom, port.top
+    if access_gate.left - driver_gate.right < MIDDLE_CONTACT - 1e-9:
+        raise QuireError(f"{block.name}: the read gates sit {access_gate.left - driver_gate.right:.3f} um apart, "
+                         f"too close for the middle contact, though check() allowed them")
+    middle_x = layout.snap((driver_gate.right + access_gate.left) / 2)
+    block.rect("diff", driver_gate.right, bottom, access_gate.left, bottom + port.narrow.w)
+    if port.driver.w > port.access.w + 1e-9:
+        block.rect("diff", driver_gate.right, bottom, access_gate.left - cell6t.POLY_DIFF, top)
+    elif port.access.w > port.driver.w + 1e-9:
+        block.rect("diff", driver_gate.right + cell6t.POLY_DIFF, bottom, access_gate.left, top)
+    for cut in port.middle_cuts:
+        block.box("licon", cut.moved(middle_x, bottom))
+    block.box("li1", port.middle_strip.moved(middle_x, bottom))
+    block.label("li1_label", "rmid", middle_x, (bottom + top) / 2)
+
+
+def driver_gate(block, rows, cell):
+    """PD_L's poly line carried down from row A to the driver's gate, at its own length, clear of PG_L's."""
+    down, gate = cell.rows["PD_L"].gates[0], rows["RD"].gates[0]
+    block.rect("poly", down.left, gate.top, down.right, down.bottom)
+
+
+def read_word_pad(block, rows, pitch):
+    """The access gate's poly out to the RWL pad on the lower edge. Returns the pad's (x, y)."""
+    gate = rows["RA"].gates[0]
+    x = pitch - cell6t.WORD_PAD
+    block.rect("poly", gate.left, 0.0, gate.right, gate.bottom)
+    cell6t.word_pad(block, x, 0.0, pitch)
+    return x, 0.0
+
+
+def read_bitline(block, rows, pitch):
+    """RBL: the access device's outer contact on the edge, met1 along x."""
+    y = rows["RA"].left.center[1]
+    block.mcon(pitch, y)
+    block.rect("met1", -cell6t.LINE_END, y - cell6t.BITLINE / 2, pitch + cell6t.LINE_END,
+               y + cell6t.BITLINE / 2)
+    block.label("met1_label", "RBL", pitch / 2, y)
+
+
+def ground_strip(block, rows, cell):
+    """VSS: the driver's source strip joined on li1 to the p-tap below and to PD_L's strip above."""
+    cell6t.substrate_tap(block, rows["RD"].left)
+    block.rect("li1", -cell6t.CUT, rows["RD"].left.top - cell6t.JOIN, cell6t.CUT,
+               cell.rows["PD_L"].left.bottom + cell6t.JOIN)
+
+
+def rails(block, cell):
+    """VSS and VDD on met2 along the edges, each via enclosed by the rail and by its met1 line."""
+    half = cell6t.RAIL / 2
+    for x, lines, net in ((0.0, cell.ground_lines, "VSS"), (cell.pitch, cell.supply_lines, "VDD")):
         for y in lines:
             block.cut("via", x, y)
             block.rect("met1", x - VIA_PAD_END, y - VIA_PAD, x + VIA_PAD_END, y + VIA_PAD)
-        block.rect("met2", x - RAIL / 2, 0.0, x + RAIL / 2, height)
-        block.label("met2_label", net, x, height / 2)
+        block.rect("met2", x - half, 0.0, x + half, cell.top)
+        block.label("met2_label", net, x, cell.top / 2)
 
-    # Word lines between the rails: each is a narrow met2 line that widens into its via pads, WWL
-    # flush left of its pads and RWL flush right, so that a pad of one passes the other's narrow line
-    write_left = RAIL / 2 + MET2_SPACE
+
+def word_lines(block, cell, read_pad):
+    """WWL and RWL on met2 between the rails, each a narrow line that widens into its via pads.
+
+    WWL runs flush left of its pads and RWL flush right, so that a pad of one passes the other's
+    narrow line.
+    """
+    pitch, height, half = cell.pitch, cell.top, cell6t.RAIL / 2
+    write_left = half + MET2_SPACE
     write_x = write_left + VIA_PAD
     read_left = write_left + WORD_LINE + MET2_SPACE
     read_x = read_left + VIA_PAD
     read_right = read_left + 2 * VIA_PAD
-    if pitch - RAIL / 2 - read_right < MET2_SPACE - 1e-9 or read_right - WORD_LINE - (write_x + VIA_PAD) < MET2_SPACE - 1e-9:
-        raise QuireError(f"{name}: a pitch of {pitch} um leaves no room for two word lines between the rails")
+    clear_of_rail = pitch - half - read_right
+    clear_of_write_pad = read_right - WORD_LINE - (write_x + VIA_PAD)
+    if min(clear_of_rail, clear_of_write_pad) < MET2_SPACE - 1e-9:
+        raise QuireError(f"{block.name}: a pitch of {pitch} um leaves no room for two word lines between the rails")
     block.rect("met2", write_left, 0.0, write_left + WORD_LINE, height)
     block.rect("met2", read_right - WORD_LINE, 0.0, read_right, height)
-    pads = [(write_x, x, y) for x, y in cell.word_pads] + [(read_x, pad_x, 0.0)]
+    pads = [(write_x, x, y) for x, y in cell.word_pads] + [(read_x, *read_pad)]
     for line_x, x, y in pads:
         block.cut("via", line_x, y)
         block.rect("met1", line_x - VIA_PAD_END, y - VIA_PAD, line_x + VIA_PAD_END, y + VIA_PAD)
         block.rect("met2", line_x - VIA_PAD, y - VIA_PAD_END, line_x + VIA_PAD, y + VIA_PAD_END)
-        block.rect("met1", min(x, line_x), y - RAIL / 2, max(x, line_x), y + RAIL / 2)
+        block.rect("met1", min(x, line_x), y - half, max(x, line_x), y + half)
     block.label("met2_label", "WWL", write_left + WORD_LINE / 2, height / 2)
     block.label("met2_label", "RWL", read_right - WORD_LINE / 2, height / 2)
-
-    # Cell boundary, then turned so that the bitlines run along y
-    block.rect("boundary", 0.0, 0.0, pitch, height)
-    block.turn(pitch)
-    return block
 
 
 # Schematic

@@ -51,9 +51,17 @@ worst figures.
 | Write trip | 419.63 mV | fs_1v62 | at least 300 mV |
 | Cell ratio, pull-up ratio | 2.400, 2.400 | every corner | none |
 
-signoff's area figure, the bounding box of every layer, is 8.40 um2 and misses the 5 um2 stretch
-row. The pitch area, our own figure, is 4.65 um2. The shared shapes on the edges stick out past
-the pitch, and the cross-coupling pads need room that the specification's floor leaves out.
+The same run checked the layouts of the cell and of `tile6t_2x2`.
+
+| Cell | DRC | LVS | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|
+| `cell6t` | no violation | 6 devices and 5 ports match | 8.40 | 4.61 |
+| `tile6t_2x2` | no violation | 24 devices and 8 ports match | 25.36 | 16.34 |
+
+signoff's area figure, the bounding box of every layer, misses the 5 um2 stretch row. The pitch
+area, our own figure, is 4.65 um2. The shared shapes on the edges stick out past the pitch, and the
+cross-coupling pads need room of their own, which keeps a thin cell above 5 um2 under the kit's
+periphery rules.
 
 ## The 8T bit cell
 
@@ -197,28 +205,28 @@ While any row of the specification is unmet or any part is not built, the run en
 
 | Command | What it does |
 |---|---|
+| `make gds netlists drc lvs pex views snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the hand-over views, the SNM table, the structure check, the whole sign-off, and the tests |
 | `quire gds cell6t` | draws the layout into `build/gds/` |
-| `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
-| `quire cell 8t [...] [--driver-w UM] [--driver-l UM] [--access-w UM] [--access-l UM]` | the same for an 8T sizing, with the read port's sizes |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
+| `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
+| `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `quire/designs/senseamp.toml` |
+| `quire gds array8x8`, `quire netlist array8x8` | the 8x8 array's layout with its tap strips, and its netlist of 64 `cell6t` from the tiler |
+| `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/`, and writes the array's pattern deck there |
 | `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode. For the extracted netlist that `signoff extract` writes, it then measures the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), and exits 1 when either is off by more than a factor of 1.5. The schematic netlist has no parasitics and gets no balance. |
 | `quire snm cell6t --balance [--netlist extracted\|PATH]` | that storage-node table alone, on the extracted netlist or an extracted PATH. On a netlist without parasitics, such as the schematic's, it stops with one line that asks for an extracted netlist. |
 | `quire snm cell8t [...]` | the same table for the 8T, with read over hold and the read current at each corner |
+| `quire read-current [--corners tt,ss --vdd 1.62,1.8 \| --corner NAME] [--sizing FILE]` | the 8T read current from single-device sweeps of the read port, the second calculation of the bench's figure, with the series-resistance figure as a contrast |
+| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
+| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--cbl 5f] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, on its own 160 fF or the bitline load that `--cbl` names, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
+| `quire array cell6t [--rows R] [--cols C] [--pattern P] [--cycles N] [--corner C] [--netlist extracted\|schematic] [--csv FILE]` | tiles an R x C array (up to 16 x 16), runs a write-and-read pattern (`checker`, `inverse_checker`, `solid0`, `solid1`, `row_stripe`, `column_stripe`) and prints each cycle's row, word written, word read and least split, exit 1 on a bit read wrong |
+| `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
+| `quire views [BLOCK ...]` | writes each block's xschem symbol and LEF abstract, and the array's Verilog model, into `build/views/`; `views/` holds the committed copies that signoff compares with them |
+| `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
+| `quire cell 8t [...] [--driver-w UM] [--driver-l UM] [--access-w UM] [--access-l UM]` | the same for an 8T sizing, with the read port's sizes |
 | `quire snm CELL --netlist PATH [--port WL]` | any 6T or 8T cell in the kit's MOS devices: the subcircuit named CELL, or the file's only one, with its roles found by connection and printed, measured on the word line that `--port` names (default: the first) while any other is held low |
 | `quire bench snm6t`, `quire bench snm8t` | the same measurement at one corner, as a signoff command bench |
-| `quire read-current [--corners tt,ss --vdd 1.62,1.8 \| --corner NAME] [--sizing FILE]` | the 8T read current from single-device sweeps of the read port, the second calculation of the bench's figure, with the series-resistance figure as a contrast |
 | `quire bench noise6t` | hold and read SNM by series noise sources, the cross-check of `snm6t` at the typical corner |
-| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
-| `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
-| `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `quire/designs/senseamp.toml` |
-| `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/`, and writes the array's pattern deck there |
-| `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--cbl 5f] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, on its own 160 fF or the bitline load that `--cbl` names, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
-| `quire gds array8x8`, `quire netlist array8x8` | the 8x8 array's layout with its tap strips, and its netlist of 64 `cell6t` from the tiler |
 | `quire bench array8x8` | the pattern bench's last step under signoff: reads the deck's output in `$SIGNOFF_DIR` and prints `errors` and `bl_swing` |
-| `quire array cell6t [--rows R] [--cols C] [--pattern P] [--cycles N] [--corner C] [--netlist extracted\|schematic] [--csv FILE]` | tiles an R x C array (up to 16 x 16), runs a write-and-read pattern (`checker`, `inverse_checker`, `solid0`, `solid1`, `row_stripe`, `column_stripe`) and prints each cycle's row, word written, word read and least split, exit 1 on a bit read wrong |
-| `quire views [BLOCK ...]` | writes each block's xschem symbol and LEF abstract, and the array's Verilog model, into `build/views/`; `views/` holds the committed copies that signoff compares with them |
-| `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
-| `make gds netlists drc lvs pex views snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the hand-over views, the SNM table, the structure check, the whole sign-off, and the tests |
 
 ## quire as a library
 
@@ -274,38 +282,13 @@ and L still differ from the sizing.
 The Makefile builds two such sizings, each with PG at 0.42/0.15 um and PU at 0.42/0.15 um:
 `cell6t_pd084`, the first compact attempt of `doc/layout_6t.md` with PD at 0.84/0.15 um, and
 `cell6t_pd126` with PD at 1.26/0.15 um. signoff checks their layouts beside `cell6t` and
-`tile6t_2x2`. No bench measures them. `signoff run signoff/quire.toml`, run by `.ci/run` on a
-fresh clone of commit 958bab5, gave:
+`tile6t_2x2`, whose figures are in the section The 6T bit cell. No bench measures them.
+`signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit 958bab5, gave:
 
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
-| `cell6t` | no violation | 6 devices and 5 ports match | 8.40 | 4.61 |
-| `tile6t_2x2` | no violation | 24 devices and 8 ports match | 25.36 | 16.34 |
 | `cell6t_pd084` | no violation | 6 devices and 5 ports match | 9.28 | 4.95 |
 | `cell6t_pd126` | no violation | 6 devices and 5 ports match | 10.61 | 5.26 |
-
-## Planted faults
-
-Each fault that the specification names is a patch under `tests/faults/`. signoff's faults check
-applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
-The CI run on commit 958bab5 caught the two 6T faults on the compact cell, and the CI run on
-commit f253195 caught the four faults built by then. The two `prim_abba` rows below come from that
-second run, and the two sense-amp rows from the signoff run on the sources of commit 61cda6f. The CI run on commit b5f257a caught `cell8t_driver_half`. The cross-couple patch
-has since moved with the latch into `quire.layout.cross_inverters`, and `signoff run --only lvs`
-on the patched copy gave the same 9 nets against 7 before it was committed. The input-narrow fault
-is caught since `saoffset` runs on 160 fF, in the signoff run on the sources of commit 61cda6f. On a
-light floating bitline the narrow side's smaller gate capacitance cancels most of its weaker drive,
-and `doc/senseamp.md` gives the runs.
-
-| Fault | Patch | Rebuild | Caught by | Result |
-|---|---|---|---|---|
-| `cell8t_driver_half` | the 8T read driver halved to 0.42 um wide, the access device kept | `make gds netlists` | `spec:cell8t_read_current` | 84.15 uA at ss_1v62, against at least 105.7 uA |
-| `cell6t_cell_ratio` | PD lengthened to 0.45 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 211.3 mV at sf_1v62, against at least 280 mV |
-| `cell6t_cross_couple_open` | the poly from each pull-up's gate to its cross-coupling pad left out | `make gds` | `lvs` | 9 nets in the layout against 7 in the schematic |
-| `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
-| `prim_abba_guard_ring_removed` | the p-tap ring left out of `prim_abba` | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
-| `senseamp_guard_ring_removed` | the p-tap ring around the sense amp's input pair left out | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
-| `senseamp_input_narrow` | side A of the sense amp's input pair 20% narrow, in layout and schematic | `make gds netlists` | `spec:senseamp_offset` | mean + 3σ of 63.24 mV at tt_1v80 on 160 fF, against at most 30 mV |
 
 ## Measurement
 
@@ -372,16 +355,17 @@ We compared the command with signoff's Monte Carlo rows on the extracted cell at
 | `quire mc`, seed 1 | 100001 to 100100 | 334.8 | 27.8 | 223.6 |
 
 Signoff's figures come from `signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of
-commit 958bab5, where the goal `cell6t_read_snm_4sigma` printed 243.12 mV. The two quire rows come
-from `quire mc cell6t --mode read --runs 100 --seed S --corner tt_1v62 --netlist extracted --jobs 5`,
-with the netlist that `signoff extract signoff/quire.toml` wrote from a layout whose every layer is
-the same as that commit's. With seed 0, each of the 100 samples gave the same read SNM as signoff's
-sample of the same number, to the 0.01 mV that both print, so the two headers draw the same
-mismatch. The second draw's sigma is 4.6 mV larger. A sigma of about 25 mV from 100 samples has a
-standard error of about 1.8 mV, so the difference of two independent draws has a standard error of
-about 2.5 mV, and 4.6 mV lies within two of those. The compact cell's pull-down is half as wide as
-the first sizing's, so its threshold mismatch is larger, and mean − 4σ fell from 298.0 mV on the
-first sizing (commit 69e6634) to 243.1 mV. It still clears the 150 mV read row.
+commit 958bab5, where the goal `cell6t_read_snm_4sigma` printed the first row's mean − 4σ. The two
+quire rows come from `quire mc cell6t --mode read --runs 100 --seed S --corner tt_1v62 --netlist
+extracted --jobs 5`, with the netlist that `signoff extract signoff/quire.toml` wrote from a layout
+whose every layer is the same as that commit's. With seed 0, each of the 100 samples gave the same
+read SNM as signoff's sample of the same number, to the 0.01 mV that both print, so the two headers
+draw the same mismatch. The second draw's sigma is 4.6 mV larger. A sigma of about 25 mV from 100
+samples has a standard error of about 1.8 mV, so the difference of two independent draws has a
+standard error of about 2.5 mV, and the difference lies within two of those. The compact cell's
+pull-down is half as wide as the first sizing's, so its threshold mismatch is larger, and mean − 4σ
+is lower than the 298.0 mV of the first sizing (commit 69e6634). It still clears the 150 mV read
+row.
 
 ![Read SNM histogram of the seed-0 run](doc/cell6t_read_mc_tt_1v62_seed0_100runs.png)
 
@@ -400,6 +384,29 @@ rows, tt_1v80 and tt_1v62. It lists every run's offset, and a
 run whose search ended at a bound or was undecided is listed as failed. With seed 0 its 40 samples
 at tt_1v80 and at tt_1v62 agreed with signoff's to 0.0005 mV on the extracted cell of commit
 2282acd, and again at tt_1v62 on the layout of commit 61cda6f. `doc/senseamp.md` gives the figures.
+
+## Planted faults
+
+Each fault that the specification names is a patch under `tests/faults/`. signoff's faults check
+applies it to a copy of the project, rebuilds the copy and expects the named check to fail there.
+The CI run on commit 958bab5 caught the two 6T faults on the compact cell, and the CI run on commit
+f253195 caught the four faults built by then. The two `prim_abba` rows below come from that second
+run, and the two sense-amp rows from the signoff run on the sources of commit 61cda6f. The CI run on
+commit b5f257a caught `cell8t_driver_half`. The cross-couple patch has since moved with the latch
+into `quire.layout.cross_inverters`, and `signoff run --only lvs` on the patched copy gave the same
+result before it was committed. The input-narrow fault is caught since `saoffset` runs on 160 fF. On
+a light floating bitline the narrow side's smaller gate capacitance cancels most of its weaker
+drive, and `doc/senseamp.md` gives the runs.
+
+| Fault | Patch | Rebuild | Caught by | Result |
+|---|---|---|---|---|
+| `cell8t_driver_half` | the 8T read driver halved to 0.42 um wide, the access device kept | `make gds netlists` | `spec:cell8t_read_current` | 84.15 uA at ss_1v62, against at least 105.7 uA |
+| `cell6t_cell_ratio` | PD lengthened to 0.45 um, a cell ratio of 0.8 | `make gds netlists` | `spec:cell6t_read_snm_target` | 211.3 mV at sf_1v62, against at least 280 mV |
+| `cell6t_cross_couple_open` | the poly from each pull-up's gate to its cross-coupling pad left out | `make gds` | `lvs` | 9 nets in the layout against 7 in the schematic |
+| `prim_abba_poly_spacing` | one finger of B1 moved 0.1 um towards A1 | `make gds` | `drc` | poly.2, 0.21 um minimum poly spacing, at 3 places |
+| `prim_abba_guard_ring_removed` | the p-tap ring left out of `prim_abba` | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
+| `senseamp_guard_ring_removed` | the p-tap ring around the sense amp's input pair left out | `make check-structure` | the command's own message | exit 2 from make, with "guard ring missing" printed |
+| `senseamp_input_narrow` | side A of the sense amp's input pair 20% narrow, in layout and schematic | `make gds netlists` | `spec:senseamp_offset` | mean + 3σ of 63.24 mV at tt_1v80 on 160 fF, against at most 30 mV |
 
 ## Documents
 

@@ -71,9 +71,8 @@ C(qb) = 4.057 fF at tt 1.8 V, a ratio of 0.646. They are 0.905 and 0.897 of the 
 
 Both read devices are 0.84/0.15 um. The kit has no nfet_01v8 model below 0.42 um. A port drawn at
 0.42 um could then not be halved, because a half-width device would stop the simulation instead of
-failing a row (finding T4 of the design review of the array-cell change). At 0.84 um a driver drawn
-at half width can still be simulated, and the read-current row catches it. The minimum length gives
-the most read current for the area.
+failing a row. At 0.84 um a driver drawn at half width can still be simulated, and the
+read-current row catches it. The minimum length gives the most read current for the area.
 
 `quire read-current` solves the port from single-device sweeps at one corner (below). We ran
 `quire read-current --corner ss_1v62 --sizing FILE` on commit b5f257a with the signed-off sizing and

@@ -25,7 +25,7 @@ that the cell mirrored about such an edge, the next row of an array, shares them
 contacts sit whole and centred on the two edges that cross the word line, where the next column
 shares them. The lone cell holds its own taps, drawn by `quire.layout.cell_tap`: a p-tap centred on
 a corner and an n-tap centred on the BLB edge in row C's span, so that it meets the nwell and
-latch-up tap rules on its own, as finding T6 of the design review of the array-cell change asks.
+latch-up tap rules on its own. In an array, neighbours share these taps as they share the contacts.
 
 | Port | Layer | Runs |
 |---|---|---|
@@ -45,9 +45,9 @@ The bitlines run from bottom to top, BL on the left side of the cell and BLB on 
 
 ## Floor arithmetic
 
-We worked the floor out from the kit's periphery rules before drawing, as finding T1 of the same
-review asks.
-The pitch along the bitline is set by one row of contacts and gates.
+We worked the floor out from the kit's periphery rules before drawing, so that we knew how small a
+thin cell can be before we drew one. The pitch along the bitline is set by one row of contacts and
+gates.
 
 | Along the bitline | um | Rule |
 |---|---|---|
@@ -84,11 +84,11 @@ every drawn layer, and each shape that sits whole on an edge carries its overhan
 | p-tap edge | 0.215 | half the tap and its implant's 0.125 um |
 | word-line edge | 0.185 | half the contact and the nitride cut's 0.1 um around it |
 
-The box is therefore 1.80 um by 4.665 um, 8.40 um2. That finding's own floor, 0.86 um by 4.10 um,
-leaves out the cross-coupling pads and the word-line contacts and puts the two pull-ups 0.27 um
-apart. With both, the pads alone take 0.64 um more than that, and the two ends 0.36 um more.
-A box of 5 um2, or of the 7.5 um2 that this issue set as a first bar, is therefore below what a
-thin cell reaches with the kit's periphery rules, and the stretch row stays open.
+The box is therefore 1.80 um by 4.665 um, 8.40 um2. An estimate that leaves out the cross-coupling
+pads and the word-line contacts and puts the two pull-ups 0.27 um apart gives a floor of 0.86 um by
+4.10 um. With both, the pads alone take 0.64 um more than that, and the two ends 0.36 um more. A
+thin cell under the kit's periphery rules therefore stays above the 5 um2 of the stretch row, and
+that row stays open.
 
 ## Three attempts
 

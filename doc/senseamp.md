@@ -123,10 +123,10 @@ to the same limits.
 
 ### Attempts
 
-We set ourselves the targets of the issue that took the amplifier over this range, leaving room
-for the extracted array bitline and for a different draw. Over 5 to 160 fF, 200 samples on seeds
-that signoff does not use should give \|mean\| + 3σ of at most 25 mV at tt_1v80 and tt_1v62, and
-`t_resolve` at ss_1v62 should be at most 270 ps for both signs.
+We set ourselves targets tighter than the rows' limits, leaving room for the extracted array
+bitline and for a different draw. Over 5 to 160 fF, 200 samples on seeds that signoff does not use
+should give \|mean\| + 3σ of at most 25 mV at tt_1v80 and tt_1v62, and `t_resolve` at ss_1v62
+should be at most 270 ps for both signs.
 
 We measured each attempt with `doc/senseamp/study.py` on the schematic netlist of its sizing, on a
 seed of its own, and took signoff's draw only on the last. The table comes from
@@ -187,10 +187,11 @@ cbl=5f,10f,20f,50f,100f,160f` on the same layout. `doc/senseamp/load.py` collect
 
 ## First sizing study
 
-Before the bitline range was part of the plan, the benches floated each bitline on 20 fF. The offset
-is set by the nfet latch pair as much as by the input pair, so we sized the input pair, both latch
-pairs and the tail together. We measured five candidates on the schematic. Each changes only the
-finger widths of the input, tail and latch_n groups from the sizing signed off then.
+We chose the first sizing with each bitline floating on 20 fF, before the amplifier had to serve the
+whole bitline range. The offset is set by the nfet latch pair as much as by the input pair, so we
+sized the input pair, both latch pairs and the tail together. We measured five candidates on the
+schematic. Each changes only the finger widths of the input, tail and latch_n groups from the sizing
+signed off then.
 
 | Candidate | input, tail, latch_n finger W (um) | σ tt_1v80 (mV) | \|mean\| + 3σ tt_1v80 (mV) | t_resolve ss_1v62 (ps) | kickback tt_1v80 (mV) | kickback_diff tt_1v80 (mV) |
 |---|---|---|---|---|---|---|
@@ -338,11 +339,10 @@ commit 2282acd before the cancelling pair, show it.
 | `quire mc senseamp`, seed 0, tt_1v62, 20 fF | extracted, fault patched on the balanced layout | \|mean\| + 3σ = 19.13 mV |
 | `signoff sim` on commit 9b54748, tt_1v80, 160 fF | extracted, fault patched | \|mean\| + 3σ = 76.5 mV |
 
-With driven bitlines the fault moves the offset by 38 mV, near the −33 mV that the design review
-expected. A 160 fF line behaves almost as a driven one. The single runs used
-`quire.senseamp.run_deck` on the schematic netlist of commit 2282acd, the held case with the
-deck's wl source set to VDD throughout, and the two `quire mc` runs used the fault patch applied to
-a copy of the same sources, rebuilt and extracted.
+With driven bitlines the fault moves the offset by 38 mV, and a 160 fF line behaves almost as a
+driven one. The single runs used `quire.senseamp.run_deck` on the schematic netlist of commit
+2282acd, the held case with the deck's wl source set to VDD throughout, and the two `quire mc` runs
+used the fault patch applied to a copy of the same sources, rebuilt and extracted.
 
 ## Open points
 

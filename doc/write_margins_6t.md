@@ -34,9 +34,9 @@ that is left. `write_snm` is the lesser of writing 0 and writing 1, in mV.
 The smallest gap often lies on the diagonal u = 0, where the half ends. At tt, ss, ff and sf the
 square's lower left corner sits on q = qb, so there the figure is the gap at the cut. At fs, the
 worst process for writing, the smallest gap lies inside the half, for example at q = 0.256 V,
-qb = 0.022 V for writing 0 at fs_1v62. We kept the plan's definition. A reader who compares these
-figures with a write SNM taken over the whole u axis should expect ours to be larger at the corners
-where the square touches the diagonal.
+qb = 0.022 V for writing 0 at fs_1v62. We still take the margin over that half only. A reader who
+compares these figures with a write SNM taken over the whole u axis should expect ours to be larger
+at the corners where the square touches the diagonal.
 
 ## Write trip
 
