@@ -19,12 +19,12 @@ SIGNED_OFF = {"pd": {"w": 0.84, "l": 0.15}, "pg": {"w": 0.42, "l": 0.15}, "pu": 
 # Primitive ports, and devices as name, kind, fingers and d g s b
 PRIMITIVES = {
     "prim_abba": (["GA", "GB", "DA", "DB", "TAIL", "VSS"], [
-        ("XMDL", "n", 1, "TAIL TAIL TAIL VSS"),
+        ("XMDL", "n", 1, "TAIL VSS TAIL VSS"),
         ("XMA1", "n", 2, "DA GA TAIL VSS"),
         ("XMB1", "n", 2, "DB GB TAIL VSS"),
         ("XMB2", "n", 2, "DB GB TAIL VSS"),
         ("XMA2", "n", 2, "DA GA TAIL VSS"),
-        ("XMDR", "n", 1, "TAIL TAIL TAIL VSS"),
+        ("XMDR", "n", 1, "TAIL VSS TAIL VSS"),
     ]),
     "prim_cross": (["X", "Y", "VDD"], [
         ("XMP1", "p", 1, "X Y VDD VDD"),

@@ -29,9 +29,9 @@ couples unequally into the fingers beside it. `abba_pair` ties the dummy gates t
 default, and a block names another rail with `dummy_gate` and `Row.tie_dummies`. The sense
 amplifier's input pair has its source on tail, which falls when SAE rises, so its dummies gate on
 VSS through the guard ring. Each `[[row]]` declares its rail, and the structure check takes the
-rail that the block declares. `prim_mirror` follows the rule with its source on VSS. `prim_abba`
-does not yet: its source TAIL is a port and no supply, and its dummies still gate on TAIL, as the
-coupling table below shows. `signoff/pending` lists this.
+rail that the block declares. `prim_mirror` follows the rule with its source on VSS, and `prim_abba`,
+whose source TAIL is a port and no supply, gates its dummies on VSS through its ring as the sense
+amplifier does.
 
 The last two serve array cells, whose pitch of about 1 um leaves no room for a ring-width tap or for
 the met1 and met2 crossings of `cross_pair`. They are signed off inside `cell6t` and `tile6t_2x2`
@@ -65,9 +65,8 @@ not reach extraction, and the structure check uses them to find each device.
 `abba_pair` draws one generated nfet of ten fingers on a single diffusion. The eight inner fingers
 form four units in the order A B B A, and each unit is two fingers with its drain strip in the
 middle, so that A and B see the same drain area and the same neighbours. Sources sit between the
-units. A dummy finger closes each end of the row, and its gate is tied on li1 to the outer strip,
-which is on the source net, so the dummy is off and the end units see the same poly on both sides
-as the inner ones.
+units. A dummy finger closes each end of the row, and its gate is tied to the p-tap ring on VSS,
+so the dummy is off and the end units see the same poly on both sides as the inner ones.
 
 Each finger has a gate contact above and below the diffusion. A's gates are joined by a met1 bar
 above the row and B's by a met1 bar below it. Both bars span every unit finger, and the three
@@ -80,31 +79,32 @@ contacts, and A's and B's pads would then collide.
 |---|---|---|
 | GA, GB | met1 | gates of A and B |
 | DA, DB | met1 | drains of A and B |
-| TAIL | met1 | common source, and the dummies' gates |
-| VSS | met1 | p-tap ring and substrate |
+| TAIL | met1 | common source |
+| VSS | met1 | p-tap ring, substrate and the dummies' gates |
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
 | MA1, MA2, MB1, MB2 | 3.0 | 0.3 | 2 |
 | MDL, MDR (dummies) | 1.5 | 0.3 | 1 |
 
-`signoff extract signoff/quire.toml prim_abba` on commit 39e6ecd gave these wiring
+`signoff extract signoff/quire.toml prim_abba` on commit DUMMYCOMMIT gave these wiring
 capacitances, read from `build/extracted/prim_abba.spice`.
 
 | Coupling | A side (fF) | B side (fF) |
 |---|---|---|
-| drain to TAIL | 1.085 | 1.085 |
+| drain to TAIL | 1.052 | 1.052 |
 | drain to own gate | 0.476 | 0.476 |
-| drain to VSS | 0.155 | 0.154 |
-| gate to VSS | 0.990 | 0.982 |
-| gate to TAIL | 0.310 | 0.157 |
+| drain to VSS | 0.186 | 0.185 |
+| gate to VSS | 1.150 | 0.992 |
+| gate to TAIL | 0.147 | 0.147 |
 
 The drains balance to within 1 aF. Every A and B finger has a drain area of 0.2175 um2 in the same
 netlist, which is what we expect by hand, since each drain strip is 0.29 um wide between gates and
-1.5 um tall and is shared by the unit's two fingers. The gates do not balance against TAIL,
-because the dummies, whose gates are on TAIL, sit next to A's outer fingers and not to B's. That
-0.15 fF difference loads the two inputs unequally in a transient, and it does not shift the DC
-offset.
+1.5 um tall and is shared by the unit's two fingers. The gates now balance against TAIL. The
+dummies sit next to A's outer fingers and not to B's, so A's gate couples 0.16 fF more to VSS, but
+VSS is quiet, and that difference only adds to A's input capacitance. With the dummies on TAIL, as
+first drawn (commit 39e6ecd), the same difference lay on TAIL, 0.310 fF against 0.157 fF, where a
+falling tail would have pulled the two inputs unequally.
 
 ## Cross-coupled pair
 
