@@ -19,8 +19,9 @@ and T5 came with the array. The review of the model header, views,
 layout-code and crossing change added V1 to V8. V4 concerns the commands that
 write views and is entered with the issue that made them write all or none,
 together with that review's check of the written-out model header. V2 and V6
-concern the hand-over views and are entered with them. The others come with
-the layout-code repair, the crossing study and the datasheets.
+concern the hand-over views and are entered with them, and V5 with the
+layout-code repair. V1, V3, V7 and V8 come with the crossing study and the
+datasheets.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +406,24 @@ the layout-code repair, the crossing study and the datasheets.
      - Minor
      - Both say ``lef = ""`` in ``signoff/quire.toml``.
      - signoff's lef check, which notes that no LEF is named for the two.
+   * - V5
+     - The device cache was keyed on the device's fields only, so a change to
+       the Tcl that draws a device reused the cached GDS and an XOR of the
+       refactored layouts could come out empty, and xschem's ``sch_path``
+       line holds the checkout's path, so two netlists are never
+       byte-identical.
+     - Serious
+     - A device's cache name hashes the Tcl that draws it as well as its
+       fields. Both sides of the layout-code refactor were built from
+       ``make clean`` in one clone, the refactor's commit (6c85ef0) against
+       the commit before it (f718491), and netlists are compared without the
+       ``sch_path`` line. The XOR came before the change of ``prim_abba``'s
+       dummies.
+     - ``tests/test_layout.py``, in which a change to the drawing Tcl changes
+       the device's name, and ``benchmarks/compare_builds.py`` with its tests,
+       which found every layer's XOR empty and the labels equal for all nine
+       blocks and both other 6T sizings, and every netlist identical but for
+       ``sch_path``. A first copy of that script kept no reference to the
+       layouts it read, so every XOR came out empty whatever the layouts
+       held. The committed script keeps them, and its test moves one shape
+       by 5 nm and requires the XOR to find it.

@@ -87,7 +87,7 @@ contacts, and A's and B's pads would then collide.
 | MA1, MA2, MB1, MB2 | 3.0 | 0.3 | 2 |
 | MDL, MDR (dummies) | 1.5 | 0.3 | 1 |
 
-`signoff extract signoff/quire.toml prim_abba` on commit DUMMYCOMMIT gave these wiring
+`signoff extract signoff/quire.toml prim_abba` on commit 6e45a5d gave these wiring
 capacitances, read from `build/extracted/prim_abba.spice`.
 
 | Coupling | A side (fF) | B side (fF) |
