@@ -20,8 +20,8 @@ layout-code and crossing change added V1 to V8. V4 concerns the commands that
 write views and is entered with the issue that made them write all or none,
 together with that review's check of the written-out model header. V2 and V6
 concern the hand-over views and are entered with them, and V5 with the
-layout-code repair. V1, V3, V7 and V8 come with the crossing study and the
-datasheets.
+layout-code repair. V3 and V8 are entered with the crossing study, and V1 and
+V7 will come with the datasheets.
 
 .. list-table::
    :header-rows: 1
@@ -427,3 +427,23 @@ datasheets.
        layouts it read, so every XOR came out empty whatever the layouts
        held. The committed script keeps them, and its test moves one shape
        by 5 nm and requires the XOR to find it.
+   * - V3
+     - The plan kept only the write trip at fs_1v62 and 125 C as a CI row,
+       while the read SNM at sf_1v62 and -40 C keeps less margin over its
+       280 mV target.
+     - Serious
+     - Both points are rows of our own, each naming its corner, and the
+       study added the least-margin points of the 8T, the sense amplifier
+       and the array.
+     - ``cell6t_read_target_cold`` (304.86 mV in the study),
+       ``cell6t_write_trip_hot`` (356.65 mV), ``cell8t_write_trip_hot``,
+       ``cell8t_read_current_hot``, ``senseamp_resolve_hot`` and
+       ``array_pattern_errors_hot`` in signoff's spec check, from the runs
+       named in the Crossing study page.
+   * - V8
+     - A temperature row without corners runs at all ten, for the array 20
+       runs of up to 200 s, past the 60 minute limit on 2 cores.
+     - Minor
+     - Every crossing row names its corners, so the six add one array run
+       and a few short ones.
+     - CITIME

@@ -535,7 +535,7 @@ def command(args):
     known = {entry.name: entry for entry in spice.corners()}
     if args.corner not in known:
         raise QuireError(f"unknown corner {args.corner} (the specification's: {', '.join(known)})")
-    entry = known[args.corner]
+    entry = spice.at_temperature(known[args.corner], getattr(args, "temp", 27.0))
     folder = pdk.BUILD / "array" / f"{args.cell}_{args.rows}x{args.cols}_{args.pattern}_{entry.name}_{args.netlist}"
 
     total = len(pattern.cut(pattern.cycles(args.pattern, args.rows, args.cols), args.cycles)[0])
@@ -548,7 +548,8 @@ def command(args):
                              args.netlist, progress=lambda fraction: bar.update(task, completed=fraction * total),
                              say=lambda text: print(text, file=sys.stderr))
 
-    print(f"{args.pattern} on {args.rows} x {args.cols} {args.cell} at {entry.name}, {args.netlist} netlist, "
+    print(f"{args.pattern} on {args.rows} x {args.cols} {args.cell} at {entry.name} and {entry.temp:g} C, "
+          f"{args.netlist} netlist, "
           f"{WORD_LINE_PULSE}s read word-line pulse ({folder})")
     width = max(len("written"), args.cols)
     print(f"{'cycle':>5}  {'row':>3}  {'written':>{width}}  {'read':>{width}}  {'least split (mV)':>16}")

@@ -461,7 +461,7 @@ def _text(key, value):
     return f"{value:.3f}" if key.endswith("ratio") else f"{value:.1f}"
 
 
-def print_table(cell, source, rows, modes=MODES, kind="6t"):
+def print_table(cell, source, rows, modes=MODES, kind="6t", temp=27.0):
     """A rich table of every figure per corner; the worst corner of each column is starred."""
     from rich.console import Console
     from rich.table import Table
@@ -472,7 +472,7 @@ def print_table(cell, source, rows, modes=MODES, kind="6t"):
     caption = "mV, ratios bare; * worst corner (least, greatest for PR)"
     if kind == "8t":
         caption = "mV, ratios bare, Iread in uA; R/H read over hold SNM; * worst corner (least, greatest for PR)"
-    table = Table(title=f"{cell} at {len(rows)} corners, {source}", caption=caption)
+    table = Table(title=f"{cell} at {len(rows)} corners and {temp:g} C, {source}", caption=caption)
     table.add_column("corner")
     for heading, _, _, _ in columns:
         table.add_column(heading, justify="right", min_width=7)
@@ -598,6 +598,8 @@ def snm_command(args):
     entries = spice.select([name.strip() for name in args.corners.split(",") if name.strip()], vdds)
     if not entries:
         raise QuireError("no corners chosen")
+    temp = getattr(args, "temp", 27.0)
+    entries = [spice.at_temperature(entry, temp) for entry in entries]
     source = netlist_path(args.netlist, args.cell)
     text = netlists.read_text(source)
     if getattr(args, "balance", False):
@@ -608,7 +610,7 @@ def snm_command(args):
     print_roles(prepared)
     out = pdk.BUILD / "snm" / args.cell
     rows = sweep_corners(args.cell, text, entries, jobs=args.jobs, out=out, progress=sys.stderr.isatty(), port=port)
-    print_table(args.cell, source, rows, modes, prepared.kind)
+    print_table(args.cell, source, rows, modes, prepared.kind, temp)
     if args.csv:
         write_csv(args.csv, rows)
     if args.plot:

@@ -184,7 +184,7 @@ def print_table(cell, mode, entry, seed, source, samples, spread, row, corners):
     name, least = row
     held = entry.name in corners
     console = Console(width=max(80, Console().width))
-    print(f"{cell} {mode} SNM under mismatch at {entry.name}, seed {seed}, netlist {source}")
+    print(f"{cell} {mode} SNM under mismatch at {entry.name} and {entry.temp:g} C, seed {seed}, netlist {source}")
     table = summary_table(samples, spread, 1, f"mean \u2212 {SIGMAS}\u03c3", lambda found: found.floor,
                           name, f"at least {least:g} mV" if held else None)
     console.print(table)
@@ -242,7 +242,7 @@ def mc_command(args):
         raise QuireError(f"--seed {args.seed} is outside 0 to {SEED_MAX}")
     if args.jobs < 0:
         raise QuireError(f"--jobs {args.jobs} is negative")
-    entry = _corner(args.corner)
+    entry = spice.at_temperature(_corner(args.corner), getattr(args, "temp", 27.0))
     corners = spec_corners(args.cell)
     if args.cell == "senseamp":
         return offset_command(args, runs, entry, corners)
@@ -379,7 +379,8 @@ def print_offsets(entry, seed, source, samples, spread, row, corners, load):
     name, least, greatest = row
     held = entry.name in corners
     console = Console(width=max(100, Console().width))
-    print(f"senseamp offset under mismatch at {entry.name}, cbl {load}, seed {seed}, netlist {source}")
+    print(f"senseamp offset under mismatch at {entry.name} and {entry.temp:g} C, cbl {load}, seed {seed}, "
+          f"netlist {source}")
 
     runs = Table()
     runs.add_column("run", justify="right")

@@ -13,6 +13,7 @@ from quire.pdk import QuireError, combined_lib
 # The specification, a link in the checkout to signoff/quire.limits.toml and a copy in an installed package
 LIMITS = pdk.PACKAGE / "quire.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-55.0, 150.0)   # C, the range that --temp takes
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # Fraction of VDD: a node that holds a 1 lies within this of VDD, and its partner within this of 0
 HELD = 0.1
@@ -39,6 +40,25 @@ def corner(process, vdd, temp=27.0):
     if not 0.5 <= vdd <= 2.0:
         raise QuireError(f"vdd {vdd} V is outside 0.5 to 2.0 V")
     return Corner(corner_name(process, vdd), process, vdd, float(temp))
+
+
+def at_temperature(entry, temp):
+    """The corner at another temperature in C, named like tt_1v62_m40C, refused outside the models' range.
+
+    The specification's corners sit at 27 C, so a corner at any other temperature carries it in its
+    name, which keeps its runs in folders of their own and out of the rows' verdicts.
+    """
+    try:
+        temp = float(temp)
+    except (TypeError, ValueError):
+        raise QuireError(f"--temp must be a number of degrees C, not {temp!r}") from None
+    if not TEMPERATURES[0] <= temp <= TEMPERATURES[1]:
+        raise QuireError(f"--temp {temp:g} C is outside the models' range of {TEMPERATURES[0]:g} to "
+                         f"{TEMPERATURES[1]:g} C")
+    if temp == entry.temp:
+        return entry
+    label = f"{temp:g}".replace("-", "m").replace(".", "p")
+    return Corner(f"{entry.name}_{label}C", entry.process, entry.vdd, temp)
 
 
 def specification(limits=LIMITS):

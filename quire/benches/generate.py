@@ -13,6 +13,10 @@ WL_FALL = 1.0
 SAE_RISE = 1.2
 EDGE = 0.05
 STOP = 2.4
+# The offset search decides each step at its end. Near the trip point a cold slow latch takes over
+# 1.2 ns to split its outputs past half the supply (ss_1v62 at -40 C in the crossing study), so the
+# offset bench gives the latch 2.4 ns after SAE.
+OFFSET_STOP = 3.6
 STEP = 0.002
 
 # Offset search in V
@@ -42,6 +46,7 @@ PARAMETERS = {
 SHARED_PARAMETERS = (".param vcm={vdd-0.05}",)
 
 TRAN = f"tran {STEP * 1000:g}p {STOP:g}n"
+OFFSET_TRAN = f"tran {STEP * 1000:g}p {OFFSET_STOP:g}n"
 
 
 def resolve_block(sign):
@@ -96,7 +101,7 @@ while step < steps
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset
-  {TRAN}
+  {OFFSET_TRAN}
   let last = length(time) - 1
   let final = v(out)[last] - v(outb)[last]
   let rail = v(vdd)[last]
@@ -104,13 +109,13 @@ while step < steps
     let below = middle - resolution
     alterparam vin = $&below
     reset
-    {TRAN}
+    {OFFSET_TRAN}
     let last = length(time) - 1
     let below_end = v(out)[last] - v(outb)[last]
     let above = middle + resolution
     alterparam vin = $&above
     reset
-    {TRAN}
+    {OFFSET_TRAN}
     let last = length(time) - 1
     let above_end = v(out)[last] - v(outb)[last]
     if (below_end > -rail / 2) | (above_end < rail / 2)

@@ -175,6 +175,14 @@ with exactly the schematic's ports as pins, and signoff's lef check judges it ag
 Icarus Verilog testbench replays the committed patterns through the array's model and reads back
 the words of a SPICE run of the pattern bench. `doc/views.md` describes them.
 
+## Crossings
+
+The specification's corners sit at 27 C. Each block's shortest bench also ran at the ten corners at
+-40 C and 125 C, and the sense amplifier at both ends of its bitline load, and every row held. The
+points of least margin are rows of our own in CI, and `--temp` runs `quire snm`, `quire mc` and
+`quire array` at another temperature. `doc/crossings.md` gives the table and why each block moves as
+it does.
+
 ## Getting started
 
 quire needs the sky130A kit under `$PDK_ROOT` and these tools on `PATH`: `signoff` (the sign-off
@@ -212,13 +220,13 @@ While any row of the specification is unmet or any part is not built, the run en
 | `quire gds senseamp`, `quire netlist senseamp` | the sense amplifier's layout, schematic and netlist, from `quire/designs/senseamp.toml` |
 | `quire gds array8x8`, `quire netlist array8x8` | the 8x8 array's layout with its tap strips, and its netlist of 64 `cell6t` from the tiler |
 | `quire benches` | netlists the three sense-amp testbenches under `quire/benches/` into `build/benches/`, and writes the array's pattern deck there |
-| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode. For the extracted netlist that `signoff extract` writes, it then measures the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), and exits 1 when either is off by more than a factor of 1.5. The schematic netlist has no parasitics and gets no balance. |
+| `quire snm cell6t [--mode hold,read,write] [--corners tt,ss,ff,sf,fs] [--vdd 1.62,1.8] [--temp C] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot DIR] [--csv FILE]` | every SNM figure, the write trip and both ratios at each corner, with the worst marked and the reference paper's table beside them, and a butterfly PNG per corner and mode. For the extracted netlist that `signoff extract` writes, it then measures the storage-node capacitances C(q), C(qb) at tt 1.8 V and C(q)/C(qb), each against a hand estimate (`quire/balance.py`), and exits 1 when either is off by more than a factor of 1.5. The schematic netlist has no parasitics and gets no balance. |
 | `quire snm cell6t --balance [--netlist extracted\|PATH]` | that storage-node table alone, on the extracted netlist or an extracted PATH. On a netlist without parasitics, such as the schematic's, it stops with one line that asks for an extracted netlist. |
 | `quire snm cell8t [...]` | the same table for the 8T, with read over hold and the read current at each corner |
 | `quire read-current [--corners tt,ss --vdd 1.62,1.8 \| --corner NAME] [--sizing FILE]` | the 8T read current from single-device sweeps of the read port, the second calculation of the bench's figure, with the series-resistance figure as a contrast |
-| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
+| `quire mc cell6t --mode read\|hold --runs N --seed S [--corner tt_1v62] [--temp C] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | SNM spread of N mismatch samples, with mean − 4σ held against the specification's row at a corner where its Monte Carlo rows sample mismatch |
 | `quire mc senseamp --runs N --seed S [--corner tt_1v62] [--cbl 5f] [--netlist extracted\|schematic\|PATH] [--jobs J] [--plot FILE.png] [--csv FILE]` | the offset of N mismatch samples from the `saoffset` deck, on its own 160 fF or the bitline load that `--cbl` names, each run listed, with the mean, sigma and \|mean\| + 3σ held against row `senseamp_offset` at a corner where its Monte Carlo rows sample mismatch |
-| `quire array cell6t [--rows R] [--cols C] [--pattern P] [--cycles N] [--corner C] [--netlist extracted\|schematic] [--csv FILE]` | tiles an R x C array (up to 16 x 16), runs a write-and-read pattern (`checker`, `inverse_checker`, `solid0`, `solid1`, `row_stripe`, `column_stripe`) and prints each cycle's row, word written, word read and least split, exit 1 on a bit read wrong |
+| `quire array cell6t [--rows R] [--cols C] [--pattern P] [--cycles N] [--corner C] [--temp C] [--netlist extracted\|schematic] [--csv FILE]` | tiles an R x C array (up to 16 x 16), runs a write-and-read pattern (`checker`, `inverse_checker`, `solid0`, `solid1`, `row_stripe`, `column_stripe`) and prints each cycle's row, word written, word read and least split, exit 1 on a bit read wrong |
 | `quire check-structure [CELL ...] [--gds PATH]` | confirms from each GDS the guard rings and dummies that the block's designs file declares, one line per failure, exit 1 on any |
 | `quire views [BLOCK ...]` | writes each block's xschem symbol and LEF abstract, and the array's Verilog model, into `build/views/`; `views/` holds the committed copies that signoff compares with them |
 | `quire cell 6t [--pd-w UM] [--pd-l UM] [--pg-w UM] [--pg-l UM] [--pu-w UM] [--pu-l UM] [--name NAME] [--out DIR]` | writes the schematic, symbol, netlist and layout of one sizing into `DIR` (default: `build/cells/`) |
@@ -419,5 +427,6 @@ drive, and `doc/senseamp.md` gives the runs.
 - `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
 - `doc/array.md`, the 8x8 array, its tap strips, the pattern bench and its checks, and `quire array`.
 - `doc/views.md`, the hand-over views: symbols, LEF abstracts and the array's Verilog model with its replay.
+- `doc/crossings.md`, the crossing study at -40 C and 125 C and at both ends of the bitline load, and the rows it keeps in CI.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
