@@ -446,4 +446,6 @@ V7 will come with the datasheets.
      - Minor
      - Every crossing row names its corners, so the six add one array run
        and a few short ones.
-     - CITIME
+     - ``.ci/run`` prints each step's time and ``signoff run`` each check's.
+       The CI run on commit b50f5b7, before the six rows, took 1714 s on
+       2 cores, 998 s of it in the spec check.

@@ -10,7 +10,7 @@ figure per row at each temperature and load, and why each block moves the way it
 
 All runs used the extracted netlists that `signoff sim` writes, with the ten corners tt, ss, ff, sf
 and fs at 1.8 V and 1.62 V as ALL. The SNM, resolve and array runs were on the sources of commit
-b50f5b7, and the offset runs on those of commit CROSSCOMMIT, which gave the offset bench its longer
+b50f5b7, and the offset runs on those of commit 5629310, which gave the offset bench its longer
 window.
 
 | Benches | Command |
@@ -48,7 +48,7 @@ the typical corner, and this study did not sample mismatch at the temperature en
 
 We took the saturation currents of the cell's three devices (W = 0.42 um, PD and PU at L = 0.15 um,
 PG at 0.36 um, gate and drain at VDD) at the points that bind, each in one ngspice operating point,
-with `benchmarks/crossing_currents.py` on the sources of commit CROSSCOMMIT.
+with `benchmarks/crossing_currents.py` on the sources of commit 5629310.
 
 | Point | PD (uA) | PG (uA) | PU (uA) | PD / PG | PG / PU |
 |---|---|---|---|---|---|
