@@ -479,7 +479,7 @@ def test_offset_defaults_and_seeds(stand_in, capsys):
     assert stand_in.params == [None] * runs
     out = capsys.readouterr().out
     assert "senseamp_offset" in out and "|mean| + 3\u03c3" in out
-    assert out.splitlines()[0].startswith("senseamp offset under mismatch at tt_1v62, cbl 160f, seed 7, netlist ")
+    assert out.splitlines()[0].startswith("senseamp offset under mismatch at tt_1v62 and 27 C, cbl 160f, seed 7, netlist ")
 
 
 def test_offset_csv_and_plot(stand_in, tmp_path, capsys):
@@ -500,7 +500,7 @@ def test_offset_load_reaches_the_deck(stand_in, tmp_path, capsys):
     # seed % 11 - 5 mV, and 5 mV more from the stand-in's 1 mV per 10 fF
     assert [(row["cbl"], row["offset_mv"]) for row in rows] == [("50f", "1.000"), ("50f", "2.000"), ("50f", "3.000")]
     out = capsys.readouterr().out
-    assert out.splitlines()[0].startswith("senseamp offset under mismatch at tt_1v62, cbl 50f, seed 0, netlist ")
+    assert out.splitlines()[0].startswith("senseamp offset under mismatch at tt_1v62 and 27 C, cbl 50f, seed 0, netlist ")
     assert "2.00 mV" in out  # the mean
 
 
