@@ -448,4 +448,7 @@ V7 will come with the datasheets.
        and a few short ones.
      - ``.ci/run`` prints each step's time and ``signoff run`` each check's.
        The CI run on commit b50f5b7, before the six rows, took 1714 s on
-       2 cores, 998 s of it in the spec check.
+       2 cores, 998 s of it in the spec check. The run on commit 63ded80,
+       with the six rows and the offset bench's longer window, took 2018 s,
+       1189 s of it in the spec check, within the 45 minutes that the array
+       issue allows.
