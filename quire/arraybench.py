@@ -441,11 +441,7 @@ def stop_time(cycles_count, twl_ns=1.0):
 
 def subckt_text(path, cell, what):
     """A netlist file's text, refused unless it holds .subckt cell."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise QuireError(f"can't read the {what} netlist {path}: {error}") from None
+    text = pdk.read_text(path, f"{what} netlist")
     netlists.subckt_ports(text, cell)
     return _body(text)
 

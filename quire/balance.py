@@ -328,22 +328,12 @@ class Kit:
         self.expressions = {}     # global .param name -> expression
         self.subckts = {}         # device name -> (file, logical lines of its body)
         self.values = {}
-        lines = _logical(self.lib)
-        inside = False
-        found = False
-        for line in lines:
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
-                inside = found = True
-            elif keyword == ".endl" and inside:
-                inside = False
-            elif inside and keyword == ".param":
-                self.expressions.update(_assignments(line[len(words[0]):]))
-            elif inside and keyword == ".include" and len(words) > 1:
-                self._include(self.lib.parent / words[1].strip("'\""))
-        if not found:
-            raise QuireError(f"{self.lib} has no section .lib {section}")
+        for line in spice.library_section(section, self.lib):
+            keyword, rest = line.split(None, 1)
+            if keyword.lower() == ".param":
+                self.expressions.update(_assignments(rest))
+            else:
+                self._include(Path(rest))
 
     def _include(self, path):
         depth = 0

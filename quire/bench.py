@@ -324,7 +324,7 @@ def signoff_inputs():
             raise QuireError(f"no file {path}")
 
     # The noise bench reads the netlist on its own, so a netlist that is not text is refused here.
-    netlists.read_text(source)
+    pdk.read_text(source)
 
     # Run folder
     if folder.exists() and not folder.is_dir():
@@ -342,7 +342,7 @@ def run(name):
         raise QuireError(f"unknown bench {name}")
     header, source, folder, corner, vdd = signoff_inputs()
     try:
-        results = measure(folder, header, netlists.read_text(source), vdd, BENCHES[name])
+        results = measure(folder, header, pdk.read_text(source), vdd, BENCHES[name])
     except QuireError as error:
         raise QuireError(f"corner {corner}: {error}") from None
     figures = results.printed()
@@ -601,7 +601,7 @@ def snm_command(args):
     temp = getattr(args, "temp", 27.0)
     entries = [spice.at_temperature(entry, temp) for entry in entries]
     source = netlist_path(args.netlist, args.cell)
-    text = netlists.read_text(source)
+    text = pdk.read_text(source)
     if getattr(args, "balance", False):
         from quire import balance
         return balance.report(text, cell=args.cell, source=source)

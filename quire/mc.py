@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from quire import bench, pdk, spice
-from quire import netlist as netlists
 from quire.pdk import QuireError
 
 BIT_CELLS = ("cell6t",)
@@ -252,7 +251,7 @@ def mc_command(args):
 def snm_command(args, mode, runs, entry, corners):
     row = spec_row(args.cell, mode)
     source = bench.netlist_path(args.netlist, args.cell)
-    text = netlists.read_text(source)
+    text = pdk.read_text(source)
     bench.opened_cell(text, args.cell)  # fail here, once, before any run
 
     folder = OUT / args.cell / entry.name / f"seed{args.seed}"
@@ -417,7 +416,7 @@ def offset_command(args, runs, entry, corners):
 
     row = offset_row()
     source = bench.netlist_path(args.netlist, "senseamp")
-    text = netlists.read_text(source)
+    text = pdk.read_text(source)
     senseamp.check_cell(text, source)
     senseamp.deck_path("saoffset")
     load = senseamp.deck_param("saoffset", "cbl") if args.cbl is None else args.cbl

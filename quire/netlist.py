@@ -2,7 +2,6 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from quire.pdk import QuireError
 
@@ -40,18 +39,6 @@ class _Line:
     tokens: list
     first: int
     last: int
-
-
-def read_text(path, what="netlist"):
-    """The text of a file that the user names, refusing one that can't be read or is not UTF-8 text."""
-    path = Path(path)
-    try:
-        return path.read_text(encoding="utf-8")
-    except UnicodeDecodeError as error:
-        raise QuireError(f"{what} {path} is not a text file (byte {error.object[error.start]:#04x} "
-                         f"at offset {error.start} is not UTF-8)") from None
-    except OSError as error:
-        raise QuireError(f"can't read {what} {path}: {error.strerror or error}") from None
 
 
 def _physical_tokens(line, continuation):

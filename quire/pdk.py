@@ -17,6 +17,18 @@ class QuireError(Exception):
     """An error that the command line reports as one line."""
 
 
+def read_text(path, what="netlist"):
+    """The text of a file that the user names, refusing one that can't be read or is not UTF-8 text."""
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise QuireError(f"{what} {path} is not a text file (byte {error.object[error.start]:#04x} "
+                         f"at offset {error.start} is not UTF-8)") from None
+    except OSError as error:
+        raise QuireError(f"can't read {what} {path}: {error.strerror or error}") from None
+
+
 def package_file(relative):
     """A file that ships inside the package, refused when the installation lacks it."""
     path = PACKAGE / relative

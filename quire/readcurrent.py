@@ -86,7 +86,7 @@ def port_sizing(path, model=MODEL):
     nrd and nrs of 0.29/W squares, which take about 8 percent off the current.
     """
     path = Path(path)
-    text = netlist.read_text(path, "sizing")
+    text = pdk.read_text(path, "sizing")
     try:
         design = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

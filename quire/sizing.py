@@ -89,13 +89,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise QuireError(f"no sizing file {path}")
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise QuireError(f"sizing file {path} is not a text file (byte {error.object[error.start]:#04x} "
-                         f"at offset {error.start} is not UTF-8)") from None
-    except OSError as error:
-        raise QuireError(f"can't read sizing file {path}: {error.strerror or error}") from None
+    text = pdk.read_text(path, "sizing file")
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from quire import netlist as netlists
 from quire import pdk, sizing
 from quire.pdk import QuireError
 
@@ -43,7 +42,7 @@ def load_declarations(cell_or_path):
     source = sizing.source_of(path)
     if not path.is_file():
         raise QuireError(f"no designs file {source}")
-    text = netlists.read_text(path, "sizing file")
+    text = pdk.read_text(path, "sizing file")
     try:
         design = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from quire import bench, cli, netlist, pdk, sizing
+from quire import bench, cli, pdk, sizing
 from quire.pdk import QuireError
 
 CASES = Path(__file__).parent / "cases"
@@ -75,7 +75,7 @@ def test_a_text_file_still_reads(tmp_path):
     # just inside the limit: text that is all UTF-8, a character beyond ASCII among it
     path = tmp_path / "cell6t.spice"
     path.write_text("* 0.15 µm\n.subckt cell6t a\n.ends\n", encoding="utf-8")
-    assert "µm" in netlist.read_text(path)
+    assert "µm" in pdk.read_text(path)
 
 
 # The signoff folder
