@@ -14,7 +14,7 @@ CELLS = cell6t cell8t prim_abba prim_cross prim_mirror senseamp tile6t_2x2 tile8
 # signoff's command benches call quire by name, which is on PATH only inside the environment
 SIGNOFF = PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
-.PHONY: all setup gds netlists variants views drc lvs pex snm signoff test unit clean check-structure
+.PHONY: all setup gds netlists variants views datasheets drc lvs pex snm signoff test unit clean check-structure
 
 all: gds netlists
 
@@ -55,9 +55,17 @@ snm: pex
 	$(QUIRE) snm cell6t --corners tt,ss,ff,sf,fs --vdd 1.62,1.8
 
 # Symbols, LEF abstracts and the array's Verilog model, from the layouts and netlists just built.
-# signoff compares the committed copies under views/ with these, so it needs them first.
+# signoff compares the committed copies under views/ with these, so it needs them first. The
+# datasheet pages and plots are written again from their committed figures.
 views: gds netlists
 	$(QUIRE) views
+	$(PYTHON) doc/datasheets/generate.py pages
+
+# After a whole signoff run of this checkout at its commit: copy the figures that the datasheet pages
+# use from build/signoff/quire into doc/datasheets/figures.json, naming the run, and write the pages
+RUN_COMMAND ?= make signoff
+datasheets: gds
+	$(PYTHON) doc/datasheets/generate.py collect --command "$(RUN_COMMAND)"
 
 signoff: gds netlists views
 	$(SIGNOFF) run $(CONFIG)

@@ -21,7 +21,7 @@ write views and is entered with the issue that made them write all or none,
 together with that review's check of the written-out model header. V2 and V6
 concern the hand-over views and are entered with them, and V5 with the
 layout-code repair. V3 and V8 are entered with the crossing study, and V1 and
-V7 will come with the datasheets.
+V7 with the datasheets.
 
 .. list-table::
    :header-rows: 1
@@ -452,3 +452,38 @@ V7 will come with the datasheets.
        with the six rows and the offset bench's longer window, took 2018 s,
        1189 s of it in the spec check, within the 45 minutes that the array
        issue allows.
+   * - V1
+     - Every ``signoff run``, ``--only`` included, empties
+       ``build/signoff/quire`` first, so after ``make lvs`` there is no
+       ``spec/values.csv`` to make pages from, and signoff builds nothing, so
+       the views that it compares must exist before the run.
+     - Serious
+     - ``make views`` writes the symbols, LEF and Verilog model and is a
+       prerequisite of ``make signoff``. ``make datasheets`` reads the
+       ``report.json`` and bench folders of one whole run, refuses a run
+       that ``--only`` cut short, and copies what the pages use into
+       ``doc/datasheets/figures.json`` with the run's commit and command.
+       ``make views`` writes the pages and plots again from that file
+       without a run.
+     - ``tests/test_datasheets.py``: a report with the verdict PARTIAL is
+       refused, each committed page equals its page rendered from the
+       committed figures, every row of the specification is on a page as
+       the copied report of the run gives it, and the 6T page's read SNM
+       equals that report's figure exactly. The views are covered by V2.
+   * - V7
+     - ``spec/values.csv`` has no limit or status, and lists the offset row
+       twice per corner (-15.21 and 18.54 mV at tt_1v80 in the plan's
+       example), so pages made from it could print the wrong end.
+     - Minor
+     - The generator takes each row's worst figure, corner and status from
+       the spec check of ``report.json``, its limit from the specification,
+       and its reason from ``signoff/pending`` when unmet. It checks that the
+       figure is the worst end of the range that the report prints, and
+       that the offset samples in the run's folders give the offset rows'
+       figures again.
+     - ``tests/test_datasheets.py``: the worst of unequal values in both
+       orders for a floor, a ceiling and a two-sided row, a report figure
+       that is not the worst end of its range refused for each kind, a row
+       just past its limit printed unmet with its reason, an unmet row
+       without a reason refused, and offset samples that disagree with the
+       report refused.

@@ -1,4 +1,4 @@
-"""The array's write-and-read pattern bench: its deck, the figures of a run, and `quire array`."""
+"""The array's write-and-read pattern bench: its deck, the figures of a run, one traced read, and `quire array`."""
 
 import math
 import os
@@ -9,6 +9,8 @@ import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from quire import array as tiler
 from quire import netlist as netlists
@@ -53,6 +55,12 @@ READ_LINE = re.compile(r"^array_read (\d+) (\d+) (\d+) ([01]) (\S+) (\S+) (\S+)\
 START_LINE = re.compile(r"^array_start (\d+) (\d+) ([01]) (\S+) (\S+)\s*$")
 REFERENCE = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 
+# Traced vectors, written by wrdata on the STEP grid
+TRACE_FILE = "traces.txt"
+TRACE_NAME = re.compile(r"^[vi]\([\w.#]+\)$")
+READ_TRACES = ("v(bl0)", "v(blb0)", "v(wl0)", "v(sae)")
+TRACE_AGREEMENT = 1e-4  # V, between a traced split and array_read's, which echo prints to six digits
+
 
 # Deck
 
@@ -86,14 +94,24 @@ def node_name(row, column, node, flat):
     return f"xarray.xr{row}c{column}_{node}" if flat else f"xarray.xr{row}c{column}.{node}"
 
 
-def deck(cycles, rows, cols, array=CELL, ports=None, flat=False, name=DEFAULT_PATTERN, note=None):
+def deck(cycles, rows, cols, array=CELL, ports=None, flat=False, name=DEFAULT_PATTERN, note=None, traces=(),
+         trace_file=TRACE_FILE):
     """The bench's deck: cycles (pattern.Cycle) on an array rows x cols of cell6t, with one senseamp,
     a precharge pfet pair and a write-driver nfet pair on each column, all from the testbench.
 
     ports is the array subcircuit's port order (default the tiler's grouped order); flat names the
-    storage nodes as Magic's extracted array does.
+    storage nodes as Magic's extracted array does. traces, vectors such as v(bl0), are written on
+    the STEP grid to trace_file in ngspice's folder; without them the deck is the one signoff runs.
     """
     pattern.check_size(rows, cols)
+    traces = list(traces)
+    for vector in traces:
+        if not isinstance(vector, str) or not TRACE_NAME.match(vector):
+            raise QuireError(f"can't trace {vector!r}: give a node voltage or branch current such as v(bl0)")
+    if len(set(traces)) != len(traces):
+        raise QuireError(f"a vector is traced twice in {' '.join(traces)}")
+    if traces and not re.fullmatch(r"[\w.+-]+", str(trace_file)):
+        raise QuireError(f"the trace file {trace_file!r} must be a plain file name")
     if not cycles:
         raise QuireError("a pattern bench needs at least one cycle")
     for cycle in cycles:
@@ -197,7 +215,12 @@ def deck(cycles, rows, cols, array=CELL, ports=None, flat=False, name=DEFAULT_PA
         control += [f"let q = v({node_name(row, column, 'q', flat)})[0]",
                     f"let qb = v({node_name(row, column, 'qb', flat)})[0]",
                     f"echo array_start {row} {column} {bit} $&q $&qb"]
-    control.append(f"linearize {vectors}")
+
+    # Traced vectors join the linearized plot, as wrdata finds no vector outside it
+    linearized = vectors.split()
+    control.append(f"linearize {' '.join(linearized + [vector for vector in traces if vector not in linearized])}")
+    if traces:
+        control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {trace_file} {' '.join(traces)}"]
     for index, cycle in enumerate(cycles):
         control.append(f"let at_sae = floor(({index}*tcycle+{READ_ON + SAE_DELAY:g}e-9+twl)/{STEP:g}e-9+0.5)")
         control.append(f"let at_read = at_sae+{round(SAMPLE_DELAY / STEP)}")
@@ -439,11 +462,101 @@ def stop_time(cycles_count, twl_ns=1.0):
     return cycles_count * (CYCLE_REST + twl_ns)
 
 
+def sae_time(cycle, twl_ns=1.0):
+    """ns from the run's start to the rise of SAE in a cycle, the sample at which the deck reads the split."""
+    return cycle * stop_time(1, twl_ns) + READ_ON + SAE_DELAY + twl_ns
+
+
 def subckt_text(path, cell, what):
     """A netlist file's text, refused unless it holds .subckt cell."""
     text = pdk.read_text(path, f"{what} netlist")
     netlists.subckt_ports(text, cell)
     return _body(text)
+
+
+# One traced read
+
+@dataclass(frozen=True)
+class ReadTrace:
+    corner: str
+    time: np.ndarray            # ns
+    bl: np.ndarray              # V, BL0
+    blb: np.ndarray             # V, BLB0
+    word_line: np.ndarray       # V, WL0
+    sense_enable: np.ndarray    # V, SAE
+    wrote: int
+    margin: float               # V, BL0 - BLB0 at SAE in the written bit's direction, from array_read
+    sae_index: int
+    sae_time: float             # ns
+
+
+def read_traces(path, names):
+    """(time, {name: values}) from a wrdata file of one time column and the named vectors, refused
+    when the file is missing, garbled, short of a value or not finite."""
+    path = Path(path)
+    text = pdk.read_text(path, "trace file")
+    lines = [line for line in text.splitlines() if line.strip()]
+    heading = ["time", *names]
+    if not lines or [word.lower() for word in lines[0].split()] != [name.lower() for name in heading]:
+        found = lines[0].strip()[:80] if lines else "nothing"
+        raise QuireError(f"{path} begins with {found!r}, not the heading {' '.join(heading)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(heading):
+            raise QuireError(f"{path} line {number} holds {len(words)} values for the {len(heading)} columns "
+                             f"{' '.join(heading)}, so the traces are of unequal length")
+        rows.append([_number(word, f"{path.name} line {number}: {line}") for word in words])
+    if len(rows) < 2:
+        raise QuireError(f"{path} holds {len(rows)} samples, too few for a trace")
+    table = np.array(rows)
+    time_axis = table[:, 0]
+    if np.any(np.diff(time_axis) <= 0):
+        raise QuireError(f"the time column of {path} does not rise throughout")
+    return time_axis, {name: table[:, index] for index, name in enumerate(names, start=1)}
+
+
+def one_read(cells_text, entry, folder, timeout=300):
+    """The first read of the checker on the extracted array8x8 and senseamp at a corner, traced.
+
+    cells_text holds both subcircuits as Magic extracted them. The split is the one that the deck's
+    own array_read line prints, and the traces must give the same value at the SAE sample. Rows 1 to 7
+    start storing 0 here, where the full pattern starts them on their checker bits, and at tt_1v62
+    that moves the split of column 0 by about 0.03 mV.
+    """
+    for cell in (CELL, "senseamp"):
+        netlists.subckt_ports(cells_text, cell)
+    cycles = pattern.cycles(DEFAULT_PATTERN, ROWS, COLS)[:1]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # A trace file left by an earlier run would pass for this run's, so it goes first
+    trace_path = folder / TRACE_FILE
+    trace_path.unlink(missing_ok=True)
+
+    text = deck(cycles, ROWS, COLS, ports=netlists.subckt_ports(cells_text, CELL), flat=True,
+                note=f"the first read of {DEFAULT_PATTERN}, traced", traces=READ_TRACES)
+    path = write_run(folder, entry, text, cells_text)
+    output = run_ngspice(path, folder, stop_time(1), timeout=timeout)
+
+    # The deck's own figures, refused when a read or a cell's start is missing
+    _, _, _, reads = read_output(output)
+    check_starts(output, reads, entry.vdd)
+    read = reads[0]
+
+    # Traces, checked against the read at the SAE sample
+    time_axis, values = read_traces(trace_path, READ_TRACES)
+    time_axis = time_axis * 1e9
+    sae_index = round(sae_time(0) / STEP)
+    if sae_index >= len(time_axis) or abs(time_axis[sae_index] - sae_time(0)) > STEP / 100:
+        raise QuireError(f"the traces in {trace_path} hold no sample at SAE, {sae_time(0):g} ns")
+    bl, blb = values["v(bl0)"], values["v(blb0)"]
+    traced = bl[sae_index] - blb[sae_index]
+    if abs(traced - read.split) > TRACE_AGREEMENT:
+        raise QuireError(f"the traces give a split of {traced * 1e3:.3f} mV at SAE, the deck's array_read line "
+                         f"{read.split * 1e3:.3f} mV")
+    return ReadTrace(entry.name, time_axis, bl, blb, values["v(wl0)"], values["v(sae)"], read.wrote, read.margin,
+                     sae_index, float(time_axis[sae_index]))
 
 
 # quire array

@@ -43,14 +43,15 @@ def _curve(label, x, y):
 def butterfly_png(path, curves, squares, title, vdd=None):
     """Draw butterfly curves and their largest squares, in V, on equal axes from 0 to VDD.
 
-    curves holds (label, x, y) with x = q and y = qb; squares holds (x, y, side, label) with
-    (x, y) the lower-left corner. VDD is the largest curve value unless given.
+    curves holds (label, x, y) or (label, x, y, colour) with x = q and y = qb; squares holds
+    (x, y, side, label) with (x, y) the lower-left corner. VDD is the largest curve value unless given.
     """
     from matplotlib.patches import Rectangle
 
     if not curves:
         raise QuireError("a butterfly plot needs at least one curve")
-    checked = [(label, *_curve(label, x, y)) for label, x, y in curves]
+    colours_given = [curve[3] if len(curve) > 3 else None for curve in curves]
+    checked = [(label, *_curve(label, x, y)) for label, x, y, *_ in curves]
     if vdd is None:
         vdd = max(max(np.max(x), np.max(y)) for _, x, y in checked)
     if not (math.isfinite(vdd) and vdd > 0):
@@ -58,8 +59,8 @@ def butterfly_png(path, curves, squares, title, vdd=None):
 
     figure = _figure()
     axes = figure.add_subplot()
-    for label, x, y in checked:
-        axes.plot(x, y, label=label)
+    for (label, x, y), colour in zip(checked, colours_given):
+        axes.plot(x, y, label=label, color=colour)
 
     # Largest squares
     colours = ("tab:red", "tab:green", "tab:purple", "tab:brown")
@@ -152,3 +153,59 @@ def layout_png(gds, png, size=(640, 400)):
     view.zoom_fit()
     view.save_image(str(png), *size)
     return Path(png)
+
+
+def _finish(figure, axes, path, title, xlabel, ylabel):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="best", fontsize="small")
+    return _save(figure, path)
+
+
+def traces_png(path, time, traces, title, marks=(), xlabel="time (ns)", ylabel="V"):
+    """Waveforms against time, traces holding (label, values), with vertical marks of (time, label)."""
+    time = np.asarray(time, dtype=float)
+    if not traces:
+        raise QuireError("a waveform plot needs at least one trace")
+    checked = [(label, *_curve(label, time, values)) for label, values in traces]
+    figure = _figure(7.0, 4.5)
+    axes = figure.add_subplot()
+    for label, x, y in checked:
+        axes.plot(x, y, label=label)
+    for at, label in marks:
+        if not math.isfinite(float(at)):
+            raise QuireError(f"mark {label} is not at a finite time")
+        axes.axvline(float(at), color="black", linestyle="--", linewidth=1, label=label)
+    return _finish(figure, axes, path, title, xlabel, ylabel)
+
+
+def _spread(label, x, mean, low, high):
+    x, mean, low, high = (np.asarray(values, dtype=float) for values in (x, mean, low, high))
+    if not (x.ndim == 1 and len(x) == len(mean) == len(low) == len(high) >= 1) \
+            or not all(np.all(np.isfinite(values)) for values in (x, mean, low, high)):
+        raise QuireError(f"series {label}: x, mean, low and high are not finite arrays of one length")
+    return x, mean, low, high
+
+
+def spread_png(path, series, limits, title, xlabel, ylabel, band=None, log_x=True):
+    """Mean with a low-to-high bar at each x, one series per (label, x, mean, low, high), limit lines,
+    and one further series as a shaded band behind them."""
+    if not series:
+        raise QuireError("a spread plot needs at least one series")
+    figure = _figure(7.0, 4.5)
+    axes = figure.add_subplot()
+    if band is not None:
+        label, *values = band
+        x, mean, low, high = _spread(label, *values)
+        axes.fill_between(x, low, high, color="tab:gray", alpha=0.25, label=f"{label}, low to high")
+        axes.plot(x, mean, color="tab:gray", label=f"{label}, mean")
+    for label, *values in series:
+        x, mean, low, high = _spread(label, *values)
+        axes.errorbar(x, mean, yerr=[mean - low, high - mean], marker="o", capsize=4, label=label)
+    for value in limits:
+        axes.axhline(float(value), color="tab:red", linewidth=1.5)
+    if log_x:
+        axes.set_xscale("log")
+    return _finish(figure, axes, path, title, xlabel, ylabel)

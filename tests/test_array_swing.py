@@ -1,6 +1,7 @@
 """The array bench's bitline split at one read against a hand calculation from the cell's read
 current and the bitline's capacitance, both taken from the extracted array and amplifier."""
 
+import json
 import subprocess
 from pathlib import Path
 
@@ -106,19 +107,35 @@ def bench_split(folder, cells_text):
     return reads[0].margin
 
 
-def test_split_at_one_read_is_the_hand_calculation(cells, tmp_path):
+@pytest.fixture(scope="module")
+def hand(cells, tmp_path_factory):
+    """The hand calculation of column 0's split at the first read, V, with the read current at BL = VDD."""
+    folder = tmp_path_factory.mktemp("hand")
     vdd = corner().vdd
-    voltages, currents = read_current(tmp_path / "current", cells)
+    voltages, currents = read_current(folder / "current", cells)
     full = float(np.interp(vdd, voltages, currents))
     assert 5e-6 < full < 200e-6, f"read current {full * 1e6:.1f} uA at BL = VDD"
-    bitline, drop = capacitance(tmp_path / "capacitance", cells, full)
-    hand = hand_swing(voltages, currents, bitline, vdd)
-    simulated = bench_split(tmp_path / "bench", cells)
+    bitline, drop = capacitance(folder / "capacitance", cells, full)
+    swing = hand_swing(voltages, currents, bitline, vdd)
     print(f"read current {full * 1e6:.2f} uA at BL = VDD, bitline {bitline * 1e15:.2f} fF "
-          f"({drop * 1e3:.1f} mV under it), hand {hand * 1e3:.1f} mV, bench {simulated * 1e3:.1f} mV")
-    assert simulated == pytest.approx(hand, rel=TOLERANCE)
+          f"({drop * 1e3:.1f} mV under it), hand {swing * 1e3:.1f} mV")
+    return {"swing": swing, "full": full, "bitline": bitline}
+
+
+def test_split_at_one_read_is_the_hand_calculation(cells, hand, tmp_path):
+    simulated = bench_split(tmp_path / "bench", cells)
+    print(f"bench {simulated * 1e3:.1f} mV")
+    assert simulated == pytest.approx(hand["swing"], rel=TOLERANCE)
     # A linear estimate at the full current, I t / C, lies above both, as the current falls with BL
-    assert full * PULSE / bitline > hand
+    assert hand["full"] * PULSE / hand["bitline"] > hand["swing"]
+
+
+def test_the_array_pages_split_is_the_hand_calculation(hand):
+    """The split of one read that the array's datasheet prints, against the same hand calculation."""
+    figures = json.loads((CHECKOUT / "doc" / "datasheets" / "figures.json").read_text())
+    read = figures["pages"]["array8x8"]["read"]
+    assert (read["where"], read["wrote"]) == (CORNER, 0)
+    assert read["split_mv"] * 1e-3 == pytest.approx(hand["swing"], rel=TOLERANCE)
 
 
 def test_hand_swing_steps_a_constant_current_linearly():

@@ -39,24 +39,10 @@ cell's edges, where a mirrored neighbour in an array shares them. `quire.array.t
 `tile6t_2x2` is four copies from the tiler. `doc/layout_6t.md` gives the floor plan, the rules that
 set each dimension, the three attempts that led to it and the storage-node balance.
 
-After extraction the cell meets the specification's 6T rows at all ten corners.
-`signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit 958bab5, gave these
-worst figures.
-
-| Figure | Worst | Corner | Limit |
-|---|---|---|---|
-| Hold SNM | 597.26 mV | sf_1v62 | at least 400 mV |
-| Read SNM | 310.46 mV | sf_1v62 | at least 150 mV, target 280 mV |
-| Write SNM | 543.62 mV | fs_1v62 | at least 0 mV |
-| Write trip | 419.63 mV | fs_1v62 | at least 300 mV |
-| Cell ratio, pull-up ratio | 2.400, 2.400 | every corner | none |
-
-The same run checked the layouts of the cell and of `tile6t_2x2`.
-
-| Cell | DRC | LVS | Area (um2) | Wiring (fF) |
-|---|---|---|---|---|
-| `cell6t` | no violation | 6 devices and 5 ports match | 8.40 | 4.61 |
-| `tile6t_2x2` | no violation | 24 devices and 8 ports match | 25.36 | 16.34 |
+After extraction the cell meets the specification's 6T rows at all ten corners. Its datasheet,
+[doc/datasheets/cell6t.md](doc/datasheets/cell6t.md), gives every row's worst figure, corner and
+margin from one whole signoff run, with the butterflies and the layout checks of the cell and of
+`tile6t_2x2`.
 
 signoff's area figure, the bounding box of every layer, misses the 5 um2 stretch row. The pitch
 area, our own figure, is 4.65 um2. The shared shapes on the edges stick out past the pitch, and the
@@ -82,18 +68,8 @@ core, and WWL and RWL run on met2 between the supply rails. Its pitch is 5.97 by
 `tile8t_2x2` is four copies from the same tiler. `doc/cell8t.md` gives the design, the layout, the
 read port's sizing and the results.
 
-`quire snm cell8t` on the netlist that `signoff extract` wrote from the layout of commit b5f257a
-gave these worst figures over the ten corners.
-
-| Figure | Worst | Corner | Limit |
-|---|---|---|---|
-| Read SNM over hold SNM | 1.000 | every corner | at least 0.9 |
-| Hold SNM, read SNM | 597.3 mV | sf_1v62 | stretch, at least 400 and 150 mV |
-| Write SNM | 543.6 mV | fs_1v62 | stretch, at least 0 mV |
-| Write trip | 419.6 mV | fs_1v62 | stretch, at least 300 mV |
-| Read current | 151.0 uA | ss_1v62 | our own row, at least 105.7 uA |
-
-The read-current row is our own, beside the specification's. Its floor is 70 percent of what a
+Its datasheet, [doc/datasheets/cell8t.md](doc/datasheets/cell8t.md), gives every row's worst
+figure, corner and margin from one whole signoff run. The read-current row is our own, beside the specification's. Its floor is 70 percent of what a
 second calculation from single-device sweeps (`quire read-current`) gives for the signed-off port at
 ss 1.62 V, so that a read driver drawn at half width is caught.
 
@@ -112,14 +88,16 @@ Each is signed off on its own in a small demonstration cell with its own xschem 
 
 The finger sizes and the guard rings and dummy rows that each cell must hold are in
 `quire/designs/prim_*.toml`. `quire check-structure` confirms those rings and dummies from the GDS alone.
-`doc/primitives.md` shows each cell and explains how a block calls the primitives.
-`signoff run signoff/quire.toml`, run by `.ci/run` on a fresh clone of commit f253195, gave:
+`doc/primitives.md` shows each cell and explains how a block calls the primitives. Their datasheet,
+[doc/datasheets/primitives.md](doc/datasheets/primitives.md), gives each cell's DRC, LVS, area and
+wiring from one whole signoff run. `quire check-structure`, run by `.ci/run` on a fresh clone of
+commit f253195, gave:
 
-| Cell | DRC | LVS | Area (um2) | Wiring (fF) | Structure check |
-|---|---|---|---|---|---|
-| `prim_abba` | no violation | 6 devices and 6 ports match | 30.93 | 7.22 | 1 ring and 1 row with 2 dummies confirmed |
-| `prim_cross` | no violation | 2 devices and 3 ports match | 18.38 | 5.21 | 1 ring confirmed |
-| `prim_mirror` | no violation | 5 devices and 4 ports match | 20.44 | 3.56 | 1 row with 2 dummies confirmed |
+| Cell | Structure check |
+|---|---|
+| `prim_abba` | 1 ring and 1 row with 2 dummies confirmed |
+| `prim_cross` | 1 ring confirmed |
+| `prim_mirror` | 1 row with 2 dummies confirmed |
 
 ## The sense amplifier
 
@@ -143,11 +121,10 @@ end to the same limits.
 | `saresolve` | `t_resolve` for +50 mV and for −50 mV, SAE at 50% to the winning output minus the other at 90% of VDD, in ps | 5 fF | `senseamp_resolve`, at most 300 ps at ss_1v62. Our own `senseamp_resolve_heavy` holds the same at 160 fF |
 | `sakick` | `kickback` and `kickback_diff`, in mV | 5 fF | `senseamp_kickback`, printed |
 
-`signoff run` on the sources of commit 61cda6f met every sense-amp row on the extracted cell, with
-|mean| + 3σ of 15.03 mV at tt_1v80 and 14.52 mV at tt_1v62 on 160 fF, 12.17 mV and 11.16 mV on
-5 fF, and a t_resolve of at most 249.32 ps at ss_1v62 over both signs and both loads. The cell is
-286.21 um2, and drc, lvs, pex and the structure check pass. `doc/senseamp.md` gives the offset and
-resolve time against load from 200-sample draws of our own.
+Its datasheet, [doc/datasheets/senseamp.md](doc/datasheets/senseamp.md), gives every sense-amp
+row's worst figure, corner and margin from one whole signoff run, with the offset histogram and the
+offset against load. `doc/senseamp.md` gives the offset and resolve time against load from
+200-sample draws of our own.
 
 ## The 8x8 array
 
@@ -160,11 +137,9 @@ the complement of its first written bit. It prints `errors`, the bits read wrong
 the least bitline split at SAE after a 1 ns word-line pulse. `doc/array.md` gives the design, the
 bench, the patterns and the results.
 
-`signoff run signoff/quire.toml` on the sources of commit 16e5fc9 passed drc, lvs and pex for the
-array, 384 devices and 26 ports, and the pattern read every bit as written at tt_1v80, ss_1v62,
-ff_1v80, sf_1v62 and fs_1v62. `bl_swing` was 1285.55 mV at tt_1v62, so the goal
-`array_swing_over_offset_sigma` is 295.27 against at least 6. `quire array` runs the same bench on
-an array of any size up to 16 x 16 with any of six patterns.
+Its datasheet, [doc/datasheets/array8x8.md](doc/datasheets/array8x8.md), gives the array's rows,
+goal and layout checks from one whole signoff run, and the bitline split of one read. `quire array`
+runs the same bench on an array of any size up to 16 x 16 with any of six patterns.
 
 ## Hand-over views
 
@@ -174,6 +149,16 @@ signoff's rebuilt check compares the two on every run. Magic writes each LEF fro
 with exactly the schematic's ports as pins, and signoff's lef check judges it against the layout. An
 Icarus Verilog testbench replays the committed patterns through the array's model and reads back
 the words of a SPICE run of the pattern bench. `doc/views.md` describes them.
+
+## Datasheets
+
+`doc/datasheets/` holds one page per signed-off block: the 6T cell, the 8T cell, the sense
+amplifier, the 8x8 array and the three primitive cells on one page. Each gives the block's purpose,
+ports, sizing, layout, the plot that matters for it and its rows against the specification at their
+worst corners, our own crossing rows included. `make datasheets`, after a whole `make signoff` of a
+clean checkout, copies what the pages use from that run into `doc/datasheets/figures.json`, which
+names the run's commit and command, and `make views` writes the pages and plots again from that file
+without a run.
 
 ## Crossings
 
@@ -213,7 +198,8 @@ While any row of the specification is unmet or any part is not built, the run en
 
 | Command | What it does |
 |---|---|
-| `make gds netlists drc lvs pex views snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the hand-over views, the SNM table, the structure check, the whole sign-off, and the tests |
+| `make gds netlists drc lvs pex views snm check-structure signoff test` | build (with the `cell6t_pd084` and `cell6t_pd126` sizings in `build/cells/`), one sign-off group at a time, the hand-over views and datasheet pages, the SNM table, the structure check, the whole sign-off, and the tests |
+| `make datasheets [RUN_COMMAND="..."]` | after a whole sign-off, the datasheets' figures from `build/signoff/quire` into `doc/datasheets/figures.json`, then the pages |
 | `quire gds cell6t` | draws the layout into `build/gds/` |
 | `quire netlist cell6t` | writes the xschem schematic and symbol into `build/xschem/` and netlists them into `build/netlist/` |
 | `quire gds prim_abba prim_cross prim_mirror`, `quire netlist ...` | the same views of the primitive cells, from `quire/designs/prim_*.toml` |
@@ -427,6 +413,7 @@ drive, and `doc/senseamp.md` gives the runs.
 - `doc/senseamp.md`, the sense amplifier, its sizing study, benches and results.
 - `doc/array.md`, the 8x8 array, its tap strips, the pattern bench and its checks, and `quire array`.
 - `doc/views.md`, the hand-over views: symbols, LEF abstracts and the array's Verilog model with its replay.
+- `doc/datasheets/`, one generated datasheet page per signed-off block, from one whole sign-off run.
 - `doc/crossings.md`, the crossing study at -40 C and 125 C and at both ends of the bitline load, and the rows it keeps in CI.
 - `doc/benchmark_snm.md`, the speed of `quire snm` against one ngspice process per analysis.
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each.
