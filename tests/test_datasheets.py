@@ -383,3 +383,15 @@ def test_the_corner_drives_are_the_kits(tmp_path):
                      if line.strip().startswith(("-i(vd)", "i(vp)")))
         assert round(float(found["-i(vd)"]) * 1e6) == nfet, process
         assert round(float(found["i(vp)"]) * 1e6) == pfet, process
+
+
+def test_the_pages_sizing_is_the_checkouts():
+    """A sizing changed after the run leaves the pages stale, so it fails here until they are made again."""
+    figures = committed()
+    for page, about in generate.PAGES.items():
+        found = figures["pages"][page]["sizing"]
+        if about["design"]:
+            assert found == generate.read_design(CHECKOUT, about["design"]), page
+        else:
+            assert found == {cell: generate.read_design(CHECKOUT, cell) for cell in about["cells"]
+                             if (CHECKOUT / "quire" / "designs" / f"{cell}.toml").is_file()}, page

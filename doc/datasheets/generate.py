@@ -798,7 +798,9 @@ def plot_section(page, data, figures):
                 f"column 0 reading a 0, on the extracted array and sense amplifiers of the run. The word line is "
                 f"high for 1 ns and SAE rises 0.15 ns after it falls. The split at SAE is "
                 f"{read['split_mv']:.2f} mV in this run of the one read and {read['signoff_split_mv']:.2f} mV in "
-                f"the run's own pattern bench.", "", "![one read](array8x8_read.png)", ""]
+                f"the run's own pattern bench, whose other rows start on their checker bits where this run "
+                f"starts them on 0. `array_bl_swing` below is the least split over every read of the pattern.",
+                "", "![one read](array8x8_read.png)", ""]
     return []
 
 

@@ -158,7 +158,9 @@ ports, sizing, layout, the plot that matters for it and its rows against the spe
 worst corners, our own crossing rows included. `make datasheets`, after a whole `make signoff` of a
 clean checkout, copies what the pages use from that run into `doc/datasheets/figures.json`, which
 names the run's commit and command, and `make views` writes the pages and plots again from that file
-without a run.
+without a run. The committed pages come from `make signoff` on commit a3ba611. Collecting from the
+whole run that `.ci/run` made on a fresh clone of commit 767c70e gave the same figures, curves,
+samples and traced read on every page.
 
 ## Crossings
 

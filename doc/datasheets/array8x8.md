@@ -51,7 +51,7 @@ Every bit is a `cell6t` of the sizing on the 6T page, and the tap strips hold no
 
 ## One read
 
-BL0 and BLB0 during the first read of the checker pattern at tt_1v62, column 0 reading a 0, on the extracted array and sense amplifiers of the run. The word line is high for 1 ns and SAE rises 0.15 ns after it falls. The split at SAE is 1313.60 mV in this run of the one read and 1313.57 mV in the run's own pattern bench.
+BL0 and BLB0 during the first read of the checker pattern at tt_1v62, column 0 reading a 0, on the extracted array and sense amplifiers of the run. The word line is high for 1 ns and SAE rises 0.15 ns after it falls. The split at SAE is 1313.60 mV in this run of the one read and 1313.57 mV in the run's own pattern bench, whose other rows start on their checker bits where this run starts them on 0. `array_bl_swing` below is the least split over every read of the pattern.
 
 ![one read](array8x8_read.png)
 
