@@ -30,8 +30,9 @@ def test_traces_png_refuses_garbled_input(tmp_path, time, traces, marks):
 
 
 def test_spread_png(tmp_path):
+    band = ("study", [5, 10], [0.2, 0.3], [-16, -16], [16, 17])
     path = plots.spread_png(tmp_path / "load.png", [("run", [5, 160], [0.5, 1.5], [-10, -11], [11, 14])], [-30, 30],
-                            "offset", "load (fF)", "offset (mV)", band=("study", [5, 10], [0.2, 0.3], [-16, -16], [16, 17]))
+                            "offset", "load (fF)", "offset (mV)", band=band)
     assert png(path)
 
 

@@ -126,7 +126,8 @@ PAGES = {
         "ports": {"prim_abba": {"GA": ("in", "gate of side A"), "GB": ("in", "gate of side B"),
                                 "DA": ("inout", "drain of side A"), "DB": ("inout", "drain of side B"),
                                 "TAIL": ("inout", "common source"), "VSS": ("supply", "ring and dummy gates")},
-                  "prim_cross": {"X": ("inout", "drain of MP1, gate of MP2"), "Y": ("inout", "drain of MP2, gate of MP1"),
+                  "prim_cross": {"X": ("inout", "drain of MP1, gate of MP2"),
+                                 "Y": ("inout", "drain of MP2, gate of MP1"),
                                  "VDD": ("supply", "sources and ring")},
                   "prim_mirror": {"IREF": ("in", "reference current, diode-connected MREF"),
                                   "IOUT": ("out", "output, MO1 and MO2 in parallel"),
@@ -252,7 +253,8 @@ def parse_result(text):
     if match is None:
         raise DatasheetError(f"can't read the result '{text}'")
     least, most = parse_limit(match["limit"])
-    found = {"value": float(match["value"]), "printed": match["value"], "unit": match["unit"], "least": least, "most": most,
+    found = {"value": float(match["value"]), "printed": match["value"], "unit": match["unit"], "least": least,
+             "most": most,
              "where": match["where"], "statistic": match["statistic"],
              "samples": int(match["samples"]) if match["samples"] else None}
     if match["count"]:
@@ -625,11 +627,13 @@ def collect(checkout, run, command, commit, trace=True):
         vdd = spec["corners"][where.split()[0]]["vdd"]
         pages[page]["butterflies"] = butterflies(run, bench, where, vdd)
         if abs(pages[page]["butterflies"]["read"]["snm_mv"] - rows[read]["value"]) > 0.005:
-            raise DatasheetError(f"the read butterfly at {where} gives {pages[page]['butterflies']['read']['snm_mv']:.3f} mV, "
+            traced = pages[page]["butterflies"]["read"]["snm_mv"]
+            raise DatasheetError(f"the read butterfly at {where} gives {traced:.3f} mV, "
                                  f"the report {rows[read]['value']} mV")
     samples = offsets(run)
     check_offsets(samples, rows)
     pages["senseamp"]["offsets"] = samples
+
     # The one-cycle deck starts rows 1 to 7 on 0 where the pattern starts them on their checker bits,
     # which moves the split by a few hundredths of a millivolt
     if trace:
@@ -776,16 +780,16 @@ def plot_section(page, data, figures):
         read, hold = data["butterflies"]["read"], data["butterflies"]["hold"]
         text = (f"The hold and read butterflies at the read row's worst corner, {place(read['where'], corners)}, "
                 f"from the run's own sweep files, with the largest square in each lobe. The smaller read square "
-                f"is the read SNM, {read['snm_mv']:.2f} mV, and the smaller hold square the hold SNM, "
-                f"{hold['snm_mv']:.2f} mV.")
+                f"is the read SNM, {read['snm_mv']:.2f} mV, and the smaller hold square the hold SNM at the same "
+                f"corner, {hold['snm_mv']:.2f} mV.")
         if page == "cell8t":
             text += " The read port leaves the storage nodes alone, so the two butterflies lie on each other."
         return ["## Butterfly", "", text, "", f"![butterfly]({page}_butterfly.png)", ""]
     if PAGES[page]["plot"] == "offset":
         row = next(row for row in data["rows"] if row["row"] == "senseamp_offset")
         return ["## Offset", "",
-                f"The offset histogram holds the {len(data['offsets'][row['where']]['values'])} mismatch samples of the run at "
-                f"{place(row['where'], corners)}, where `senseamp_offset` is worst, with mean and mean plus and "
+                f"The offset histogram holds the {len(data['offsets'][row['where']]['values'])} mismatch samples "
+                f"of the run at {place(row['where'], corners)}, where `senseamp_offset` is worst, with mean and mean plus and "
                 f"minus 3 sigma.", "", "![offset](senseamp_offset.png)", "",
                 "The offset against bitline load shows mean and mean plus and minus 3 sigma of each of the run's "
                 "four sample sets. The 200-sample study of doc/senseamp.md at six loads is drawn beside them as "
@@ -916,7 +920,8 @@ def draw(figures, out=HERE, gds=CHECKOUT / "build" / "gds"):
         row = next(row for row in data["rows"] if row["row"] == "senseamp_offset")
         values = data["offsets"][row["where"]]["values"]
         plots.histogram_png(out / "senseamp_offset.png", values, statistics.fmean(values), statistics.stdev(values),
-                            [row["least"], row["most"]], "limit", f"senseamp offset at {place(row['where'], figures['corners'])}",
+                            [row["least"], row["most"]], "limit",
+                            f"senseamp offset at {place(row['where'], figures['corners'])}",
                             "offset (mV)", sigmas=3)
         series = []
         for corner in sorted({where.split()[0] for where in data["offsets"]}):

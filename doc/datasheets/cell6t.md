@@ -37,7 +37,7 @@ cell6t stores one bit on two cross-coupled inverters and connects its storage no
 
 ## Butterfly
 
-The hold and read butterflies at the read row's worst corner, sf_1v62, from the run's own sweep files, with the largest square in each lobe. The smaller read square is the read SNM, 310.46 mV, and the smaller hold square the hold SNM, 597.26 mV.
+The hold and read butterflies at the read row's worst corner, sf_1v62, from the run's own sweep files, with the largest square in each lobe. The smaller read square is the read SNM, 310.46 mV, and the smaller hold square the hold SNM at the same corner, 597.26 mV.
 
 ![butterfly](cell6t_butterfly.png)
 

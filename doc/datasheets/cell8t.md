@@ -41,7 +41,7 @@ cell8t is the 6T core on a write word line and write bitlines, with a read port 
 
 ## Butterfly
 
-The hold and read butterflies at the read row's worst corner, sf_1v62, from the run's own sweep files, with the largest square in each lobe. The smaller read square is the read SNM, 597.26 mV, and the smaller hold square the hold SNM, 597.26 mV. The read port leaves the storage nodes alone, so the two butterflies lie on each other.
+The hold and read butterflies at the read row's worst corner, sf_1v62, from the run's own sweep files, with the largest square in each lobe. The smaller read square is the read SNM, 597.26 mV, and the smaller hold square the hold SNM at the same corner, 597.26 mV. The read port leaves the storage nodes alone, so the two butterflies lie on each other.
 
 ![butterfly](cell8t_butterfly.png)
 
