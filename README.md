@@ -69,9 +69,10 @@ core, and WWL and RWL run on met2 between the supply rails. Its pitch is 5.97 by
 read port's sizing and the results.
 
 Its datasheet, [doc/datasheets/cell8t.md](doc/datasheets/cell8t.md), gives every row's worst
-figure, corner and margin from one whole signoff run. The read-current row is our own, beside the specification's. Its floor is 70 percent of what a
-second calculation from single-device sweeps (`quire read-current`) gives for the signed-off port at
-ss 1.62 V, so that a read driver drawn at half width is caught.
+figure, corner and margin from one whole signoff run. The read-current row is our own, beside the
+specification's. Its floor is 70 percent of what a second calculation from single-device sweeps
+(`quire read-current`) gives for the signed-off port at ss 1.62 V, so that a read driver drawn at
+half width is caught.
 
 ## Layout primitives
 
