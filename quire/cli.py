@@ -14,6 +14,14 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: {message}\n")
 
 
+def add_temperature(parser):
+    from quire import spice
+
+    low, high = spice.TEMPERATURES
+    parser.add_argument("--temp", type=float, default=27.0, metavar="C",
+                        help=f"temperature in C, {low:g} to {high:g} (default 27, the specification's)")
+
+
 def build_parser():
     parser = Parser(prog="quire", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -59,8 +67,7 @@ def build_parser():
     snm.add_argument("--port", metavar="WL",
                      help="the word line under test of a cell with two, the other held low "
                           "(default: the first word line in port order)")
-    snm.add_argument("--temp", type=float, default=27.0, metavar="C",
-                      help="temperature in C, -55 to 150 (default 27, the specification's)")
+    add_temperature(snm)
     snm.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     snm.add_argument("--csv", help="also write the table to this CSV file")
     snm.add_argument("--plot", metavar="DIR", help="write a butterfly PNG per corner and mode into DIR")
@@ -76,8 +83,7 @@ def build_parser():
     mc.add_argument("--corner", default="tt_1v62", help="a corner of the specification")
     mc.add_argument("--netlist", default="extracted", metavar="extracted|schematic|PATH",
                     help="build/extracted/CELL.spice, build/netlist/CELL.spice, or a netlist file")
-    mc.add_argument("--temp", type=float, default=27.0, metavar="C",
-                      help="temperature in C, -55 to 150 (default 27, the specification's)")
+    add_temperature(mc)
     mc.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: half the cores)")
     mc.add_argument("--cbl", metavar="CAP",
                     help="the sense amplifier's bitline load, such as 5f or 160f (default: the saoffset deck's own)")
@@ -99,8 +105,7 @@ def build_parser():
     pattern.add_argument("--corner", default="tt_1v80", help="a corner of the specification (default tt_1v80)")
     pattern.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"],
                          help="signoff's extracted array and senseamp (8 x 8 and 2 x 2), or the schematics of any size")
-    pattern.add_argument("--temp", type=float, default=27.0, metavar="C",
-                      help="temperature in C, -55 to 150 (default 27, the specification's)")
+    add_temperature(pattern)
     pattern.add_argument("--csv", help="also write the table to this CSV file")
 
     read = commands.add_parser("read-current", help="the 8T read current from single-device sweeps of its read port")

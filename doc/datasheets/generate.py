@@ -3,7 +3,6 @@ import argparse
 import json
 import math
 import re
-import statistics
 import subprocess
 import sys
 import tomllib
@@ -463,13 +462,15 @@ def butterflies(run, bench, where, vdd):
 
 
 OFFSET_FOLDER = re.compile(r"^(?P<corner>[a-z]{2}_\dv\d\d)(?:_cbl_(?P<cbl>\w+))?_sample_(?P<sample>\d+)$")
-OFFSET_LINE = re.compile(rf"^offset = ({NUMBER})\s*$", re.M)
 LOAD_LINE = re.compile(r"^\.param cbl=(\S+)\s*$", re.M)
 
 
 def offsets(run):
     """Every offset sample of the run in mV, by the place that signoff names (corner, and the load
     when a row sets one), each with the load its deck ran at."""
+    from quire import senseamp
+    from quire.pdk import QuireError
+
     folder = run / "spec" / "saoffset"
     if not folder.is_dir():
         raise DatasheetError(f"the run has no folder {folder}")
@@ -483,10 +484,13 @@ def offsets(run):
             deck = (sample / "run.sp").read_text(errors="replace")
         except OSError as error:
             raise DatasheetError(f"can't read the sample {sample}: {error.strerror or error}") from None
-        values = OFFSET_LINE.findall(log)
+        try:
+            offset = senseamp.read_figures("saoffset", log)["offset"]
+        except QuireError as error:
+            raise DatasheetError(f"{sample} does not give one offset: {error}") from None
         params = LOAD_LINE.findall(deck)
-        if len(values) != 1 or not params:
-            raise DatasheetError(f"{sample} does not give one offset and a load")
+        if not params:
+            raise DatasheetError(f"{sample} sets no load")
 
         # signoff sets a row's load by .param lines around the deck's own, and the last one holds
         if match["cbl"] and match["cbl"] != params[-1]:
@@ -494,17 +498,29 @@ def offsets(run):
         where = match["corner"] + (f" cbl={match['cbl']}" if match["cbl"] else "")
         if loads.setdefault(where, params[-1]) != params[-1]:
             raise DatasheetError(f"the samples at {where} ran at more than one load")
-        found.setdefault(where, {})[int(match["sample"])] = float(values[0])
+        found.setdefault(where, {})[int(match["sample"])] = offset
     if not found:
         raise DatasheetError(f"no offset samples in {folder}")
     return {where: {"cbl": loads[where], "values": [samples[index] for index in sorted(samples)]}
             for where, samples in sorted(found.items())}
 
 
+def spread(values):
+    """The samples' mean and sigma as quire mc and signoff take them."""
+    from quire import mc
+    from quire.pdk import QuireError
+
+    try:
+        return mc.statistics(values)
+    except QuireError as error:
+        raise DatasheetError(str(error)) from None
+
+
 def bound(values):
-    """mean - 3 sigma and mean + 3 sigma, sigma of the sample as signoff takes it."""
-    mean, sigma = statistics.fmean(values), statistics.stdev(values)
-    return mean - 3 * sigma, mean + 3 * sigma
+    """mean - 3 sigma and mean + 3 sigma"""
+    from quire import mc
+
+    return spread(values).band(mc.OFFSET_SIGMAS)
 
 
 def check_offsets(samples, rows):
@@ -919,7 +935,8 @@ def draw(figures, out=HERE, gds=CHECKOUT / "build" / "gds"):
         data = pages["senseamp"]
         row = next(row for row in data["rows"] if row["row"] == "senseamp_offset")
         values = data["offsets"][row["where"]]["values"]
-        plots.histogram_png(out / "senseamp_offset.png", values, statistics.fmean(values), statistics.stdev(values),
+        found = spread(values)
+        plots.histogram_png(out / "senseamp_offset.png", values, found.mean, found.sigma,
                             [row["least"], row["most"]], "limit",
                             f"senseamp offset at {place(row['where'], figures['corners'])}",
                             "offset (mV)", sigmas=3)
@@ -928,7 +945,7 @@ def draw(figures, out=HERE, gds=CHECKOUT / "build" / "gds"):
             sets = sorted((found for where, found in data["offsets"].items() if where.split()[0] == corner),
                           key=lambda found: femtofarads(found["cbl"]))
             loads = [femtofarads(found["cbl"]) for found in sets]
-            means = [statistics.fmean(found["values"]) for found in sets]
+            means = [spread(found["values"]).mean for found in sets]
             ends = [bound(found["values"]) for found in sets]
             series.append((f"{corner}, this run, mean and 3 sigma", loads, means, [end[0] for end in ends],
                            [end[1] for end in ends]))
