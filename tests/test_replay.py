@@ -209,6 +209,24 @@ module probe;
         end
     endtask
 
+    // The word line rises on precharged bitlines, and 0.3 ns later the drivers take the given levels
+    // for the rest of a 1 ns pulse, as in a late write
+    task late(input integer row, input [7:0] bl_late, input [7:0] blb_late);
+        begin
+            bl_drive = 8'hff;
+            blb_drive = 8'hff;
+            #1 bl_drive = 8'bz;
+            blb_drive = 8'bz;
+            #0.2 wl[row] = 1'b1;
+            #0.3 bl_drive = bl_late;
+            blb_drive = blb_late;
+            #0.7 wl[row] = 1'b0;
+            #0.2 bl_drive = 8'bz;
+            blb_drive = 8'bz;
+            #0.2;
+        end
+    endtask
+
     task sense(input integer row);
         begin
             bl_drive = 8'bz;
@@ -284,3 +302,40 @@ def test_an_unknown_word_line_makes_every_row_x(tmp_path):
     lines = probe(tmp_path, "wl[4] = 1'bx; #1 wl[4] = 1'b0; #1;")
     assert len(lines) == 2 and lines[0].startswith("array8x8: word lines 000x0000 unknown at ")
     assert lines[1] == "row 1 BL xxxxxxxx BLB xxxxxxxx"
+
+
+# Bitlines driven while a word line is high
+
+# Row 5 holds 0x0F, written as 00001111 (column 0 last). A write driver pulls one line of its column
+# low and leaves the other to the keeper, as the replay bench's do.
+HOLD_0F = "pulse(5, 8'b00001111, 8'b11110000); "
+ROW_5_F0 = "row 5 BL 11110000 BLB 00001111"
+ROW_5_0F = "row 5 BL 00001111 BLB 11110000"
+ROW_5_X = "row 5 BL xxxxxxxx BLB xxxxxxxx"
+# The model keeps the old word in silence in these rows, listed as a miss in signoff/pending
+KEEPS_OLD_WORD = pytest.mark.xfail(strict=True, reason="miss:replay:in_pulse_drive in signoff/pending")
+IN_PULSE = [
+    pytest.param("late(5, 8'bzzzz0000, 8'b0000zzzz);", ROW_5_F0, False, id="late write", marks=KEEPS_OLD_WORD),
+    pytest.param("late(5, 8'b11110000, 8'b00001111);", ROW_5_F0, False, id="late write on both lines",
+                 marks=KEEPS_OLD_WORD),
+    pytest.param("late(5, 8'b0000zzzz, 8'bzzzz0000);", ROW_5_0F, False, id="late write of the stored word"),
+    pytest.param("bl_drive = 8'b0000zzzz; blb_drive = 8'bzzzz0000; #1 wl[5] = 1'b1; "
+                 "#0.5 bl_drive = 8'bzzzz0000; blb_drive = 8'b0000zzzz; #0.5 wl[5] = 1'b0; #1;", ROW_5_F0, False,
+                 id="new word inside a write pulse", marks=KEEPS_OLD_WORD),
+    pytest.param("late(5, 8'bzzzzzz00, 8'bzzzzzzzz);", ROW_5_X, True, id="late drive of two columns",
+                 marks=KEEPS_OLD_WORD),
+    pytest.param("late(5, 8'bzzzz0000, 8'b0000zzz0);", ROW_5_X, True, id="late drive with both lines low",
+                 marks=KEEPS_OLD_WORD),
+    pytest.param("late(5, 8'bzzzz000x, 8'b0000zzzz);", ROW_5_X, True, id="late drive with one line unknown",
+                 marks=KEEPS_OLD_WORD),
+]
+
+
+@pytest.mark.parametrize("steps, read, complaint", IN_PULSE)
+def test_bitlines_driven_while_the_word_line_is_high(steps, read, complaint, tmp_path):
+    lines = probe(tmp_path, HOLD_0F + steps + " sense(5);")
+    if complaint:
+        assert len(lines) == 3 and lines[0].startswith("array8x8: WL5 high at ")
+        assert lines[0].endswith("neither a write nor a read; row 5 is now x")
+        lines = lines[1:]
+    assert lines == [read, GOOD_ROW_1]
