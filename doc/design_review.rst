@@ -487,3 +487,9 @@ V7 with the datasheets.
        just past its limit printed unmet with its reason, an unmet row
        without a reason refused, and offset samples that disagree with the
        report refused.
+   * - Late write
+     - Write drivers switched on inside a word-line pulse left the Verilog
+       model's old word, silently.
+     - Minor
+     - The model judges the bitlines whenever they change during the pulse.
+     - ``tests/test_replay.py``, bitlines driven while the word line is high.

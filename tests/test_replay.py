@@ -197,6 +197,9 @@ module probe;
     assign blb = blb_drive;
     assign (weak1, highz0) bl = 8'hff;
     assign (weak1, highz0) blb = 8'hff;
+    reg  [7:0] bl_pull = 8'bz, blb_pull = 8'bz;
+    assign (pull0, pull1) bl = bl_pull;
+    assign (pull0, pull1) blb = blb_pull;
     array8x8 array (PORTS, .VDD(vdd), .VSS(vss));
 
     task pulse(input integer row, input [7:0] bits, input [7:0] complement);
@@ -312,22 +315,24 @@ HOLD_0F = "pulse(5, 8'b00001111, 8'b11110000); "
 ROW_5_F0 = "row 5 BL 11110000 BLB 00001111"
 ROW_5_0F = "row 5 BL 00001111 BLB 11110000"
 ROW_5_X = "row 5 BL xxxxxxxx BLB xxxxxxxx"
-# The model keeps the old word in silence in these rows, listed as a miss in signoff/pending
-KEEPS_OLD_WORD = pytest.mark.xfail(strict=True, reason="miss:replay:in_pulse_drive in signoff/pending")
+NEITHER = "neither a write nor a read; row 5 is now x"
+AS_STRONG = "with a bitline driver as strong as the read; row 5 is now x"
 IN_PULSE = [
-    pytest.param("late(5, 8'bzzzz0000, 8'b0000zzzz);", ROW_5_F0, False, id="late write", marks=KEEPS_OLD_WORD),
-    pytest.param("late(5, 8'b11110000, 8'b00001111);", ROW_5_F0, False, id="late write on both lines",
-                 marks=KEEPS_OLD_WORD),
-    pytest.param("late(5, 8'b0000zzzz, 8'bzzzz0000);", ROW_5_0F, False, id="late write of the stored word"),
+    pytest.param("late(5, 8'bzzzz0000, 8'b0000zzzz);", ROW_5_F0, None, id="late write"),
+    pytest.param("late(5, 8'b11110000, 8'b00001111);", ROW_5_F0, None, id="late write on both lines"),
+    pytest.param("late(5, 8'b0000zzzz, 8'bzzzz0000);", ROW_5_0F, None, id="late write of the stored word"),
+    pytest.param("bl_drive = 8'bz; blb_drive = 8'bz; #1 wl[5] = 1'b1; #0.3 bl_drive = 8'bzzzz0000; "
+                 "blb_drive = 8'b0000zzzz; #0.3 bl_drive = 8'bz; blb_drive = 8'bz; #0.4 wl[5] = 1'b0; #1;", ROW_5_F0,
+                 None, id="late write released inside the pulse"),
     pytest.param("bl_drive = 8'b0000zzzz; blb_drive = 8'bzzzz0000; #1 wl[5] = 1'b1; "
-                 "#0.5 bl_drive = 8'bzzzz0000; blb_drive = 8'b0000zzzz; #0.5 wl[5] = 1'b0; #1;", ROW_5_F0, False,
-                 id="new word inside a write pulse", marks=KEEPS_OLD_WORD),
-    pytest.param("late(5, 8'bzzzzzz00, 8'bzzzzzzzz);", ROW_5_X, True, id="late drive of two columns",
-                 marks=KEEPS_OLD_WORD),
-    pytest.param("late(5, 8'bzzzz0000, 8'b0000zzz0);", ROW_5_X, True, id="late drive with both lines low",
-                 marks=KEEPS_OLD_WORD),
-    pytest.param("late(5, 8'bzzzz000x, 8'b0000zzzz);", ROW_5_X, True, id="late drive with one line unknown",
-                 marks=KEEPS_OLD_WORD),
+                 "#0.5 bl_drive = 8'bzzzz0000; blb_drive = 8'b0000zzzz; #0.5 wl[5] = 1'b0; #1;", ROW_5_F0, None,
+                 id="new word inside a write pulse"),
+    pytest.param("late(5, 8'bzzzzzz00, 8'bzzzzzzzz);", ROW_5_X, NEITHER, id="late drive of two columns"),
+    pytest.param("late(5, 8'bzzzz0000, 8'b0000zzz0);", ROW_5_X, NEITHER, id="late drive with both lines low"),
+    pytest.param("late(5, 8'bzzzz000x, 8'b0000zzzz);", ROW_5_X, NEITHER, id="late drive with one line unknown"),
+    pytest.param("bl_drive = 8'bz; blb_drive = 8'bz; #1 wl[5] = 1'b1; #0.3 bl_pull = 8'hff; blb_pull = 8'hff; "
+                 "#0.7 wl[5] = 1'b0; #0.2 bl_pull = 8'bz; blb_pull = 8'bz; #0.2;", ROW_5_X, AS_STRONG,
+                 id="precharge as strong as the read"),
 ]
 
 
@@ -336,6 +341,6 @@ def test_bitlines_driven_while_the_word_line_is_high(steps, read, complaint, tmp
     lines = probe(tmp_path, HOLD_0F + steps + " sense(5);")
     if complaint:
         assert len(lines) == 3 and lines[0].startswith("array8x8: WL5 high at ")
-        assert lines[0].endswith("neither a write nor a read; row 5 is now x")
+        assert lines[0].endswith(complaint)
         lines = lines[1:]
     assert lines == [read, GOOD_ROW_1]

@@ -46,18 +46,24 @@ each abstract against its layout, and the two other 6T sizings say `lef = ""`.
 ## Verilog model of the array
 
 `array8x8.v` models the array at its ports, BL0 to BL7, BLB0 to BLB7, WL0 to WL7, VDD and VSS.
-Each rising word line is one access of its row, decided by the bitlines as the pattern bench drives
-them.
+While one word line is high, the model judges the bitlines as its row's cells see them, when the
+line rises and again whenever the bitlines change.
 
-| Bitlines at the rising word line | Access |
+| Bitlines while a word line is high | Access |
 |---|---|
 | one of BLc and BLBc low on every column | write: the row stores BLc as bit c |
-| both high on every column | read: while the word line is high, the model drives BLc to the stored bit and BLBc to its complement |
+| both high on every column | read: the model drives BLc to the stored bit and BLBc to its complement |
 | anything else | an error that the model prints, and the row becomes x |
 
+Write drivers that come on during a read therefore write their word, as they do in the cells. The
+model drives a read at pull strength, so that the bench's precharge and write drivers, which drive
+strongly, override it. A precharge over a read leaves the read going. When a driver pulls a line
+low against the read, the model stops driving and judges the bitlines again without its own drive.
+A driver only as strong as the read leaves the outcome unknown, so the model prints an error and
+makes the row x.
+
 A row never written holds x, so its read drives x onto every bitline. Two word lines high at once,
-or a word line at x, also print an error and make the rows concerned x. The model drives a read at
-pull strength, so that the bench's precharge and write drivers, which drive strongly, override it.
+or a word line at x, also print an error and make the rows concerned x.
 
 `array8x8_replay.v` is the Icarus Verilog testbench. It replays one committed pattern file of the
 SPICE bench through the model's ports, cycle by cycle a precharge, a write with one bitline of each
