@@ -493,3 +493,10 @@ V7 with the datasheets.
      - Minor
      - The model judges the bitlines whenever they change during the pulse.
      - ``tests/test_replay.py``, bitlines driven while the word line is high.
+   * - SAE drive
+     - The documents gave no SAE edge or reset time, and a reported kit
+       ``buf_8`` on SAE fails the resolve row.
+     - Minor
+     - Both conditions are stated beside the rows.
+     - Sense amplifier datasheet, Specification rows, and Sense amplifier,
+       Benches.

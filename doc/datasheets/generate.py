@@ -824,6 +824,26 @@ def plot_section(page, data, figures):
     return []
 
 
+def enable_conditions():
+    """The SAE drive and reset time that the sense amplifier's figures assume."""
+    from quire import arraybench
+    from quire.benches import generate as benches
+
+    edge = benches.EDGE * 1000
+    reset = arraybench.stop_time(1) - arraybench.SAE_WIDTH
+    return [f"The offset, resolve and kickback figures are for SAE from an ideal source with a {edge:g} ps "
+            "edge, as in the benches. SAE is a heavy input, since the tail, the four reset pfets and the "
+            "cancelling pair's channels all hang on it, so a slower edge lengthens t_resolve and changes the "
+            "offset. A report with the kit's standard cells driving SAE, which we have not run ourselves, found that a "
+            "`sky130_fd_sc_hd__buf_16` on each amplifier meets the resolve row at ss_1v62, while a "
+            "`sky130_fd_sc_hd__buf_8` on each fails it, and so does one driver shared by the array's eight "
+            "columns.", "",
+            "The figures also hold only for an amplifier that has been reset, with SAE low before each decision "
+            f"for as long as the array bench leaves it low between reads, {reset:g} ns. The offset and resolve "
+            "benches start each decision with SAE low. The same report found 1 ns of SAE low too short, because "
+            "the next decision then repeats the previous one at ss_1v62 and -40 C.", ""]
+
+
 def paper_section(kind):
     from quire.bench import PAPER, PAPER_TABLE
 
@@ -891,6 +911,8 @@ def render(page, figures):
         for row in data["rows"]:
             if row["status"] == "unmet":
                 lines += [f"`{row['row']}` is not met. {row['reason'][0].upper()}{row['reason'][1:]}.", ""]
+        if page == "senseamp":
+            lines += enable_conditions()
     else:
         lines += ["## Specification rows", "",
                   "The specification holds no rows for these cells, so signoff judges their layouts alone.", ""]

@@ -223,6 +223,14 @@ nor charge injection, and they exist only in the benches. wl falls at 1.0 ns and
 bitlines floating, as a word line would when it closes. SAE rises at 1.2 ns with a 50 ps edge. OUT
 and OUTB each carry 5 fF.
 
+SAE comes from an ideal source, and the offset, resolve and kickback figures on this page are all
+for that source and its edge, on an amplifier that starts reset with SAE low. SAE is a heavy input,
+since the tail, the four reset pfets and the cancelling pair's channels all hang on it, so a slower
+edge lengthens t_resolve and changes the offset. A report with the kit's standard cells driving SAE,
+which we have not run ourselves, found that a `sky130_fd_sc_hd__buf_16` on each amplifier meets the
+resolve row at ss_1v62 on 5 fF, while a `sky130_fd_sc_hd__buf_8` on each fails it, and so does one
+`buf_16` shared by the array's eight columns.
+
 | Bench | cbl | Input | Prints |
 |---|---|---|---|
 | `saoffset` | 160 fF | vin bisected over ±200 mV in 14 steps | `offset` in mV, signed, the vin at which the decision changes |

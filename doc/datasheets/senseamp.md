@@ -63,6 +63,10 @@ Each row gives its worst figure over the corners that it runs at, after extracti
 | `senseamp_resolve_heavy` | Sense-amp resolution of 50 mV on a 160 fF bitline, to 90% of rail after enable | at most 300 ps | 248.14 ps | ss_1v62, 160 fF | 51.86 ps | met, our own row |
 | `senseamp_resolve_hot` | Sense-amp resolution of 50 mV at 125 C, on either end of the bitline range | at most 300 ps | 258.59 ps | ss_1v62, 160 fF, 125 C | 41.41 ps | met, our own row |
 
+The offset, resolve and kickback figures are for SAE from an ideal source with a 50 ps edge, as in the benches. SAE is a heavy input, since the tail, the four reset pfets and the cancelling pair's channels all hang on it, so a slower edge lengthens t_resolve and changes the offset. A report with the kit's standard cells driving SAE, which we have not run ourselves, found that a `sky130_fd_sc_hd__buf_16` on each amplifier meets the resolve row at ss_1v62, while a `sky130_fd_sc_hd__buf_8` on each fails it, and so does one driver shared by the array's eight columns.
+
+The figures also hold only for an amplifier that has been reset, with SAE low before each decision for as long as the array bench leaves it low between reads, 7 ns. The offset and resolve benches start each decision with SAE low. The same report found 1 ns of SAE low too short, because the next decision then repeats the previous one at ss_1v62 and -40 C.
+
 ## Corners
 
 Corner names are the kit's section names and the supply. We name the skewed sections by the drive that we measured, since the kit's `sf` makes the nfet fast and the pfet slow, the reverse of its header comment. At W/L 0.42/0.15, |Vgs| = |Vds| = 1.8 V and 27 C, an operating point in ngspice gives the nfet 214 uA at sf and 157 uA at fs against 185 uA at tt, and the pfet 57 uA and 95 uA against 76 uA.
