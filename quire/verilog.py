@@ -127,8 +127,8 @@ module {name} (
                 if ((bl ^ blb) === {ones}) begin
                     word[target] = bl;
                 end else if ((bl & blb) === {ones} && released) begin
-                    // Both lines high once the read has let go: a driver as strong as the read
-                    // fought it, and the cells' outcome is unknown.
+                    // Both lines high once the read has let go mean that a driver as strong as the
+                    // read fought it, so the cells' outcome is unknown.
                     $display("{name}: WL%0d high at %.2f ns with a bitline driver as strong as the read; row %0d is now x",
                              target, $realtime, target);
                     word[target] = {cols}'bx;

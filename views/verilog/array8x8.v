@@ -103,8 +103,8 @@ module array8x8 (
                 if ((bl ^ blb) === 8'hff) begin
                     word[target] = bl;
                 end else if ((bl & blb) === 8'hff && released) begin
-                    // Both lines high once the read has let go: a driver as strong as the read
-                    // fought it, and the cells' outcome is unknown.
+                    // Both lines high once the read has let go mean that a driver as strong as the
+                    // read fought it, so the cells' outcome is unknown.
                     $display("array8x8: WL%0d high at %.2f ns with a bitline driver as strong as the read; row %0d is now x",
                              target, $realtime, target);
                     word[target] = 8'bx;
