@@ -74,13 +74,14 @@ read must equal, cycle for cycle, the table of one SPICE run that is committed b
 
 ## Results
 
-On the sources of commit 1d89b7b, `signoff run signoff/quire.toml --only lef,rebuilt` after `make
+On the sources of commit 3702d40, `signoff run signoff/quire.toml --only lef,rebuilt` after `make
 views` passed the lef check for all nine blocks (27 items) and found every committed symbol, LEF and
 the Verilog model equal to the ones just built (19 items). `tests/test_replay.py` on the same
 sources replayed the six committed patterns with no error, and the checker read back the words of
-`checker_tt_1v80.txt` in all 16 cycles. With the deliberate test bug that inverts bit 3 of every word
-written into row 5, the checker replay gave 2 errors, at cycles 5 and 13, and no longer matched the
-SPICE run.
+`checker_tt_1v80.txt` in all 16 cycles. With the deliberate test bug that inverts bit 3 of every
+word written into row 5, the checker replay gave 2 errors, at cycles 5 and 13, and no longer matched
+the SPICE run. The same file drives the model through nine sequences in which the bitlines change
+while a word line is high, and each gave the access or the error that this page states.
 
 The replay runs from a checkout, since the Verilog sources lie under `views/` and not in the
 installed package.
