@@ -69,7 +69,10 @@ module {name} (
     always @(wl) begin
         high = 0;
         for (row = 0; row < {rows}; row = row + 1)
-            high = high + (wl[row] === 1'b1);
+            if (wl[row] === 1'b1) begin
+                high = high + 1;
+                open_row = row;
+            end
 
         released = 1'b0;
         if (reading && wl[read_row] !== 1'b1)
@@ -91,9 +94,6 @@ module {name} (
         end
 
         open = ^wl !== 1'bx && high == 1;
-        for (row = 0; row < {rows}; row = row + 1)
-            if (wl[row] === 1'b1)
-                open_row = row;
         last_wl = wl;
     end
 

@@ -45,7 +45,10 @@ module array8x8 (
     always @(wl) begin
         high = 0;
         for (row = 0; row < 8; row = row + 1)
-            high = high + (wl[row] === 1'b1);
+            if (wl[row] === 1'b1) begin
+                high = high + 1;
+                open_row = row;
+            end
 
         released = 1'b0;
         if (reading && wl[read_row] !== 1'b1)
@@ -67,9 +70,6 @@ module array8x8 (
         end
 
         open = ^wl !== 1'bx && high == 1;
-        for (row = 0; row < 8; row = row + 1)
-            if (wl[row] === 1'b1)
-                open_row = row;
         last_wl = wl;
     end
 
