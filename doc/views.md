@@ -74,7 +74,7 @@ read must equal, cycle for cycle, the table of one SPICE run that is committed b
 
 ## Results
 
-On the sources of commit 3702d40, `signoff run signoff/quire.toml --only lef,rebuilt` after `make
+On the sources of commit ebfd6c1, `signoff run signoff/quire.toml --only lef,rebuilt` after `make
 views` passed the lef check for all nine blocks (27 items) and found every committed symbol, LEF and
 the Verilog model equal to the ones just built (19 items). `tests/test_replay.py` on the same
 sources replayed the six committed patterns with no error, and the checker read back the words of
